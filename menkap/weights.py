@@ -1,0 +1,252 @@
+"""Integer-weight search for the split capacitor DAC."""
+
+import argparse
+import itertools
+import json
+import sys
+from dataclasses import dataclass, field
+from fractions import Fraction
+from pathlib import Path
+
+import numpy as np
+
+FULL_SCALE = 512  # weights plus the dummy, in LSB of the 10-bit code
+
+
+@dataclass
+class Array:
+    msb: list  # unit counts on the MSB side, largest first
+    lsb: list  # unit counts on the LSB side without the dummy, largest first
+    bridge: int
+    dummy: int = 1
+    name: str = ""
+    neutral_high: list = field(default_factory=list)
+
+    @property
+    def lsb_total(self):
+        return sum(self.lsb) + self.dummy
+
+    @property
+    def ratio(self):
+        return Fraction(self.lsb_total + self.bridge, self.bridge)
+
+    @property
+    def units(self):
+        return sum(self.msb) + self.lsb_total + self.bridge
+
+    def steps(self):
+        """(side, index within side, units, weight) of every switched capacitor, in decision order."""
+        ratio = self.ratio
+        caps = [("msb", i, n, n * ratio) for i, n in enumerate(self.msb)] + [("lsb", i, n, Fraction(n)) for i, n in enumerate(self.lsb)]
+        return sorted(caps, key=lambda cap: -cap[3])
+
+    def weights(self):
+        return [step[3] for step in self.steps()]
+
+
+def redundancy(weights):
+    """Per-step redundancy r_i = sum of the later weights + 1 - W_i (reference thesis, equation 3.1.2)."""
+    return [sum(weights[i + 1:]) + 1 - weight for i, weight in enumerate(weights)]
+
+
+def problems(array, msb_margin=16):
+    """Every rule of the plan that the array breaks, as text; empty when it is legal."""
+    found = []
+    ratio = array.ratio
+    if ratio.denominator != 1:
+        found.append(f"L/Cb = {array.lsb_total}/{array.bridge} is not a whole number")
+    weights = array.weights()
+    if any(w.denominator != 1 for w in weights):
+        return found + ["weights are not whole numbers"]
+    if sum(weights) + array.dummy != FULL_SCALE:
+        found.append(f"weights and dummy sum to {sum(weights) + array.dummy}, not {FULL_SCALE}")
+    for (side, index, _, weight), margin in zip(array.steps(), redundancy(weights)):
+        if margin < 0:
+            found.append(f"step of weight {weight} has negative redundancy {margin}")
+        elif side == "msb" and margin < msb_margin:
+            found.append(f"MSB-side step of weight {weight} has redundancy {margin} < {msb_margin}")
+    return found
+
+
+def _partitions(total, parts, largest):
+    """Non-increasing tuples of `parts` positive integers summing to `total`, none above `largest`."""
+    if parts == 1:
+        if 1 <= total <= largest:
+            yield (total,)
+        return
+    for first in range(min(total - parts + 1, largest), 0, -1):
+        if first * parts < total:
+            break
+        for rest in _partitions(total - first, parts - 1, first):
+            yield (first,) + rest
+
+
+def settling_tolerance(array, side=None):
+    """The largest share of its own step that the DAC may still lack at a decision.
+
+    A step of weight W that has settled to within a share e of its move leaves an error e * W. The later steps
+    correct it while it is within the step's redundancy, and it costs at most one LSB while it is within the
+    redundancy plus half an LSB.
+    """
+    weights = [int(w) for w in array.weights()]
+    return min((r + 0.5) / w for step, w, r in zip(array.steps(), weights, redundancy(weights)) if side in (None, step[0]))
+
+
+def _legal(weights, msb_flags, msb_margin):
+    """Quick form of problems() on whole-number weights already in decision order."""
+    later = 1
+    for weight, is_msb in zip(reversed(weights), reversed(msb_flags)):
+        margin = later - weight
+        if margin < 0 or is_msb and margin < msb_margin:
+            return False
+        later += weight
+    return True
+
+
+def search(msb_caps=5, lsb_caps=6, bridges=range(1, 9), max_units=100, msb_margin=16):
+    """Every legal array with these numbers of capacitors, best first.
+
+    Best means fewest units per half (area and switching power), then the larger bridge, which shrinks the
+    weight-ratio error for each unit of bridge-node parasitic, then the largest settling tolerance over every
+    step, then over the MSB-side steps alone.
+    """
+    found = []
+    for bridge in bridges:
+        for lsb_total in range(bridge, FULL_SCALE, bridge):
+            ratio = 1 + lsb_total // bridge
+            msb_total, rest = divmod(FULL_SCALE - lsb_total, ratio)
+            if rest or msb_total < msb_caps or msb_total + lsb_total + bridge > max_units:
+                continue
+            for lsb in _partitions(lsb_total - 1, lsb_caps, lsb_total):
+                if not _legal(list(lsb), [False] * lsb_caps, msb_margin):
+                    continue
+                for msb in _partitions(msb_total, msb_caps, msb_total):
+                    caps = sorted([(n * ratio, True) for n in msb] + [(n, False) for n in lsb], key=lambda cap: -cap[0])
+                    if _legal([w for w, _ in caps], [m for _, m in caps], msb_margin):
+                        found.append(Array(list(msb), list(lsb), bridge))
+
+    def score(array):
+        return (array.units, -array.bridge, -round(settling_tolerance(array), 9), -round(settling_tolerance(array, "msb"), 9))
+
+    return sorted(found, key=score)
+
+
+def neutral_mask(array):
+    """Per step, True where its neutral state holds both plates at VREF.
+
+    Half the weight (dummy included) rests at VREF and half at GND, so the bottom-plate common mode is VREF/2
+    at the first decision. The largest capacitor rests at GND so that the largest common-mode step goes up.
+    Among the splits, the one that keeps the common mode closest to VREF/2 after each step is taken.
+    """
+    weights = [int(w) for w in array.weights()]
+    half = (sum(weights) + array.dummy) // 2
+    best = None
+    for high in itertools.product([False, True], repeat=len(weights) - 1):
+        mask = [False, *high]
+        if sum(w for w, h in zip(weights, mask) if h) + array.dummy != half:
+            continue
+        # Common-mode excursion after each step moves the capacitor away from neutral by half its weight
+        excursion = max(abs(w if not h else -w) for w, h in zip(weights, mask))
+        drift = sum(abs(sum((w if not h else -w) for w, h in zip(weights[:k + 1], mask[:k + 1]))) for k in range(len(weights)))
+        key = (excursion, drift)
+        if best is None or key < best[0]:
+            best = (key, mask)
+    if best is None:
+        raise ValueError("no neutral split puts half the weight at VREF")
+    return best[1]
+
+
+def network_weights(to_top, to_bridge, bridge, top_ground=0.0, bridge_ground=0.0, bridge_top=0.0):
+    """Weight of every bottom plate, in LSB, from a capacitance network of one half.
+
+    to_top[i] and to_bridge[i] are the capacitances from bottom plate i to the MSB top plate and to the
+    bridge node (in units). The rest are the bridge, the parasitics of both nodes to ground and the coupling
+    between them. Weights are scaled so that the ideal array's sum is 512.
+    """
+    to_top, to_bridge = np.asarray(to_top, float), np.asarray(to_bridge, float)
+    coupling = bridge + bridge_top
+    node = np.array([[to_top.sum() + top_ground + coupling, -coupling],
+                     [-coupling, to_bridge.sum() + bridge_ground + coupling]])
+    drive = np.vstack([to_top, to_bridge])
+    top_step = np.linalg.solve(node, drive)[0]  # top-plate volts for one volt on each bottom plate
+    return top_step / top_step.sum() * FULL_SCALE
+
+
+def plate_weights(array, top_ground=0.0, bridge_ground=0.0, bridge_top=0.0, strays=None):
+    """Weights of the steps, in decision order, and of the dummy, for given parasitics in units.
+
+    strays maps a step index to extra capacitance from its bottom plate to the MSB top plate.
+    """
+    steps = array.steps()
+    to_top = [n if side == "msb" else 0.0 for side, _, n, _ in steps] + [0.0]
+    to_bridge = [n if side == "lsb" else 0.0 for side, _, n, _ in steps] + [float(array.dummy)]
+    for index, extra in (strays or {}).items():
+        to_top[index] += extra
+    return network_weights(to_top, to_bridge, array.bridge, top_ground, bridge_ground, bridge_top)
+
+
+def effective_ratio(array, bridge_ground=0.0, bridge_top=0.0):
+    """The weight ratio R that bridge-node parasitics leave: 1 + (L + Cpb) / (Cb + Cbp)."""
+    return 1 + (array.lsb_total + bridge_ground) / (array.bridge + bridge_top)
+
+
+FIRST_CUT = Array([20, 10, 4, 3, 2], [20, 10, 6, 4, 2, 1], 4, name="first cut")
+THESIS_12BIT = Array([28, 16, 8, 4, 2, 1, 1], [32, 16, 8, 4, 2, 1], 2, name="reference thesis Table 4.5.1")
+
+
+def table(array):
+    mask = neutral_mask(array)
+    rows = []
+    for k, ((side, index, n, w), r, high) in enumerate(zip(array.steps(), redundancy(array.weights()), mask)):
+        rows.append({"step": k + 1, "side": side, "units": n, "weight": int(w), "redundancy": int(r), "neutral": "vref" if high else "gnd"})
+    return rows
+
+
+SVH_HEAD = "// Generated by menkap/weights.py from the chosen split array; do not edit.\n"
+
+
+def write_outputs(array, svh_path, json_path):
+    mask = neutral_mask(array)
+    weights = [int(w) for w in array.weights()]
+    steps = len(weights)
+    svh = [SVH_HEAD, f"localparam int STEPS = {steps};"]
+    packed = ", ".join(f"8'd{w}" for w in reversed(weights))
+    svh.append(f"localparam logic [8*STEPS-1:0] WEIGHTS = {{{packed}}};  // step i + 1 in bits 8i + 7 to 8i")
+    bits = "".join("1" if h else "0" for h in reversed(mask))
+    svh.append(f"localparam logic [STEPS-1:0] NEUTRAL_HIGH = {steps}'b{bits};  // bit i is step i + 1")
+    Path(svh_path).write_text("\n".join(svh) + "\n")
+    data = {"generator": "menkap/weights.py", "msb_units": array.msb, "lsb_units": array.lsb, "dummy": array.dummy,
+            "bridge": array.bridge, "ratio": float(array.ratio), "units_per_half": array.units,
+            "steps": [dict(row) for row in table(array)]}
+    Path(json_path).write_text(json.dumps(data, indent=1) + "\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--cpb", type=float, default=0.0, help="bridge node to ground, units")
+    parser.add_argument("--cbp", type=float, default=0.0, help="bridge node to top plate, units")
+    parser.add_argument("--list", type=int, default=5, help="how many legal arrays to print")
+    parser.add_argument("--svh", help="write the chosen weights and neutral mask for the logic here")
+    parser.add_argument("--json", help="write the chosen array for the model and the cdac generator here")
+    args = parser.parse_args(argv)
+
+    found = search()
+    print(f"{len(found)} legal arrays with 5 MSB-side and 6 LSB-side capacitors")
+    for array in found[:args.list]:
+        print(f"  msb {array.msb} lsb {array.lsb} bridge {array.bridge}: {array.units} units, R = {array.ratio}")
+    if not found:
+        print("no legal array", file=sys.stderr)
+        return 1
+    chosen = found[0]
+    print(f"chosen: msb {chosen.msb} lsb {chosen.lsb} bridge {chosen.bridge}")
+    for row in table(chosen):
+        print("  step {step:2d} {side} {units:2d} units  W {weight:3d}  r {redundancy:3d}  neutral {neutral}".format(**row))
+    ratio = effective_ratio(chosen, args.cpb, args.cbp)
+    print(f"R with Cpb {args.cpb} and Cbp {args.cbp} units: {ratio:.4f} (error {ratio - float(chosen.ratio):+.4f})")
+    if args.svh and args.json:
+        write_outputs(chosen, args.svh, args.json)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

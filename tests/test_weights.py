@@ -1,0 +1,94 @@
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from menkap import weights as wt
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def test_thesis_table_4_5_1():
+    array = wt.THESIS_12BIT
+    assert array.ratio == 33
+    assert [int(w) for w in array.weights()][:7] == [924, 528, 264, 132, 66, 33, 33]
+    assert [int(w) for w in array.weights()][7:] == [32, 16, 8, 4, 2, 1]
+    assert [int(r) for r in wt.redundancy(array.weights())][:7] == [196, 64, 64, 64, 64, 64, 31]
+
+
+def test_first_cut_of_the_plan():
+    array = wt.FIRST_CUT
+    assert not wt.problems(array)
+    assert [int(w) for w in array.weights()] == [240, 120, 48, 36, 24, 20, 10, 6, 4, 2, 1]
+    assert [int(r) for r in wt.redundancy(array.weights())] == [32, 32, 56, 32, 20, 4, 4, 2, 0, 0, 0]
+    assert array.units == 87
+
+
+def test_one_unit_msb_step_breaks_the_margin():
+    # MSB side 20, 10, 4, 4, 1 has a 12 LSB step with only 12 LSB of redundancy
+    array = wt.Array([20, 10, 4, 4, 1], [20, 10, 6, 4, 2, 1], 4)
+    assert any("redundancy 12 < 16" in text for text in wt.problems(array))
+
+
+def test_fractional_bridge_is_refused():
+    array = wt.Array([20, 10, 4, 3, 2], [20, 10, 6, 4, 2, 1], 3)
+    assert any("not a whole number" in text for text in wt.problems(array))
+
+
+def test_ratio_moves_with_bridge_parasitics():
+    assert wt.effective_ratio(wt.FIRST_CUT, bridge_ground=0.4) == pytest.approx(12.1)
+    assert wt.effective_ratio(wt.FIRST_CUT, bridge_top=0.036) == pytest.approx(12 - 2.75 * 0.036, abs=3e-3)
+    assert wt.effective_ratio(wt.FIRST_CUT, bridge_top=0.1) < wt.effective_ratio(wt.FIRST_CUT, bridge_top=0.05)
+
+
+def test_network_weights_match_the_ideal_array():
+    for array in (wt.FIRST_CUT, wt.search()[0]):
+        found = wt.plate_weights(array)
+        assert found[:-1] == pytest.approx([float(w) for w in array.weights()])
+        assert found[-1] == pytest.approx(array.dummy)
+
+
+def test_network_weights_follow_the_ratio_with_bridge_ground():
+    found = wt.plate_weights(wt.FIRST_CUT, bridge_ground=0.4)
+    # The MSB-side unit now weighs 12.1 LSB-side units
+    assert found[0] / 20 / (found[5] / 20) == pytest.approx(12.1)
+
+
+def test_stray_coupling_to_the_top_plate_bypasses_the_bridge():
+    # 2 fF from the 20-unit LSB-side plate to the MSB top plate adds about 12 x 2 / 34.4 LSB
+    stray = 2 / 34.4
+    ideal, found = wt.plate_weights(wt.FIRST_CUT), wt.plate_weights(wt.FIRST_CUT, strays={5: stray})
+    assert found[5] - ideal[5] == pytest.approx(12 * stray, rel=0.05)
+    assert found[5] - ideal[5] > 0.6
+
+
+def test_search_prefers_the_larger_settling_tolerance():
+    found = wt.search()
+    best = found[0]
+    assert not wt.problems(best)
+    assert best.units == 87 and best.bridge == 4
+    assert wt.settling_tolerance(best) > wt.settling_tolerance(wt.FIRST_CUT)
+    assert all(wt.settling_tolerance(best) >= wt.settling_tolerance(other) for other in found[:50] if other.units == best.units)
+
+
+def test_neutral_mask_splits_the_weight_in_half():
+    for array in (wt.FIRST_CUT, wt.search()[0]):
+        mask = wt.neutral_mask(array)
+        weights = [int(w) for w in array.weights()]
+        high = sum(w for w, h in zip(weights, mask) if h) + array.dummy
+        assert high == 256 and sum(weights) + array.dummy - high == 256
+        assert mask[0] is False
+
+
+def test_generated_files_are_current(tmp_path):
+    svh, data = tmp_path / "w.svh", tmp_path / "w.json"
+    assert wt.main(["--list", "0", "--svh", str(svh), "--json", str(data)]) == 0
+    assert svh.read_text() == (ROOT / "rtl/menkap_weights.svh").read_text()
+    assert json.loads(data.read_text()) == json.loads((ROOT / "menkap/weights.json").read_text())
+
+
+def test_garbled_parasitic_is_refused():
+    run = subprocess.run([sys.executable, "-m", "menkap.weights", "--cpb", "lots"], cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode != 0
