@@ -7,7 +7,7 @@ CORNER ?= tt
 FIN ?= 1000
 PYTHON ?= python3
 
-.PHONY: all netlists rtl generated test convert wake noise cdac model sndr datasheet signoff clean
+.PHONY: all netlists rtl generated test convert wake noise cdac model sndr datasheet signoff clean logic-bench check
 
 all: netlists rtl
 
@@ -55,3 +55,24 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# LOGIC BENCH
+logic-bench: rtl
+	iverilog -g2012 -I rtl -o build/rtl/sar_logic_tb.vvp rtl/sar_logic.sv model/menkap_model.sv tests/sar_logic_tb.sv
+	vvp -n build/rtl/sar_logic_tb.vvp
+
+# GATE-LEVEL LOGIC FOR THE POWER BENCH
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+rtl: build/rtl/sar_logic_activity.vvp
+
+build/rtl/sar_logic_activity.vvp: benches/sar_logic_activity.sv build/rtl/sar_logic.v
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.1 -s sar_logic_activity -o $@ $^ $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
+
+# EVERYTHING THAT CI RUNS
+check: all
+	$(PYTHON) -m pytest -q tests
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+		signoff run $$config || status=1; \
+	done; exit $$status

@@ -71,32 +71,33 @@ vbuf vdd_buf 0 {vdd}
 * INPUT
 * Differential levels +1.2 -1.2 +0.3 -0.7 0 +1.32 -1.32, each set 20 ns after the sample before it
 * ends. The last two cycles are 10% beyond full scale and jump to the opposite extreme for the hold.
-vsrcp srcp 0 pwl(0 1.2 1.30125u 1.2 1.31125u 0 7.30125u 0 7.31125u 0.75 13.30125u 0.75 13.31125u 0.25
-+ 19.30125u 0.25 19.31125u 0.6 25.30125u 0.6 25.31125u 1.26 31.30125u 1.26 31.31125u -0.06
-+ 37.30125u -0.06 37.31125u 1.26)
-vsrcn srcn 0 pwl(0 0 1.30125u 0 1.31125u 1.2 7.30125u 1.2 7.31125u 0.45 13.30125u 0.45 13.31125u 0.95
-+ 19.30125u 0.95 19.31125u 0.6 25.30125u 0.6 25.31125u -0.06 31.30125u -0.06 31.31125u 1.26
-+ 37.30125u 1.26 37.31125u -0.06)
+vsrcp srcp 0 pwl(0 1.2 1.30125u 1.2 1.31125u 0 3.30125u 0 3.31125u 0.75 5.30125u 0.75 5.31125u 0.25
++ 7.30125u 0.25 7.31125u 0.6 9.30125u 0.6 9.31125u 1.26 15.30125u 1.26 15.31125u -0.06
++ 21.30125u -0.06 21.31125u 1.26)
+vsrcn srcn 0 pwl(0 0 1.30125u 0 1.31125u 1.2 3.30125u 1.2 3.31125u 0.45 5.30125u 0.45 5.31125u 0.95
++ 7.30125u 0.95 7.31125u 0.6 9.30125u 0.6 9.31125u -0.06 15.30125u -0.06 15.31125u 1.26
++ 21.30125u 1.26 21.31125u -0.06)
 rsp srcp vinp 1k
 rsn srcn vinn 1k
 
 * COMMON MODE
-* vcm drops to VSS at 42.5 us for the power-down check.
-vvcm vcm_src 0 pwl(0 0.75 42.5u 0.75 42.6u 0)
+* vcm drops to VSS at 26.5 us for the power-down check.
+vvcm vcm_src 0 pwl(0 0.75 26.5u 0.75 26.6u 0)
 rvcm vcm_src vcm 1k
 cvcm vcm 0 10p
 
 * CONTROLS
-* Cycles start every 6 us from 0.5 us. reset_top falls 625 ns after the start and sample 156.25 ns
-* later. In the last two cycles reset_top stays high, so the bottom plates hold against a fixed top
-* plate while the input sits at the opposite extreme.
+* Samples start at 0.5 2.5 4.5 6.5 8.5 14.5 20.5 us. reset_top falls 625 ns after the start and
+* sample 156.25 ns later. The 6 us cycle from 8.5 us is one conversion period for the power. In the
+* last two cycles reset_top stays high, so the bottom plates hold against a fixed top plate while
+* the input sits at the opposite extreme.
 vsmp smp_src 0 pwl(0 0 0.5u 0 0.501u {vdd} 1.28125u {vdd} 1.28225u 0
-+ 6.5u 0 6.501u {vdd} 7.28125u {vdd} 7.28225u 0 12.5u 0 12.501u {vdd} 13.28125u {vdd} 13.28225u 0
-+ 18.5u 0 18.501u {vdd} 19.28125u {vdd} 19.28225u 0 24.5u 0 24.501u {vdd} 25.28125u {vdd} 25.28225u 0
-+ 30.5u 0 30.501u {vdd} 31.28125u {vdd} 31.28225u 0 36.5u 0 36.501u {vdd} 37.28125u {vdd} 37.28225u 0)
-vrst rst_src 0 pwl(0 {vdd} 1.125u {vdd} 1.126u 0 6.5u 0 6.501u {vdd}
-+ 7.125u {vdd} 7.126u 0 12.5u 0 12.501u {vdd} 13.125u {vdd} 13.126u 0 18.5u 0 18.501u {vdd}
-+ 19.125u {vdd} 19.126u 0 24.5u 0 24.501u {vdd} 25.125u {vdd} 25.126u 0 30.5u 0 30.501u {vdd})
++ 2.5u 0 2.501u {vdd} 3.28125u {vdd} 3.28225u 0 4.5u 0 4.501u {vdd} 5.28125u {vdd} 5.28225u 0
++ 6.5u 0 6.501u {vdd} 7.28125u {vdd} 7.28225u 0 8.5u 0 8.501u {vdd} 9.28125u {vdd} 9.28225u 0
++ 14.5u 0 14.501u {vdd} 15.28125u {vdd} 15.28225u 0 20.5u 0 20.501u {vdd} 21.28125u {vdd} 21.28225u 0)
+vrst rst_src 0 pwl(0 {vdd} 1.125u {vdd} 1.126u 0 2.5u 0 2.501u {vdd}
++ 3.125u {vdd} 3.126u 0 4.5u 0 4.501u {vdd} 5.125u {vdd} 5.126u 0 6.5u 0 6.501u {vdd}
++ 7.125u {vdd} 7.126u 0 8.5u 0 8.501u {vdd} 9.125u {vdd} 9.126u 0 14.5u 0 14.501u {vdd})
 rsmp smp_src smp_a 100
 rrst rst_src rst_a 100
 xbsmp smp_a 0 0 vdd_buf vdd_buf smp sky130_fd_sc_hd__buf_2
@@ -116,19 +117,21 @@ save v(topp) v(topn) v(brp) v(brn)
 save v(bpp0) v(bpp1) v(bpp2) v(bpp3) v(bpp4) v(bpp5) v(bpp6) v(bpp7) v(bpp8) v(bpp9) v(bpp10) v(bpp11)
 save v(bpn0) v(bpn1) v(bpn2) v(bpn3) v(bpn4) v(bpn5) v(bpn6) v(bpn7) v(bpn8) v(bpn9) v(bpn10) v(bpn11)
 save v(xdut.gate_p) v(xdut.boost_p) v(xdut.base_p) v(xdut.ctrl_p) v(xdut.casc_p)
-save v(xdut.gate_n) v(xdut.boost_n) v(xdut.base_n) v(xdut.ctrl_n) v(xdut.casc_n) v(xdut.sample_b)
-tran 1n 45u
+save v(xdut.gate_n) v(xdut.boost_n) v(xdut.base_n) v(xdut.ctrl_n) v(xdut.casc_n) v(xdut.sample_b) v(xdut.release)
+option method=gear
+tran 5n 29u
 
 let lsb = 2.4/1024
 let vsup = vecmax(v(vdd_sw))
 compose weight values 240 120 48 36 24 20 10 6 4 2 1 1
+compose rise values 0.5e-6 2.5e-6 4.5e-6 6.5e-6 8.5e-6 14.5e-6 20.5e-6 26.5e-6
 
 * SETTLING AT THE SAMPLING INSTANT
 * Each plate holds bottom minus top (or bridge) voltage; the ideal is the source difference.
 let settle = 0
 let k = 0
 repeat 7
-  let ts = 0.5e-6 + k*6e-6 + 625.5e-9
+  let ts = rise[k] + 625.5e-9
   meas tran sp find v(srcp) at=$&ts
   meas tran sn find v(srcn) at=$&ts
   meas tran tp find v(topp) at=$&ts
@@ -236,7 +239,7 @@ foreach s p n
   if worst gt stress
     let stress = worst
   end
-  let worst = vecmax(abs(cb - v(xdut.sample_b)))
+  let worst = vecmax(abs(cb - v(xdut.release)))
   if worst gt stress
     let stress = worst
   end
@@ -256,7 +259,7 @@ let droop = 0
 let plate = 0
 let k = 5
 repeat 2
-  let ta = 0.5e-6 + k*6e-6 + 831.25e-9
+  let ta = rise[k] + 831.25e-9
   let tb = ta + 5e-6
   let held = 0
   foreach i 0 1 2 3 4 5 6 7 8 9 10 11
@@ -280,8 +283,8 @@ end
 let hold = 0*time
 let k = 0
 repeat 7
-  let fa = 0.5e-6 + k*6e-6 + 802.25e-9
-  let fb = fa + 5.19e-6
+  let fa = rise[k] + 802.25e-9
+  let fb = rise[k+1] - 10e-9
   let hold = hold + (time gt fa)*(time lt fb)
   let k = k + 1
 end
@@ -292,8 +295,8 @@ if worst gt gateoff
 end
 
 * POWER
-meas tran charge integ i(vsw) from=24.5u to=29.5u
-meas tran idle avg i(vsw) from=43.5u to=44.5u
+meas tran charge integ i(vsw) from=8.5u to=13.5u
+meas tran idle avg i(vsw) from=27.5u to=28.5u
 let power = -charge*vsup/5e-6
 
 let settle_lsb = settle/lsb

@@ -9,7 +9,6 @@ abc -liberty $lib -dont_use *lpflow*
 opt_clean -purge
 hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 setundef -zero
-splitnets -ports
 opt_clean -purge
 tee -o build/rtl/sar_logic.stat stat -liberty $lib
 write_verilog -noattr -noexpr build/rtl/sar_logic.v

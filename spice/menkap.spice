@@ -32,17 +32,17 @@ xbuf_pd pd VSS VSS VDD VDD pd_buf sky130_fd_sc_hd__buf_2
 abridge_in [clk_buf pd_buf comp_p comp_n] [d_clk d_pd d_comp_p d_comp_n] to_logic
 alogic [d_clk d_pd d_comp_p d_comp_n]
 + [d_sample d_reset_top d_strobe d_drive
-+ d_dac_p[10] d_dac_p[9] d_dac_p[8] d_dac_p[7] d_dac_p[6] d_dac_p[5] d_dac_p[4] d_dac_p[3] d_dac_p[2] d_dac_p[1] d_dac_p[0]
-+ d_dac_n[10] d_dac_n[9] d_dac_n[8] d_dac_n[7] d_dac_n[6] d_dac_n[5] d_dac_n[4] d_dac_n[3] d_dac_n[2] d_dac_n[1] d_dac_n[0]
-+ d_code[9] d_code[8] d_code[7] d_code[6] d_code[5] d_code[4] d_code[3] d_code[2] d_code[1] d_code[0] d_valid] sar_logic
++ d_dac_p10 d_dac_p9 d_dac_p8 d_dac_p7 d_dac_p6 d_dac_p5 d_dac_p4 d_dac_p3 d_dac_p2 d_dac_p1 d_dac_p0
++ d_dac_n10 d_dac_n9 d_dac_n8 d_dac_n7 d_dac_n6 d_dac_n5 d_dac_n4 d_dac_n3 d_dac_n2 d_dac_n1 d_dac_n0
++ d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_valid] sar_logic
 abridge_out [d_sample d_reset_top d_strobe d_drive
-+ d_dac_p[10] d_dac_p[9] d_dac_p[8] d_dac_p[7] d_dac_p[6] d_dac_p[5] d_dac_p[4] d_dac_p[3] d_dac_p[2] d_dac_p[1] d_dac_p[0]
-+ d_dac_n[10] d_dac_n[9] d_dac_n[8] d_dac_n[7] d_dac_n[6] d_dac_n[5] d_dac_n[4] d_dac_n[3] d_dac_n[2] d_dac_n[1] d_dac_n[0]
-+ d_code[9] d_code[8] d_code[7] d_code[6] d_code[5] d_code[4] d_code[3] d_code[2] d_code[1] d_code[0] d_valid]
++ d_dac_p10 d_dac_p9 d_dac_p8 d_dac_p7 d_dac_p6 d_dac_p5 d_dac_p4 d_dac_p3 d_dac_p2 d_dac_p1 d_dac_p0
++ d_dac_n10 d_dac_n9 d_dac_n8 d_dac_n7 d_dac_n6 d_dac_n5 d_dac_n4 d_dac_n3 d_dac_n2 d_dac_n1 d_dac_n0
++ d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_valid]
 + [l_sample l_reset_top l_strobe l_drive
-+ l_dac_p[10] l_dac_p[9] l_dac_p[8] l_dac_p[7] l_dac_p[6] l_dac_p[5] l_dac_p[4] l_dac_p[3] l_dac_p[2] l_dac_p[1] l_dac_p[0]
-+ l_dac_n[10] l_dac_n[9] l_dac_n[8] l_dac_n[7] l_dac_n[6] l_dac_n[5] l_dac_n[4] l_dac_n[3] l_dac_n[2] l_dac_n[1] l_dac_n[0]
-+ l_code[9] l_code[8] l_code[7] l_code[6] l_code[5] l_code[4] l_code[3] l_code[2] l_code[1] l_code[0] l_valid] to_analog
++ l_dac_p10 l_dac_p9 l_dac_p8 l_dac_p7 l_dac_p6 l_dac_p5 l_dac_p4 l_dac_p3 l_dac_p2 l_dac_p1 l_dac_p0
++ l_dac_n10 l_dac_n9 l_dac_n8 l_dac_n7 l_dac_n6 l_dac_n5 l_dac_n4 l_dac_n3 l_dac_n2 l_dac_n1 l_dac_n0
++ l_code9 l_code8 l_code7 l_code6 l_code5 l_code4 l_code3 l_code2 l_code1 l_code0 l_valid] to_analog
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 .model sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_logic.vvp"]
@@ -52,38 +52,38 @@ xbuf_sample l_sample VSS VSS VDD VDD sample sky130_fd_sc_hd__buf_2
 xbuf_reset l_reset_top VSS VSS VDD VDD reset_top sky130_fd_sc_hd__buf_2
 xbuf_strobe l_strobe VSS VSS VDD VDD strobe sky130_fd_sc_hd__buf_2
 xbuf_drive l_drive VSS VSS VDD VDD drive sky130_fd_sc_hd__buf_2
-xbuf_dac_p10 l_dac_p[10] VSS VSS VDD VDD dac_p[10] sky130_fd_sc_hd__buf_2
-xbuf_dac_p9 l_dac_p[9] VSS VSS VDD VDD dac_p[9] sky130_fd_sc_hd__buf_2
-xbuf_dac_p8 l_dac_p[8] VSS VSS VDD VDD dac_p[8] sky130_fd_sc_hd__buf_2
-xbuf_dac_p7 l_dac_p[7] VSS VSS VDD VDD dac_p[7] sky130_fd_sc_hd__buf_2
-xbuf_dac_p6 l_dac_p[6] VSS VSS VDD VDD dac_p[6] sky130_fd_sc_hd__buf_2
-xbuf_dac_p5 l_dac_p[5] VSS VSS VDD VDD dac_p[5] sky130_fd_sc_hd__buf_2
-xbuf_dac_p4 l_dac_p[4] VSS VSS VDD VDD dac_p[4] sky130_fd_sc_hd__buf_2
-xbuf_dac_p3 l_dac_p[3] VSS VSS VDD VDD dac_p[3] sky130_fd_sc_hd__buf_2
-xbuf_dac_p2 l_dac_p[2] VSS VSS VDD VDD dac_p[2] sky130_fd_sc_hd__buf_2
-xbuf_dac_p1 l_dac_p[1] VSS VSS VDD VDD dac_p[1] sky130_fd_sc_hd__buf_2
-xbuf_dac_p0 l_dac_p[0] VSS VSS VDD VDD dac_p[0] sky130_fd_sc_hd__buf_2
-xbuf_dac_n10 l_dac_n[10] VSS VSS VDD VDD dac_n[10] sky130_fd_sc_hd__buf_2
-xbuf_dac_n9 l_dac_n[9] VSS VSS VDD VDD dac_n[9] sky130_fd_sc_hd__buf_2
-xbuf_dac_n8 l_dac_n[8] VSS VSS VDD VDD dac_n[8] sky130_fd_sc_hd__buf_2
-xbuf_dac_n7 l_dac_n[7] VSS VSS VDD VDD dac_n[7] sky130_fd_sc_hd__buf_2
-xbuf_dac_n6 l_dac_n[6] VSS VSS VDD VDD dac_n[6] sky130_fd_sc_hd__buf_2
-xbuf_dac_n5 l_dac_n[5] VSS VSS VDD VDD dac_n[5] sky130_fd_sc_hd__buf_2
-xbuf_dac_n4 l_dac_n[4] VSS VSS VDD VDD dac_n[4] sky130_fd_sc_hd__buf_2
-xbuf_dac_n3 l_dac_n[3] VSS VSS VDD VDD dac_n[3] sky130_fd_sc_hd__buf_2
-xbuf_dac_n2 l_dac_n[2] VSS VSS VDD VDD dac_n[2] sky130_fd_sc_hd__buf_2
-xbuf_dac_n1 l_dac_n[1] VSS VSS VDD VDD dac_n[1] sky130_fd_sc_hd__buf_2
-xbuf_dac_n0 l_dac_n[0] VSS VSS VDD VDD dac_n[0] sky130_fd_sc_hd__buf_2
-xbuf_code9 l_code[9] VSS VSS VDD VDD code[9] sky130_fd_sc_hd__buf_2
-xbuf_code8 l_code[8] VSS VSS VDD VDD code[8] sky130_fd_sc_hd__buf_2
-xbuf_code7 l_code[7] VSS VSS VDD VDD code[7] sky130_fd_sc_hd__buf_2
-xbuf_code6 l_code[6] VSS VSS VDD VDD code[6] sky130_fd_sc_hd__buf_2
-xbuf_code5 l_code[5] VSS VSS VDD VDD code[5] sky130_fd_sc_hd__buf_2
-xbuf_code4 l_code[4] VSS VSS VDD VDD code[4] sky130_fd_sc_hd__buf_2
-xbuf_code3 l_code[3] VSS VSS VDD VDD code[3] sky130_fd_sc_hd__buf_2
-xbuf_code2 l_code[2] VSS VSS VDD VDD code[2] sky130_fd_sc_hd__buf_2
-xbuf_code1 l_code[1] VSS VSS VDD VDD code[1] sky130_fd_sc_hd__buf_2
-xbuf_code0 l_code[0] VSS VSS VDD VDD code[0] sky130_fd_sc_hd__buf_2
+xbuf_dac_p10 l_dac_p10 VSS VSS VDD VDD dac_p[10] sky130_fd_sc_hd__buf_2
+xbuf_dac_p9 l_dac_p9 VSS VSS VDD VDD dac_p[9] sky130_fd_sc_hd__buf_2
+xbuf_dac_p8 l_dac_p8 VSS VSS VDD VDD dac_p[8] sky130_fd_sc_hd__buf_2
+xbuf_dac_p7 l_dac_p7 VSS VSS VDD VDD dac_p[7] sky130_fd_sc_hd__buf_2
+xbuf_dac_p6 l_dac_p6 VSS VSS VDD VDD dac_p[6] sky130_fd_sc_hd__buf_2
+xbuf_dac_p5 l_dac_p5 VSS VSS VDD VDD dac_p[5] sky130_fd_sc_hd__buf_2
+xbuf_dac_p4 l_dac_p4 VSS VSS VDD VDD dac_p[4] sky130_fd_sc_hd__buf_2
+xbuf_dac_p3 l_dac_p3 VSS VSS VDD VDD dac_p[3] sky130_fd_sc_hd__buf_2
+xbuf_dac_p2 l_dac_p2 VSS VSS VDD VDD dac_p[2] sky130_fd_sc_hd__buf_2
+xbuf_dac_p1 l_dac_p1 VSS VSS VDD VDD dac_p[1] sky130_fd_sc_hd__buf_2
+xbuf_dac_p0 l_dac_p0 VSS VSS VDD VDD dac_p[0] sky130_fd_sc_hd__buf_2
+xbuf_dac_n10 l_dac_n10 VSS VSS VDD VDD dac_n[10] sky130_fd_sc_hd__buf_2
+xbuf_dac_n9 l_dac_n9 VSS VSS VDD VDD dac_n[9] sky130_fd_sc_hd__buf_2
+xbuf_dac_n8 l_dac_n8 VSS VSS VDD VDD dac_n[8] sky130_fd_sc_hd__buf_2
+xbuf_dac_n7 l_dac_n7 VSS VSS VDD VDD dac_n[7] sky130_fd_sc_hd__buf_2
+xbuf_dac_n6 l_dac_n6 VSS VSS VDD VDD dac_n[6] sky130_fd_sc_hd__buf_2
+xbuf_dac_n5 l_dac_n5 VSS VSS VDD VDD dac_n[5] sky130_fd_sc_hd__buf_2
+xbuf_dac_n4 l_dac_n4 VSS VSS VDD VDD dac_n[4] sky130_fd_sc_hd__buf_2
+xbuf_dac_n3 l_dac_n3 VSS VSS VDD VDD dac_n[3] sky130_fd_sc_hd__buf_2
+xbuf_dac_n2 l_dac_n2 VSS VSS VDD VDD dac_n[2] sky130_fd_sc_hd__buf_2
+xbuf_dac_n1 l_dac_n1 VSS VSS VDD VDD dac_n[1] sky130_fd_sc_hd__buf_2
+xbuf_dac_n0 l_dac_n0 VSS VSS VDD VDD dac_n[0] sky130_fd_sc_hd__buf_2
+xbuf_code9 l_code9 VSS VSS VDD VDD code[9] sky130_fd_sc_hd__buf_2
+xbuf_code8 l_code8 VSS VSS VDD VDD code[8] sky130_fd_sc_hd__buf_2
+xbuf_code7 l_code7 VSS VSS VDD VDD code[7] sky130_fd_sc_hd__buf_2
+xbuf_code6 l_code6 VSS VSS VDD VDD code[6] sky130_fd_sc_hd__buf_2
+xbuf_code5 l_code5 VSS VSS VDD VDD code[5] sky130_fd_sc_hd__buf_2
+xbuf_code4 l_code4 VSS VSS VDD VDD code[4] sky130_fd_sc_hd__buf_2
+xbuf_code3 l_code3 VSS VSS VDD VDD code[3] sky130_fd_sc_hd__buf_2
+xbuf_code2 l_code2 VSS VSS VDD VDD code[2] sky130_fd_sc_hd__buf_2
+xbuf_code1 l_code1 VSS VSS VDD VDD code[1] sky130_fd_sc_hd__buf_2
+xbuf_code0 l_code0 VSS VSS VDD VDD code[0] sky130_fd_sc_hd__buf_2
 xbuf_valid l_valid VSS VSS VDD VDD valid sky130_fd_sc_hd__buf_2
 
 * WIRE ESTIMATES

@@ -1,0 +1,6 @@
+Menkap ramp conversions on transistors with the DAC settling time halved
+
+* A 25% duty clock leaves the DAC a quarter cycle before each strobe
+.param duty=0.25
+.include ramp.spice
+.end

@@ -1,0 +1,124 @@
+"""Power-down current and active power of the macro: the analog part from a transient, the logic from OpenSTA."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+KIT_LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{}.lib"
+# The Liberty corner nearest each simulated corner, at or beyond it in supply and temperature
+LIBERTY_CORNER = {"tt": "tt_025C_1v80", "slow": "ss_n40C_1v60", "fast": "ff_100C_1v95"}
+NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
+
+
+class RunError(Exception):
+    """A simulation or a report can't be used."""
+
+
+def liberty(corner):
+    if corner not in LIBERTY_CORNER:
+        raise RunError(f"no Liberty corner for {corner}")
+    path = Path(os.environ["PDK_ROOT"]) / KIT_LIBERTY.format(LIBERTY_CORNER[corner])
+    if not path.exists():
+        raise RunError(f"{path} is missing")
+    return path
+
+
+def write_deck(folder, kind, header, netlist, logic):
+    """The bench deck for ngspice: models, cells, the top cell run with the given logic, fixture and bench."""
+    folder = Path(folder)
+    link = folder / "logic.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(logic)
+    top = (ROOT / "spice/menkap.spice").read_text()
+    top, count = re.subn(r'sim_args=\["[^"]*"\]', 'sim_args=["./logic.vvp"]', top)
+    if count != 1:
+        raise RunError("spice/menkap.spice has no single d_cosim model to point at the logic")
+    (folder / "menkap.spice").write_text(top)
+    fixture = re.sub(r"(?m)^\.include .*menkap\.spice\s*$", ".include menkap.spice", (ROOT / "benches/macro_fixture.spice").read_text())
+    bench = (ROOT / f"benches/{kind}.spice").read_text()
+    deck = [f"Menkap {kind.replace('_', ' ')}", f".include {header}", f".include {netlist}", bench, fixture, ".end", ""]
+    path = folder / f"{kind}.sp"
+    path.write_text("\n".join(deck))
+    return path
+
+
+def run_ngspice(deck, figure):
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True, timeout=1800)
+    (deck.parent / "ngspice.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or re.search(r"(?m)^Error|error:", run.stdout + run.stderr):
+        raise RunError(f"ngspice failed on {deck}, see ngspice.log")
+    found = re.findall(rf"(?m)^{figure} = ({NUMBER})\s*$", run.stdout)
+    if len(found) != 1:
+        raise RunError(f"ngspice printed {len(found)} values of {figure}")
+    return float(found[0])
+
+
+def sta_power(folder, corner, netlist, vcd=None, scope="sar_logic_activity/dut"):
+    """(total, leakage) power of the logic in watts from OpenSTA's report_power."""
+    script = [f"read_liberty {liberty(corner)}", f"read_verilog {netlist}", "link_design sar_logic",
+              "create_clock -name clk -period 312.5 [get_ports clk]"]
+    if vcd:
+        script.append(f"read_vcd -scope {scope} {vcd}")
+    script += ["report_power", "exit"]
+    path = Path(folder) / "logic_power.tcl"
+    path.write_text("\n".join(script) + "\n")
+    run = subprocess.run(["sta", "-no_init", "-no_splash", str(path)], capture_output=True, text=True, timeout=600)
+    (Path(folder) / "logic_power.log").write_text(run.stdout + run.stderr)
+    return parse_report(run.stdout + run.stderr, run.returncode)
+
+
+def parse_report(text, returncode=0):
+    if returncode != 0 or re.search(r"(?m)^Error", text):
+        raise RunError("OpenSTA failed: " + text[-400:])
+    total = re.search(rf"(?m)^Total\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})", text)
+    if not total:
+        raise RunError("OpenSTA's report has no Total row")
+    internal, switching, leakage, whole = map(float, total.groups())
+    if abs(internal + switching + leakage - whole) > 0.02 * max(whole, 1e-12):
+        raise RunError("OpenSTA's Total row does not add up")
+    return whole, leakage
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("kind", choices=["pd_current", "power"])
+    args = parser.parse_args(argv)
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        corner, vdd = os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        print(f"error: {missing} is not set; run this as a signoff command bench", file=sys.stderr)
+        return 2
+    try:
+        gates = ROOT / "build/rtl/sar_logic.v"
+        if args.kind == "pd_current":
+            deck = write_deck(folder, "pd_current", header, netlist, ROOT / "build/rtl/sar_logic.vvp")
+            analog = run_ngspice(deck, "analog_pd_ua")
+            _, leakage = sta_power(folder, corner, gates)
+            logic = leakage / vdd * 1e6
+            print(f"analog_pd_ua = {analog:.4g}")
+            print(f"logic_leakage_ua = {logic:.4g}")
+            print(f"pd_current_ua = {analog + logic:.4g}")
+        else:
+            deck = write_deck(folder, "power", header, netlist, ROOT / "build/rtl/sar_logic_activity.vvp")
+            analog = run_ngspice(deck, "analog_power_uw")
+            vcd = folder / "activity.vcd"
+            if not vcd.exists():
+                raise RunError("the gate-level logic wrote no activity")
+            total, _ = sta_power(folder, corner, gates, vcd)
+            print(f"analog_power_uw = {analog:.4g}")
+            print(f"logic_power_uw = {total * 1e6:.4g}")
+            print(f"power_uw = {analog + total * 1e6:.4g}")
+    except (RunError, subprocess.TimeoutExpired) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
