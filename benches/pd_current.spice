@@ -2,6 +2,7 @@
 
 .param period=312.5n duty=0.5 rise=1n
 .param release=1 stop=4u
+.include macro_fixture.spice
 
 * INPUT
 * A full-scale differential input, so that leakage through the off switches is at its largest

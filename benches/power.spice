@@ -2,6 +2,7 @@
 
 .param period=312.5n duty=0.5 rise=1n
 .param release=1u stop=28.75u
+.include macro_fixture.spice
 
 * INPUT
 * A 1 kHz sine would barely move in 20 us, so a mid-scale step pattern keeps every bit switching.

@@ -19,7 +19,7 @@ xload tail tail 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58
 ctop vcm 0 6.2p
 
 .nodeset v(xdut.vn)=0.5 v(xdut.vp)={vdd-1.1} v(xdut.vgn)=1.4 v(xdut.x)=0.75
-+ v(xdut.vgp)=0.35 v(xdut.sense)=0 v(vcm)=0.75
++ v(xdut.vgp)=0.35 v(vcm)=0.75
 
 .control
 save i(vtail) v(vcm)
@@ -80,7 +80,11 @@ foreach case 0 1 2
   end
   let settle_us = settle*1e6
   let vcm_end = v(vcm)[length(time) - 1]
-  echo "$label: tail within 5% after $&settle_us us, vcm $&vcm_end V at the end"
+  if last ge length(time) - 1
+    echo "$label: tail never within 5% in the run, vcm $&vcm_end V at the end"
+  else
+    echo "$label: tail within 5% after $&settle_us us, vcm $&vcm_end V at the end"
+  end
   if settle gt $worst
     set worst = "$&settle"
   end

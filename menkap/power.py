@@ -27,9 +27,10 @@ def liberty(corner):
     return path
 
 
-def write_deck(folder, kind, header, netlist, logic):
+def write_deck(folder, kind, header, netlist, logic, bench_file=None, before=()):
     """The bench deck for ngspice: models, cells, the top cell run with the given logic, fixture and bench."""
     folder = Path(folder)
+    bench_file = bench_file or f"{kind}.spice"
     link = folder / "logic.vvp"
     link.unlink(missing_ok=True)
     link.symlink_to(logic)
@@ -39,18 +40,22 @@ def write_deck(folder, kind, header, netlist, logic):
         raise RunError("spice/menkap.spice has no single d_cosim model to point at the logic")
     (folder / "menkap.spice").write_text(top)
     fixture = re.sub(r"(?m)^\.include .*menkap\.spice\s*$", ".include menkap.spice", (ROOT / "benches/macro_fixture.spice").read_text())
-    bench = (ROOT / f"benches/{kind}.spice").read_text()
-    deck = [f"Menkap {kind.replace('_', ' ')}", f".include {header}", f".include {netlist}", bench, fixture, ".end", ""]
+    bench, count = re.subn(r"(?m)^\.include macro_fixture\.spice\s*$", lambda _: fixture, (ROOT / f"benches/{bench_file}").read_text())
+    if count != 1:
+        raise RunError(f"benches/{bench_file} does not include the macro fixture once")
+    deck = [f"Menkap {kind.replace('_', ' ')}", f".include {header}", f".include {netlist}", *before, bench, ".end", ""]
     path = folder / f"{kind}.sp"
     path.write_text("\n".join(deck))
     return path
 
 
-def run_ngspice(deck, figure):
+def run_ngspice(deck, figure=None):
     run = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True, timeout=1800)
     (deck.parent / "ngspice.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0 or re.search(r"(?m)^Error|error:", run.stdout + run.stderr):
         raise RunError(f"ngspice failed on {deck}, see ngspice.log")
+    if figure is None:
+        return None
     found = re.findall(rf"(?m)^{figure} = ({NUMBER})\s*$", run.stdout)
     if len(found) != 1:
         raise RunError(f"ngspice printed {len(found)} values of {figure}")

@@ -1,4 +1,4 @@
-// Real-number model of the Menkap DAC and comparator around the conversion control.
+// Real-number model of the Menkap capacitor DAC and comparator, in volts at the top plates.
 `timescale 1ns / 1ps
 
 module menkap_model #(
@@ -6,6 +6,8 @@ module menkap_model #(
 ) (
     input  logic        strobe,
     input  logic        sample,
+    input  logic        reset_top,
+    input  logic        drive,
     input  logic [10:0] dac_p,
     input  logic [10:0] dac_n,
     output logic        comp_p,
@@ -14,32 +16,57 @@ module menkap_model #(
 
 `include "menkap_weights.svh"
 
-    // Set by the testbench: input and circuit errors, all in LSB of the 10-bit code
-    real vin_lsb = 0.0;           // differential input, full scale is +-512
-    real weight_error [STEPS];    // each step's weight less its digital weight
-    real offset_lsb = 0.0;        // comparator offset
-    real noise_lsb = 0.0;         // comparator noise, rms
-    real settle_share = 0.0;      // share of the last move still missing at a decision
-
-    real held, level, last_level;
+    // CIRCUIT
+    // Each plate's share is the top-plate volts for one volt on that bottom plate, dummy last. Mismatch,
+    // bridge parasitics, stray coupling and top-plate attenuation all enter through these shares.
+    real plate_p [12];
+    real plate_n [12];
+    real vref = 1.2;
+    real offset_v = 0.0;          // comparator offset, referred to its input
+    real noise_v = 0.0;           // comparator noise, rms, referred to its input
+    real settle_share = 0.0;      // share of the last DAC move still missing at a strobe
     int  seed = SEED;
 
-    initial for (int step = 0; step < STEPS; step++) weight_error[step] = 0.0;
+    // INPUT
+    real vin_p = 0.0, vin_n = 0.0;  // differential halves about the input common mode
+
+    real held_p, held_n, level, last_level;
+
+    initial begin
+        for (int plate = 0; plate < 11; plate++) begin
+            plate_p[plate] = real'(WEIGHTS[8*plate +: 8]) / 512.0;
+            plate_n[plate] = plate_p[plate];
+        end
+        plate_p[11] = 1.0 / 512.0;
+        plate_n[11] = 1.0 / 512.0;
+        comp_p = 1'b0;
+        comp_n = 1'b1;
+        level = 0.0;
+        last_level = 0.0;
+    end
 
     // SAMPLING
-    always @(negedge sample) held = vin_lsb;
+    // The top plates open at the fall of reset_top, which fixes the charge of each half.
+    always @(negedge reset_top) begin
+        held_p = vin_p;
+        held_n = vin_n;
+    end
 
-    // DAC LEVEL
-    function automatic real dac_level(input logic [10:0] p, input logic [10:0] n);
-        real sum = 0.0;
-        for (int step = 0; step < STEPS; step++)
-            sum += (real'(p[step]) - real'(n[step])) * (real'(WEIGHTS[8*step +: 8]) + weight_error[step]);
-        return sum;
+    // TOP-PLATE DIFFERENCE
+    function automatic real difference();
+        real top_p = 0.0, top_n = 0.0;
+        for (int plate = 0; plate < 11; plate++) begin
+            top_p += plate_p[plate] * (vref * real'(dac_p[plate]) - held_p);
+            top_n += plate_n[plate] * (vref * real'(dac_n[plate]) - held_n);
+        end
+        top_p += plate_p[11] * (vref * real'(drive) - held_p);
+        top_n += plate_n[11] * (vref * real'(drive) - held_n);
+        return top_p - top_n;
     endfunction
 
-    always @(dac_p or dac_n) begin
+    always @(dac_p or dac_n or drive) begin
         last_level = level;
-        level = dac_level(dac_p, dac_n);
+        level = difference();
     end
 
     // DECISION
@@ -54,16 +81,9 @@ module menkap_model #(
 
     always @(posedge strobe) begin
         real seen;
-        seen = level - settle_share * (level - last_level) + offset_lsb + noise_lsb * gaussian();
-        comp_p <= seen > held;
-        comp_n <= !(seen > held);
-    end
-
-    initial begin
-        comp_p = 1'b0;
-        comp_n = 1'b1;
-        level = 0.0;
-        last_level = 0.0;
+        seen = level - settle_share * (level - last_level) + offset_v + noise_v * gaussian();
+        comp_p <= seen > 0.0;
+        comp_n <= !(seen > 0.0);
     end
 
 endmodule

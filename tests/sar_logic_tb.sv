@@ -5,6 +5,7 @@ module sar_logic_tb;
 
     localparam real PERIOD = 312.5;
     localparam real FULL_SCALE_LSB = 512.0;
+    localparam real LSB = 1.2 / 512.0;  // volts, with vref at 1.2 V
 
     logic clk = 1'b0, pd = 1'b1;
     logic comp_p, comp_n, sample, reset_top, strobe, drive, valid;
@@ -45,11 +46,13 @@ module sar_logic_tb;
     endfunction
 
     // ONE CONVERSION
+    // Random inputs sit 0.005 LSB off the code edges, where a tie would leave the code to rounding.
     // The input is set before the sampling instant and judged at the next valid.
     task automatic convert(input real vin, input real shift, input int slack, input string name);
         int want;
         @(posedge reset_top);
-        model.vin_lsb = vin;
+        model.vin_p = vin * LSB / 2.0;
+        model.vin_n = -vin * LSB / 2.0;
         @(posedge valid);
         #1;
         want = ideal_code(vin - shift);
@@ -100,19 +103,19 @@ module sar_logic_tb;
         // Ideal comparator
         foreach (inputs[i]) convert(inputs[i], 0.0, 0, "ideal");
         for (int k = 0; k < 200; k++)
-            convert((real'($urandom(seed) % 102400) / 100.0) - 512.0, 0.0, 0, "ideal random");
+            convert((real'($urandom(seed) % 102400) / 100.0) - 512.0 + 0.005, 0.0, 0, "ideal random");
 
         // Settling errors inside the redundancy leave at most the last steps' LSB
         model.settle_share = 0.15;
         for (int k = 0; k < 100; k++)
-            convert((real'($urandom(seed) % 102200) / 100.0) - 511.0, 0.0, 1, "settling");
+            convert((real'($urandom(seed) % 102200) / 100.0) - 511.0 + 0.005, 0.0, 1, "settling");
         model.settle_share = 0.0;
 
         // Comparator offset shifts the code by the same amount
-        model.offset_lsb = 3.0;
+        model.offset_v = 3.0 * LSB;
         for (int k = 0; k < 50; k++)
-            convert((real'($urandom(seed) % 100000) / 100.0) - 500.0, 3.0, 0, "offset");
-        model.offset_lsb = 0.0;
+            convert((real'($urandom(seed) % 100000) / 100.0) - 500.0 + 0.005, 3.0, 0, "offset");
+        model.offset_v = 0.0;
 
         $display("conversions = %0d", conversions);
         $display("overlaps = %0d", overlaps);

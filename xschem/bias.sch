@@ -11,16 +11,16 @@ T {POWER-DOWN} -40 -160 0 0 0.5 0.5 {}
 T {0.5 uA per branch, L=4 for matching} 60 -1060 0 0 0.2 0.2 {}
 T {four units give 2 uA} 660 -1060 0 0 0.2 0.2 {}
 T {weak-inversion unit} 60 -860 0 0 0.2 0.2 {}
-T {eight units, ln(8) sets the PTAT drop} 360 -860 0 0 0.2 0.2 {}
-T {six 49 um segments, about 140 kohm for 0.5 uA} -40 -540 0 0 0.2 0.2 {}
+T {lvt, four units: the Vt step flattens corners} 360 -860 0 0 0.2 0.2 {}
+T {six 100 um segments, about 280 kohm for 0.5 uA} -40 -540 0 0 0.2 0.2 {}
 T {one unit feeds the replica} 1060 -1060 0 0 0.2 0.2 {}
-T {replica of M11, one quarter} 1060 -860 0 0 0.2 0.2 {}
-T {W/L 1/16 sits near zero TC at 0.75 V} 1060 -660 0 0 0.2 0.2 {}
-T {replica of M12, one eighth} 1360 -860 0 0 0.2 0.2 {}
+T {replica of M11, one third} 1060 -860 0 0 0.2 0.2 {}
+T {W/L 1/20 sits near zero TC at 0.75 V} 1060 -660 0 0 0.2 0.2 {}
+T {replica of M12, one sixth} 1360 -860 0 0 0.2 0.2 {}
 T {half of M1, 0.25 uA} 1360 -660 0 0 0.2 0.2 {}
 T {sources the wake charge} 1660 -1060 0 0 0.2 0.2 {}
 T {lvt, sinks the top-plate charge} 1660 -860 0 0 0.2 0.2 {}
-T {3.6 pF vcm decoupling} 1940 -1060 0 0 0.2 0.2 {}
+T {2.5 pF: small enough to settle in 600 ns} 1940 -1060 0 0 0.2 0.2 {}
 T {holds vgp against M12 gate coupling} 1940 -860 0 0 0.2 0.2 {}
 T {off in power-down} 60 -360 0 0 0.2 0.2 {}
 T {long, off once vgn is up} 360 -360 0 0 0.2 0.2 {}
@@ -28,8 +28,14 @@ T {same as M1, outruns M14} 660 -360 0 0 0.2 0.2 {}
 T {pulls vp toward vn until the core runs} 960 -360 0 0 0.2 0.2 {}
 T {sense clamp, minimum size} 1260 -360 0 0 0.2 0.2 {}
 T {pd inverter, minimum size} 60 -60 0 0 0.2 0.2 {}
-T {clamps, minimum size} 360 -60 0 0 0.2 0.2 {}
-T {wide to empty the decoupling} 1560 140 0 0 0.2 0.2 {}
+T {pd inverter, minimum size} 60 140 0 0 0.2 0.2 {}
+T {holds vp at VDD} 360 -60 0 0 0.2 0.2 {}
+T {holds vn at VSS} 360 140 0 0 0.2 0.2 {}
+T {turns M11 off} 660 140 0 0 0.2 0.2 {}
+T {empties the replica} 960 140 0 0 0.2 0.2 {}
+T {turns M12 off} 1260 140 0 0 0.2 0.2 {}
+T {holds the comparator tail off} 1860 140 0 0 0.2 0.2 {}
+T {wide, empties the decoupling} 1560 140 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -300 -1300 0 0 {name=p1 lab=pd}
 C {devices/opin.sym} -100 -1300 0 0 {name=p2 lab=ibias}
 C {devices/opin.sym} -100 -1260 0 0 {name=p3 lab=vcm}
@@ -107,10 +113,10 @@ C {devices/lab_pin.sym} 20 -830 0 1 {name=l13 lab=vn}
 C {devices/lab_pin.sym} -20 -800 0 0 {name=l14 lab=vn}
 C {devices/lab_pin.sym} 20 -770 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 20 -800 0 1 {name=l16 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -800 0 0 {name=M2
-W=40
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -800 0 0 {name=M2
+W=20
 L=1
-nf=8
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -118,7 +124,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 320 -830 0 1 {name=l17 lab=vp}
@@ -127,7 +133,7 @@ C {devices/lab_pin.sym} 320 -770 0 1 {name=l19 lab=rs}
 C {devices/lab_pin.sym} 320 -800 0 1 {name=l20 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 0 -600 0 0 {name=R1
 W=0.69
-L=49
+L=100
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -136,7 +142,7 @@ C {devices/lab_pin.sym} 0 -570 0 1 {name=l22 lab=r1}
 C {devices/lab_pin.sym} -20 -600 0 0 {name=l23 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 150 -600 0 0 {name=R2
 W=0.69
-L=49
+L=100
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -145,7 +151,7 @@ C {devices/lab_pin.sym} 150 -570 0 1 {name=l25 lab=r2}
 C {devices/lab_pin.sym} 130 -600 0 0 {name=l26 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 300 -600 0 0 {name=R3
 W=0.69
-L=49
+L=100
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -154,7 +160,7 @@ C {devices/lab_pin.sym} 300 -570 0 1 {name=l28 lab=r3}
 C {devices/lab_pin.sym} 280 -600 0 0 {name=l29 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 450 -600 0 0 {name=R4
 W=0.69
-L=49
+L=100
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -163,7 +169,7 @@ C {devices/lab_pin.sym} 450 -570 0 1 {name=l31 lab=r4}
 C {devices/lab_pin.sym} 430 -600 0 0 {name=l32 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 600 -600 0 0 {name=R5
 W=0.69
-L=49
+L=100
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -172,7 +178,7 @@ C {devices/lab_pin.sym} 600 -570 0 1 {name=l34 lab=r5}
 C {devices/lab_pin.sym} 580 -600 0 0 {name=l35 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 750 -600 0 0 {name=R6
 W=0.69
-L=49
+L=100
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -217,7 +223,7 @@ C {devices/lab_pin.sym} 1020 -770 0 1 {name=l45 lab=x}
 C {devices/lab_pin.sym} 1020 -800 0 1 {name=l46 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -600 0 0 {name=M8
 W=0.5
-L=8
+L=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -270,9 +276,9 @@ C {devices/lab_pin.sym} 1280 -600 0 0 {name=l56 lab=vn}
 C {devices/lab_pin.sym} 1320 -570 0 1 {name=l57 lab=VSS}
 C {devices/lab_pin.sym} 1320 -600 0 1 {name=l58 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -1000 0 0 {name=M11
-W=16
+W=12
 L=1
-nf=4
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -288,9 +294,9 @@ C {devices/lab_pin.sym} 1580 -1000 0 0 {name=l60 lab=vgn}
 C {devices/lab_pin.sym} 1620 -970 0 1 {name=l61 lab=vcm}
 C {devices/lab_pin.sym} 1620 -1000 0 1 {name=l62 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -800 0 0 {name=M12
-W=16
+W=12
 L=0.5
-nf=8
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -305,10 +311,10 @@ C {devices/lab_pin.sym} 1620 -830 0 1 {name=l63 lab=vcm}
 C {devices/lab_pin.sym} 1580 -800 0 0 {name=l64 lab=vgp}
 C {devices/lab_pin.sym} 1620 -770 0 1 {name=l65 lab=VSS}
 C {devices/lab_pin.sym} 1620 -800 0 1 {name=l66 lab=vcm}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 -1000 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 -1000 0 0 {name=C1 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1900 -1030 0 1 {name=l67 lab=vcm}
 C {devices/lab_pin.sym} 1900 -970 0 1 {name=l68 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2050 -1000 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2050 -1000 0 0 {name=C2 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2050 -1030 0 1 {name=l69 lab=vcm}
 C {devices/lab_pin.sym} 2050 -970 0 1 {name=l70 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 -800 0 0 {name=C3 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
