@@ -12,6 +12,7 @@ import numpy as np
 
 from . import codes as code_tools
 from . import spectrum
+from . import weights
 from .power import NUMBER, RunError, run_ngspice, write_deck
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -86,22 +87,22 @@ def plate_shares(network, side):
     """Top-plate volts for one volt on each bottom plate of one half (12 plates, dummy last)."""
     top, bridge = f"top_{side}", f"bridge_{side}"
     plates = [f"bp_{side}[{index}]" for index in range(12)]
-    inner = [top, bridge]
-    node = np.zeros((2, 2))
-    drive = np.zeros((2, 12))
+    to_top, to_bridge = np.zeros(12), np.zeros(12)
+    ground = {top: 0.0, bridge: 0.0}
+    coupling = 0.0
     for a, b, farads in network:
         for here, there in ((a, b), (b, a)):
-            if here not in inner:
-                continue
-            row = inner.index(here)
-            node[row, row] += farads
-            if there in inner:
-                node[row, inner.index(there)] -= farads
-            elif there in plates:
-                drive[row, plates.index(there)] += farads
-    if not np.all(drive.sum(axis=0) > 0):
+            if here in plates and there == top:
+                to_top[plates.index(here)] += farads
+            elif here in plates and there == bridge:
+                to_bridge[plates.index(here)] += farads
+            elif here in ground and there not in ground and there not in plates:
+                ground[here] += farads
+        if {a, b} == {top, bridge}:
+            coupling += farads
+    if not np.all(to_top + to_bridge > 0):
         raise RunError(f"a bottom plate of the {side} half has no capacitor")
-    return np.linalg.solve(node, drive)[0]
+    return weights.top_shares(to_top, to_bridge, coupling, ground[top], ground[bridge])
 
 
 def ratio_from_shares(shares, array):

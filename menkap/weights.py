@@ -156,19 +156,23 @@ def neutral_mask(array):
     return best[1]
 
 
-def network_weights(to_top, to_bridge, bridge, top_ground=0.0, bridge_ground=0.0, bridge_top=0.0):
-    """Weight of every bottom plate, in LSB, from a capacitance network of one half.
+def top_shares(to_top, to_bridge, bridge, top_ground=0.0, bridge_ground=0.0, bridge_top=0.0):
+    """Top-plate volts for one volt on each bottom plate of one half.
 
     to_top[i] and to_bridge[i] are the capacitances from bottom plate i to the MSB top plate and to the
-    bridge node (in units). The rest are the bridge, the parasitics of both nodes to ground and the coupling
-    between them. Weights are scaled so that the ideal array's sum is 512.
+    bridge node. The rest are the bridge, the parasitics of both nodes to ground and the coupling
+    between them, in the same unit.
     """
     to_top, to_bridge = np.asarray(to_top, float), np.asarray(to_bridge, float)
     coupling = bridge + bridge_top
     node = np.array([[to_top.sum() + top_ground + coupling, -coupling],
                      [-coupling, to_bridge.sum() + bridge_ground + coupling]])
-    drive = np.vstack([to_top, to_bridge])
-    top_step = np.linalg.solve(node, drive)[0]  # top-plate volts for one volt on each bottom plate
+    return np.linalg.solve(node, np.vstack([to_top, to_bridge]))[0]
+
+
+def network_weights(to_top, to_bridge, bridge, top_ground=0.0, bridge_ground=0.0, bridge_top=0.0):
+    """Weight of every bottom plate in LSB, scaled so that the weights of the network sum to 512."""
+    top_step = top_shares(to_top, to_bridge, bridge, top_ground, bridge_ground, bridge_top)
     return top_step / top_step.sum() * FULL_SCALE
 
 
