@@ -156,6 +156,20 @@ def neutral_mask(array):
     return best[1]
 
 
+def common_mode_path(array, mask=None):
+    """Bottom-plate common-mode shift after each decision, in LSB of the differential code.
+
+    A step that leaves a GND neutral raises one plate of the pair to VREF, and one that leaves a VREF
+    neutral drops one plate to GND, so the common mode moves by half the weight either way.
+    """
+    mask = neutral_mask(array) if mask is None else mask
+    path, level = [], 0.0
+    for weight, high in zip(array.weights(), mask):
+        level += -weight / 2 if high else weight / 2
+        path.append(level)
+    return path
+
+
 def top_shares(to_top, to_bridge, bridge, top_ground=0.0, bridge_ground=0.0, bridge_top=0.0):
     """Top-plate volts for one volt on each bottom plate of one half.
 
@@ -245,6 +259,8 @@ def main(argv=None):
     print(f"chosen: msb {chosen.msb} lsb {chosen.lsb} bridge {chosen.bridge}")
     for row in table(chosen):
         print("  step {step:2d} {side} {units:2d} units  W {weight:3d}  r {redundancy:3d}  neutral {neutral}".format(**row))
+    path = common_mode_path(chosen)
+    print(f"top-plate common mode moves from {min(path):+.1f} to {max(path):+.1f} LSB during the search")
     ratio = effective_ratio(chosen, args.cpb, args.cbp)
     print(f"R with Cpb {args.cpb} and Cbp {args.cbp} units: {ratio:.4f} (error {ratio - float(chosen.ratio):+.4f})")
     if args.svh and args.json:

@@ -4,6 +4,8 @@ import json
 import sys
 from pathlib import Path
 
+from xschem_symbol import box_symbol, schematic_pins
+
 ROOT = Path(__file__).resolve().parents[1]
 UNIT = "W=4 L=4 MF=1"  # 4 um x 4 um unit, about 34.4 fF
 PITCH_X, PITCH_Y = 60, 120
@@ -47,7 +49,9 @@ def schematic(array):
 def main(argv):
     array = json.loads((ROOT / "menkap/weights.json").read_text())
     out = Path(argv[1]) if len(argv) > 1 else ROOT / "xschem/cdac.sch"
-    out.write_text(schematic(array))
+    text = schematic(array)
+    out.write_text(text)
+    out.with_suffix(".sym").write_text(box_symbol("cdac", schematic_pins(text), "scripts/gen_cdac_sch.py"))
     return 0
 
 

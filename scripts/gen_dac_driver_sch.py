@@ -4,6 +4,8 @@ import json
 import sys
 from pathlib import Path
 
+from xschem_symbol import box_symbol, schematic_pins
+
 ROOT = Path(__file__).resolve().parents[1]
 JUNCTIONS = ("ad=\"'int((nf+1)/2) * W/nf * 0.29'\" pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\" "
              "as=\"'int((nf+2)/2) * W/nf * 0.29'\" ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\" "
@@ -69,7 +71,9 @@ def schematic(array):
 def main(argv):
     array = json.loads((ROOT / "menkap/weights.json").read_text())
     out = Path(argv[1]) if len(argv) > 1 else ROOT / "xschem/dac_driver.sch"
-    out.write_text(schematic(array))
+    text = schematic(array)
+    out.write_text(text)
+    out.with_suffix(".sym").write_text(box_symbol("dac_driver", schematic_pins(text), "scripts/gen_dac_driver_sch.py"))
     return 0
 
 

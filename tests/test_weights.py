@@ -82,6 +82,22 @@ def test_neutral_mask_splits_the_weight_in_half():
         assert mask[0] is False
 
 
+def test_common_mode_stays_in_the_comparator_range():
+    # The plan's first cut peaks at +120 LSB (about +0.28 V) after its first decision
+    assert max(wt.common_mode_path(wt.FIRST_CUT)) == 120
+    path = wt.common_mode_path(wt.search()[0])
+    volts = [level * 1.2 / 512 for level in path]
+    assert max(volts) < 0.35 and min(volts) > -0.1
+    assert path[0] == max(path) and abs(path[-1]) <= 1
+
+
+def test_common_mode_path_follows_the_mask():
+    array = wt.Array([2], [1], 1, name="tiny")
+    weights = [float(w) for w in array.weights()]
+    assert wt.common_mode_path(array, [False, True]) == [weights[0] / 2, weights[0] / 2 - weights[1] / 2]
+    assert wt.common_mode_path(array, [True, False]) == [-weights[0] / 2, -weights[0] / 2 + weights[1] / 2]
+
+
 def test_generated_files_are_current(tmp_path):
     svh, data = tmp_path / "w.svh", tmp_path / "w.json"
     assert wt.main(["--list", "0", "--svh", str(svh), "--json", str(data)]) == 0
