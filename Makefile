@@ -7,7 +7,7 @@ CORNER ?= tt
 FIN ?= 1000
 PYTHON ?= python3
 
-.PHONY: all netlists rtl generated test convert wake noise cdac model sndr datasheet signoff clean logic-bench check
+.PHONY: all netlists rtl generated test convert wake noise model sndr signoff clean logic-bench check
 
 all: netlists rtl
 
@@ -49,6 +49,12 @@ wake: all
 
 noise: all
 	signoff sim $(CONFIG) comp_noise --corner $(CORNER)
+
+model: all
+	signoff sim $(CONFIG) linearity --corner $(CORNER)
+
+sndr: all
+	MENKAP_FIN=$(FIN) signoff sim $(CONFIG) sndr --corner $(CORNER)
 
 signoff: all
 	signoff run $(CONFIG)

@@ -179,7 +179,7 @@ def main(argv=None):
         vvp = compile_model(folder)
 
         if args.kind == "sndr":
-            cycles, frequency, inputs = sine(vref)
+            cycles, frequency, inputs = sine(vref, frequency=float(os.environ.get("MENKAP_FIN", "1000")))
             results = []
             for draw in range(DRAWS):
                 rng = np.random.default_rng(1000 + draw)
