@@ -1,0 +1,46 @@
+Comparator offset on a slow differential ramp, strobed at 3.2 MHz, one mismatch sample a run
+
+* SUPPLIES AND BIAS
+vsupply vdd 0 {vdd}
+vlogic vdd_logic 0 {vdd}
+ibias vdd ibias 2u
+
+* INPUTS
+* The differential input ramps from -20 mV to +20 mV in 20 us about vcm = 0.75 V: 0.625 mV between
+* decisions. Each input is a top plate, about 1.5 pF, here fed through 10 kohm so that each
+* decision's kickback has died out (15 ns) long before the next.
+vrampp rampp 0 pwl(0 0.74 0.5u 0.74 20.5u 0.76 22u 0.76)
+vrampn rampn 0 pwl(0 0.76 0.5u 0.76 20.5u 0.74 22u 0.74)
+rinp rampp inp 10k
+rinn rampn inn 10k
+ctopp inp 0 1.5p
+ctopn inn 0 1.5p
+
+* STROBE
+* 3.2 MHz, high to decide, from the logic through a kit buffer with 1 ns edges behind 100 ohm.
+vstrobe strobe_src 0 pulse(0 {vdd} 0.3u 1n 1n 155.25n 312.5n)
+rstrobe strobe_src strobe_in 100
+xbstrobe strobe_in 0 0 vdd_logic vdd_logic strobe sky130_fd_sc_hd__buf_2
+
+* COMPARATOR AND ITS LOADS
+* Each output drives a kit inverter, as in the top cell.
+xdut inp inn strobe ibias outp outn vdd 0 comparator
+xloadp outp 0 0 vdd_logic vdd_logic outp_b sky130_fd_sc_hd__inv_1
+xloadn outn 0 0 vdd_logic vdd_logic outn_b sky130_fd_sc_hd__inv_1
+
+.control
+save v(vdd) v(inp) v(inn) v(outp) v(outn) v(strobe) v(rampp) v(rampn)
+tran 1n 21u
+let supply = vecmax(v(vdd))
+* The first decision is at 0.3 us, with the input 20 mV low, so outp is low from then on until the
+* input passes the offset. A comparator that never flips leaves the measure empty and the run fails.
+meas tran flip when v(outp)=$&supply/2 rise=1 td=0.5u
+* The decision that flipped came at the last rising strobe before the output rose.
+let decided = 0.3u + floor((flip - 0.3u)/312.5n)*312.5n
+meas tran vp find v(rampp) at=$&decided
+meas tran vn find v(rampn) at=$&decided
+* The decision just before it saw 0.625 mV less: the threshold is taken half a step below.
+let offset_mv = (vp - vn)*1e3 - 0.3125
+echo "offset_mv = $&offset_mv"
+.endc
+.end
