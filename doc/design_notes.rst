@@ -36,3 +36,35 @@ Benches
   power-down decks compute their averages from ``let`` vectors instead.
 - The first flow constraint applied the 1 ns clock uncertainty to hold as well, so the fast
   corner failed hold. Setup and hold uncertainty are now set apart (1.0 ns and 0.05 ns).
+
+Comparator
+----------
+
+- The first comparator showed about 3 mV of hysteresis on the offset ramp: -3.8 mV ramping up and
+  +2.0 mV ramping down with no mismatch. The SR latch's NAND inputs hung straight on the StrongARM
+  outputs, and a NAND gate's input capacitance depends on the state that the latch holds, so each
+  decision loaded the two outputs unequally for the next. Each StrongARM output now drives two
+  minimum inverters before the SR latch, the same load whatever the latch holds. With ideal
+  buffers in their place the hysteresis fell to about 1 mV, which pointed at the next cause.
+- With the buffers in, the latch decided against its input: with +17 mV in (110 mV across the
+  preamplifier outputs) the wrong side fell. The clocked tail (2 um, L = 0.15 um) emptied both
+  x nodes in well under a nanosecond, and the falling x node kicked the opposite output through
+  the cross-coupled device's gate-source capacitance before conduction on its own side could
+  act. A weak tail (0.5 um, L = 0.5 um) and a wider cross-coupled NMOS pair (2 um) let the input
+  pair's current difference set the race: hysteresis 0.09 mV, and 30 mismatch samples gave
+  3-sigma bounds of -7.3 and +8.5 mV at tt (``signoff sim signoff/menkap.toml comp_offset
+  --corner tt``, schematic).
+- The offset deck measured against ``v(vdd)`` without saving it, so every run failed its first
+  measure. The deck now saves the supply.
+
+Sampling switch
+---------------
+
+- The switch bench printed a stress of 2.18 V at tt: at the start of hold the gate pull-down's
+  cascode saw the boosted gate (about 2.9 V) on its drain while a strong pull-down had already
+  taken its source to ground. A wide cascode (4 um) and a weak pull-down (0.42 um) keep the
+  cascode node near VDD - Vt as the gate falls (1.83 V across it). The stress still printed is
+  at the edges: the bootstrap's base node dips to -0.19 V as the boost capacitor shares its charge
+  with the switch gates at the start of tracking, and the input 10% beyond full scale lies 60 mV
+  below VSS (``signoff sim signoff/menkap.toml sample_switch --corner tt``: stress_v = 1.99 V,
+  schematic). It is listed as unmet.
