@@ -42,5 +42,12 @@ meas tran vn find v(rampn) at=$&decided
 * The decision just before it saw 0.625 mV less: the threshold is taken half a step below.
 let offset_mv = (vp - vn)*1e3 - 0.3125
 echo "offset_mv = $&offset_mv"
+* Decision time, from the buffered strobe's rise to outp's, at the decision that flipped. Its input
+* was within one 0.625 mV step of the threshold, less than the 1.17 mV of half an LSB, so it decides
+* no faster than the plan's case of half an LSB.
+let before = decided - 10n
+meas tran strobed when v(strobe)=$&supply/2 rise=1 td=$&before
+let decide_ns = (flip - strobed)*1e9
+echo "decide_ns = $&decide_ns"
 .endc
 .end

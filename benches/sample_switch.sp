@@ -9,10 +9,12 @@ vreference vref_src 0 {vref}
 rreference vref_src vref 200
 
 * COMMON MODE
-* 0.75 V behind 300 ohm and 2.5 pF stands in for the bias cell's vcm buffer.
-vcommon vcm_src 0 0.75
-rcommon vcm_src vcm 300
-ccommon vcm 0 2.5p
+* The bias cell drives vcm, as in the top cell, so that the charge that the plates' kick pushes through
+* the reset switches lands on its real buffer. Its ibias feeds the comparator, which loads the top
+* plates with its input pair; the comparator's strobe stays low.
+vbias vdd_bias 0 {vdd}
+xbias 0 ibias vcm vdd_bias 0 bias
+xcomp topp topn 0 ibias outp outn vdd_bias 0 comparator
 
 * INPUT
 * Full scale plus 10%, alternating sign. Each change comes during the conversion, so the held
@@ -24,11 +26,14 @@ rsourcen srcn vinn 1k
 
 * CONTROLS
 * Conversions start at 0.3, 5.3 and 10.3 us. The drivers hold the plates between conversions at
-* the level opposite to the next sample.
+* the level opposite to the next sample, while reset_top holds the top plates at vcm: the state at the
+* end of a conversion of the opposite full scale. Each sample then kicks the top plates by about
+* 0.8 V, the most that a step from one channel to the next can give.
 vsample sample_src 0 pwl(0 0 0.3u 0 0.301u {vdd} 1.08125u {vdd} 1.08225u 0
 + 5.3u 0 5.301u {vdd} 6.08125u {vdd} 6.08225u 0 10.3u 0 10.301u {vdd} 11.08125u {vdd} 11.08225u 0)
-vreset reset_src 0 pwl(0 0 0.3u 0 0.301u {vdd} 0.925u {vdd} 0.926u 0
-+ 5.3u 0 5.301u {vdd} 5.925u {vdd} 5.926u 0 10.3u 0 10.301u {vdd} 10.925u {vdd} 10.926u 0)
+vreset reset_src 0 pwl(0 {vdd} 0.2u {vdd} 0.201u 0 0.3u 0 0.301u {vdd} 0.925u {vdd} 0.926u 0
++ 1.3u 0 1.301u {vdd} 4.9u {vdd} 4.901u 0 5.3u 0 5.301u {vdd} 5.925u {vdd} 5.926u 0
++ 6.3u 0 6.301u {vdd} 9.9u {vdd} 9.901u 0 10.3u 0 10.301u {vdd} 10.925u {vdd} 10.926u 0)
 vdrive drive_src 0 pwl(0 {vdd} 0.14375u {vdd} 0.14475u 0 1.2375u 0 1.2385u {vdd}
 + 5.14375u {vdd} 5.14475u 0 6.2375u 0 6.2385u {vdd} 10.14375u {vdd} 10.14475u 0)
 vlevelp levelp_src 0 pwl(0 0 1.2u 0 1.201u {vdd} 6.2u {vdd} 6.201u 0)
@@ -72,8 +77,10 @@ let supply = vecmax(v(vdd_sw))
 
 * SETTLING AT THE SAMPLING INSTANT
 * Each plate holds its bottom-plate voltage less the top plate (or the bridge node for steps 6 to 11).
+* reset_top falls six times: at 0.2 us, at the three sampling instants (its second, fourth and sixth
+* falls), and after each of the first two conversions' plates have moved.
 let settle = 0
-foreach k 1 2 3
+foreach k 2 4 6
   meas tran sampled when v(rst)=$&supply/2 fall=$k
   meas tran sp find v(srcp) at=$&sampled
   meas tran sn find v(srcn) at=$&sampled

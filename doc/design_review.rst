@@ -60,12 +60,14 @@ First review
    * - No circuit fault moved a model figure, and two long runs were missing from the CPU count.
      - Minor
      - A bridge one unit short, caught by the sndr row.
-     - Open: comes with the model's sndr command.
+     - Open: the sndr command runs (20 draws), but the bridge-short fault is not written yet
+       (``model_fault`` in ``signoff/pending``).
    * - The SNDR budget left out the top-plate attenuation of comparator noise.
      - Minor
      - The budget refers noise through the attenuation and takes mismatch at the second worst
        of 20 draws.
-     - Open: comes with the model's sndr command.
+     - The sndr row: the model adds the comparator's noise at the top plates, after the
+       attenuation of the capacitor network, and prints the second lowest of 20 seeded draws.
 
 Second review
 -------------
@@ -94,3 +96,9 @@ Second review
 
 Recorded runs
 -------------
+
+Dead converter (first review, third finding). In a copy of the project with
+``tests/faults/bias_held_off.patch`` applied, which ties the bias cell's PD input to VDD,
+``make all`` and then ``signoff sim signoff/menkap.toml wake --corner tt`` (2026-12-24, schematic)
+gave the codes 615, 1023, 0, 0 and 1023 for the ideal codes 768, 85, 597, 960 and 298, and printed
+``wake_us = 28``: the length of the run after PD release. The wake row fails it.

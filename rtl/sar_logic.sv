@@ -101,6 +101,10 @@ module sar_logic (
 
     // SEARCH
     // Decision j comes from the strobe of cycle j + 2 and is read at the next rising edge.
+    // In power-down every plate is at GND. The wake cycles set the plates neutral, half at VREF by
+    // weight, as a conversion leaves them: the first sample then kicks the top plates no further than
+    // any later one. From all plates at GND, a sample lifts both top plates together, and at 1.62 V
+    // their reset switches could not bring them back to vcm in time.
     logic [STEPS-1:0] plus;
     logic             up;
 
@@ -111,7 +115,7 @@ module sar_logic (
             dac_p <= '0;
             dac_n <= '0;
             plus  <= '0;
-        end else if (converting && cycle == 4'd2) begin
+        end else if (!converting || cycle == 4'd2) begin
             dac_p <= NEUTRAL_HIGH;
             dac_n <= NEUTRAL_HIGH;
         end else if (converting && cycle >= 4'd3 && cycle <= 4'd13) begin

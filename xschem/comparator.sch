@@ -20,12 +20,12 @@ T {cross-coupled pair} 1560 -1060 0 0 0.2 0.2 {}
 T {same as M15} 1860 -1060 0 0 0.2 0.2 {}
 T {precharge} 2160 -1060 0 0 0.2 0.2 {}
 T {precharge} 1260 -860 0 0 0.2 0.2 {}
-T {cross-coupled pair, 2 um: conduction outruns the Cgs kick from the far x node} 1560 -860 0 0 0.2 0.2 {}
+T {cross-coupled pair, 1 um: small Cgs, so the falling x node kicks the far output little} 1560 -860 0 0 0.2 0.2 {}
 T {same as M11} 1860 -860 0 0 0.2 0.2 {}
 T {precharge} 2160 -860 0 0 0.2 0.2 {}
 T {1 um^2 for offset} 1560 -660 0 0 0.2 0.2 {}
 T {same as M9} 1860 -660 0 0 0.2 0.2 {}
-T {clocked tail, weak: the x nodes fall over about 1 ns, so the input pair, not coupling, sets the race} 1710 -460 0 0 0.2 0.2 {}
+T {clocked tail, weak (L = 1): the x nodes fall slowly, so the input pair, not Cgs kick, sets the race} 1710 -460 0 0 0.2 0.2 {}
 T {NAND, minimum size} 60 -360 0 0 0.2 0.2 {}
 T {NAND, minimum size} 360 -360 0 0 0.2 0.2 {}
 T {NAND, minimum size} 60 -160 0 0 0.2 0.2 {}
@@ -289,7 +289,7 @@ C {devices/lab_pin.sym} 1180 -800 0 0 {name=l50 lab=strobe}
 C {devices/lab_pin.sym} 1220 -770 0 1 {name=l51 lab=xa}
 C {devices/lab_pin.sym} 1220 -800 0 1 {name=l52 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 -800 0 0 {name=M11
-W=2
+W=1
 L=0.15
 nf=1
 mult=1
@@ -307,7 +307,7 @@ C {devices/lab_pin.sym} 1480 -800 0 0 {name=l54 lab=lb}
 C {devices/lab_pin.sym} 1520 -770 0 1 {name=l55 lab=xa}
 C {devices/lab_pin.sym} 1520 -800 0 1 {name=l56 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -800 0 0 {name=M12
-W=2
+W=1
 L=0.15
 nf=1
 mult=1
@@ -379,8 +379,8 @@ C {devices/lab_pin.sym} 1780 -600 0 0 {name=l70 lab=om}
 C {devices/lab_pin.sym} 1820 -570 0 1 {name=l71 lab=ltail}
 C {devices/lab_pin.sym} 1820 -600 0 1 {name=l72 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1650 -400 0 0 {name=M19
-W=0.5
-L=0.5
+W=0.42
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
