@@ -16,6 +16,7 @@ generated:
 	$(PYTHON) -m menkap.weights --list 0 --svh rtl/menkap_weights.svh --json menkap/weights.json
 	$(PYTHON) scripts/gen_cdac_sch.py
 	$(PYTHON) scripts/gen_dac_driver_sch.py
+	$(PYTHON) scripts/gen_sample_switch_sch.py
 
 # NETLISTS
 netlists: $(CELLS:%=build/xschem/%.spice)

@@ -1,12 +1,9 @@
 """Types out xschem/cdac.sch, one cap_mim_m3_1 instance for every unit of the split array."""
 
-import json
 import sys
-from pathlib import Path
 
-from xschem_symbol import box_symbol, schematic_pins
+from xschem_symbol import write_generated
 
-ROOT = Path(__file__).resolve().parents[1]
 UNIT = "W=4 L=4 MF=1"  # 4 um x 4 um unit, about 34.4 fF
 PITCH_X, PITCH_Y = 60, 120
 
@@ -47,12 +44,7 @@ def schematic(array):
 
 
 def main(argv):
-    array = json.loads((ROOT / "menkap/weights.json").read_text())
-    out = Path(argv[1]) if len(argv) > 1 else ROOT / "xschem/cdac.sch"
-    text = schematic(array)
-    out.write_text(text)
-    out.with_suffix(".sym").write_text(box_symbol("cdac", schematic_pins(text), "scripts/gen_cdac_sch.py"))
-    return 0
+    return write_generated("cdac", schematic, argv)
 
 
 if __name__ == "__main__":

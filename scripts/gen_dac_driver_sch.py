@@ -1,12 +1,9 @@
 """Types out xschem/dac_driver.sch: a tri-state inverter from VREF for every bottom plate."""
 
-import json
 import sys
-from pathlib import Path
 
-from xschem_symbol import box_symbol, schematic_pins
+from xschem_symbol import write_generated
 
-ROOT = Path(__file__).resolve().parents[1]
 JUNCTIONS = ("ad=\"'int((nf+1)/2) * W/nf * 0.29'\" pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\" "
              "as=\"'int((nf+2)/2) * W/nf * 0.29'\" ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\" "
              "nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\" sa=0 sb=0 sd=0")
@@ -69,12 +66,7 @@ def schematic(array):
 
 
 def main(argv):
-    array = json.loads((ROOT / "menkap/weights.json").read_text())
-    out = Path(argv[1]) if len(argv) > 1 else ROOT / "xschem/dac_driver.sch"
-    text = schematic(array)
-    out.write_text(text)
-    out.with_suffix(".sym").write_text(box_symbol("dac_driver", schematic_pins(text), "scripts/gen_dac_driver_sch.py"))
-    return 0
+    return write_generated("dac_driver", schematic, argv)
 
 
 if __name__ == "__main__":

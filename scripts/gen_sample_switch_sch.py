@@ -1,12 +1,9 @@
 """Types out xschem/sample_switch.sch and its symbol: a bootstrapped NMOS switch for every bottom plate."""
 
-import json
 import sys
-from pathlib import Path
 
-from xschem_symbol import box_symbol, schematic_pins
+from xschem_symbol import write_generated
 
-ROOT = Path(__file__).resolve().parents[1]
 JUNCTIONS = ("ad=\"'int((nf+1)/2) * W/nf * 0.29'\"\npd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"\n"
              "as=\"'int((nf+2)/2) * W/nf * 0.29'\"\nps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"\n"
              "nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"\nsa=0 sb=0 sd=0")
@@ -111,12 +108,7 @@ def schematic(array):
 
 
 def main(argv):
-    array = json.loads((ROOT / "menkap/weights.json").read_text())
-    out = Path(argv[1]) if len(argv) > 1 else ROOT / "xschem/sample_switch.sch"
-    out.write_text(schematic(array))
-    text = out.read_text()
-    out.with_suffix(".sym").write_text(box_symbol("sample_switch", schematic_pins(text), "scripts/gen_sample_switch_sch.py"))
-    return 0
+    return write_generated("sample_switch", schematic, argv)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,9 @@
-"""A plain box symbol for a generated xschem schematic, pins in netlist order."""
+"""A plain box symbol for a generated xschem schematic, pins in netlist order, and the writer of both."""
 
+import json
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
 LEFT = {"in"}
 
 
@@ -36,3 +40,13 @@ def schematic_pins(text):
     kinds = {"ipin": "in", "opin": "out", "iopin": "inout"}
     return [(kinds[kind], label) for kind, label in
             re.findall(r"^C \{(?:devices/)?(ipin|opin|iopin)\.sym\} .*?lab=([^\s}]+)", text, re.M)]
+
+
+def write_generated(cell, schematic, argv):
+    """Writes xschem/CELL.sch (or the path in argv[1]) from the weights, and its symbol beside it."""
+    array = json.loads((ROOT / "menkap/weights.json").read_text())
+    out = Path(argv[1]) if len(argv) > 1 else ROOT / f"xschem/{cell}.sch"
+    text = schematic(array)
+    out.write_text(text)
+    out.with_suffix(".sym").write_text(box_symbol(cell, schematic_pins(text), f"scripts/gen_{cell}_sch.py"))
+    return 0

@@ -7,7 +7,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 
 
-@pytest.mark.parametrize("cell", ["cdac", "dac_driver"])
+@pytest.mark.parametrize("cell", ["cdac", "dac_driver", "sample_switch"])
 def test_generated_schematic_is_current(tmp_path, cell):
     out = tmp_path / f"{cell}.sch"
     subprocess.run([sys.executable, str(ROOT / f"scripts/gen_{cell}_sch.py"), str(out)], check=True)
