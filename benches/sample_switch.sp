@@ -27,8 +27,8 @@ rsourcen srcn vinn 1k
 * CONTROLS
 * Conversions start at 0.3, 5.3 and 10.3 us. The drivers hold the plates between conversions at
 * the level opposite to the next sample, while reset_top holds the top plates at vcm: the state at the
-* end of a conversion of the opposite full scale. Each sample then kicks the top plates by about
-* 0.8 V, the most that a step from one channel to the next can give.
+* end of a conversion of the opposite full scale. Each sample then moves the bottom plates by 1.32 V,
+* the largest step from one channel to the next.
 vsample sample_src 0 pwl(0 0 0.3u 0 0.301u {vdd} 1.08125u {vdd} 1.08225u 0
 + 5.3u 0 5.301u {vdd} 6.08125u {vdd} 6.08225u 0 10.3u 0 10.301u {vdd} 11.08125u {vdd} 11.08225u 0)
 vreset reset_src 0 pwl(0 {vdd} 0.2u {vdd} 0.201u 0 0.3u 0 0.301u {vdd} 0.925u {vdd} 0.926u 0

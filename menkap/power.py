@@ -7,15 +7,13 @@ import subprocess
 import sys
 from pathlib import Path
 
+from .codes import RunError
+
 ROOT = Path(__file__).resolve().parents[1]
 KIT_LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{}.lib"
 # The Liberty corner nearest each simulated corner, at or beyond it in supply and temperature
 LIBERTY_CORNER = {"tt": "tt_025C_1v80", "slow": "ss_n40C_1v60", "fast": "ff_100C_1v95"}
 NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
-
-
-class RunError(Exception):
-    """A simulation or a report can't be used."""
 
 
 def liberty(corner):
