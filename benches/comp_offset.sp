@@ -1,20 +1,23 @@
 Comparator offset on a slow differential ramp, strobed at 3.2 MHz, one mismatch sample a run
 
 * SUPPLIES AND BIAS
+* The bias cell at the corner feeds the tail and sets the input common mode.
 vsupply vdd 0 {vdd}
 vlogic vdd_logic 0 {vdd}
-ibias vdd ibias 2u
+xbias 0 ibias vcm vdd 0 bias
+.nodeset v(xbias.vn)=0.5 v(xbias.vp)={vdd-1.1} v(xbias.vgn)=1.4 v(xbias.x)=0.75
++ v(xbias.vgp)=0.35 v(vcm)=0.75
 
 * INPUTS
-* The differential input ramps from -20 mV to +20 mV in 20 us about vcm = 0.75 V: 0.625 mV between
-* decisions. Each input is a top plate, about 1.5 pF, here fed through 10 kohm so that each
-* decision's kickback has died out (15 ns) long before the next.
-vrampp rampp 0 pwl(0 0.74 0.5u 0.74 20.5u 0.76 22u 0.76)
-vrampn rampn 0 pwl(0 0.76 0.5u 0.76 20.5u 0.74 22u 0.74)
+* The differential input ramps from -20 mV to +20 mV in 20 us about vcm: 0.625 mV between
+* decisions. Each input is a top plate, about 3.3 pF, here fed through 10 kohm so that each
+* decision's kickback has died out (33 ns) long before the next.
+vrampp rampp vcm pwl(0 -0.01 0.5u -0.01 20.5u 0.01 22u 0.01)
+vrampn rampn vcm pwl(0 0.01 0.5u 0.01 20.5u -0.01 22u -0.01)
 rinp rampp inp 10k
 rinn rampn inn 10k
-ctopp inp 0 1.5p
-ctopn inn 0 1.5p
+ctopp inp 0 3.3p
+ctopn inn 0 3.3p
 
 * STROBE
 * 3.2 MHz, high to decide, from the logic through a kit buffer with 1 ns edges behind 100 ohm.

@@ -1,6 +1,8 @@
 Sampling switch on the CDAC and its drivers: settling, switch stress and power
 
 .options reltol=1e-4 method=gear
+.param step_limit=1n
+.csparam step_limit={step_limit}
 
 * SUPPLIES
 vswitch vdd_sw 0 {vdd}
@@ -15,6 +17,13 @@ rreference vref_src vref 200
 vbias vdd_bias 0 {vdd}
 xbias 0 ibias vcm vdd_bias 0 bias
 xcomp topp topn 0 ibias outp outn vdd_bias 0 comparator
+
+* DEFINED START
+* With the strobe low the comparator's SR latch holds, and the operating point leaves it balanced at
+* mid-rail for the transient to resolve at a moment of its own. Start it set, and the bias cell at
+* its running state, as the start-up bench does.
+.nodeset v(xbias.vn)=0.5 v(xbias.vp)={vdd-1.1} v(xbias.vgn)=1.4 v(xbias.x)=0.75 v(xbias.vgp)=0.35
++ v(vcm)=0.75 v(xcomp.qa)={vdd} v(xcomp.qb)=0
 
 * INPUT
 * Full scale plus 10%, alternating sign. Each change comes during the conversion, so the held
@@ -70,38 +79,53 @@ save v(bpp0) v(bpp1) v(bpp2) v(bpp3) v(bpp4) v(bpp5) v(bpp6) v(bpp7) v(bpp8) v(b
 save v(bpn0) v(bpn1) v(bpn2) v(bpn3) v(bpn4) v(bpn5) v(bpn6) v(bpn7) v(bpn8) v(bpn9) v(bpn10) v(bpn11)
 save v(xdut.gate_p) v(xdut.boost_p) v(xdut.base_p) v(xdut.ctrl_p) v(xdut.casc_p)
 save v(xdut.gate_n) v(xdut.boost_n) v(xdut.base_n) v(xdut.ctrl_n) v(xdut.casc_n)
-tran 1n 11.2u
+* A run without the kit's hsa compatibility mode reads the models otherwise (vcm 13 mV higher at tt),
+* so stop rather than print figures of another circuit.
+set mode = none
+if $?ngbehavior
+  set mode = $ngbehavior
+end
+strcmp other $mode hsa
+if $other ne 0
+  echo "Error: the kit's models need ngspice's hsa compatibility mode (signoff's start-up file), not $mode"
+  quit 1
+end
+
+tran 1n 11.2u 0 $&step_limit
 
 let lsb = 2.4/1024
 let supply = vecmax(v(vdd_sw))
 
-* SETTLING AT THE SAMPLING INSTANT
-* Each plate holds its bottom-plate voltage less the top plate (or the bridge node for steps 6 to 11).
-* reset_top falls six times: at 0.2 us, at the three sampling instants (its second, fourth and sixth
-* falls), and after each of the first two conversions' plates have moved.
+* SETTLING
+* reset_top's second, fourth and sixth falls are the sampling instants. From each, the top plates and
+* bridge nodes float and every plate keeps its charge, bottom plate less top plate (bridge node for
+* steps 6 to 11), while the bottom plates track on until sample falls 156 ns later. Read that
+* difference as its mean from 10 to 20 ns after the fall, clear of the plates' dip at the edge, and
+* set it against the source difference at the fall.
 let settle = 0
 foreach k 2 4 6
   meas tran sampled when v(rst)=$&supply/2 fall=$k
+  let early = sampled + 10n
+  let late = sampled + 20n
   meas tran sp find v(srcp) at=$&sampled
   meas tran sn find v(srcn) at=$&sampled
-  meas tran tp find v(topp) at=$&sampled
-  meas tran tn find v(topn) at=$&sampled
-  meas tran brip find v(brp) at=$&sampled
-  meas tran brin find v(brn) at=$&sampled
   foreach i 0 1 2 3 4 5 6 7 8 9 10 11
-    meas tran vp find v(bpp$i) at=$&sampled
-    meas tran vn find v(bpn$i) at=$&sampled
     if $i lt 5
-      let error = abs((vp - tp) - (vn - tn) - (sp - sn))
+      let platep = v(bpp$i) - v(topp)
+      let platen = v(bpn$i) - v(topn)
     else
-      let error = abs((vp - brip) - (vn - brin) - (sp - sn))
+      let platep = v(bpp$i) - v(brp)
+      let platen = v(bpn$i) - v(brn)
     end
+    meas tran heldp avg platep from=$&early to=$&late
+    meas tran heldn avg platen from=$&early to=$&late
+    let error = abs(heldp - heldn - (sp - sn))
     if error gt settle
       let settle = error
     end
-    unlet vp vn error
+    unlet platep platen heldp heldn error
   end
-  unlet sampled sp sn tp tn brip brin
+  unlet sampled early late sp sn
 end
 
 * STRESS

@@ -70,6 +70,29 @@ def conversions(data, vdd, vref, settle=150e-9):
     return found
 
 
+def decision_times(data, vdd):
+    """Delay from each strobe's rise to the moment the latch outputs stand vdd/2 apart, in seconds.
+
+    A strobe whose latch is still undecided when the strobe falls (or the run ends) counts the whole window.
+    """
+    for name in ["time", "v(xdut.strobe)", "v(xdut.xcomparator.la)", "v(xdut.xcomparator.lb)"]:
+        if name not in data:
+            raise RunError(f"the run wrote no {name}")
+    time, strobe = data["time"], data["v(xdut.strobe)"]
+    apart = np.abs(data["v(xdut.xcomparator.la)"] - data["v(xdut.xcomparator.lb)"])
+    rises, falls = crossings(time, strobe, vdd / 2), crossings(time, strobe, vdd / 2, rising=False)
+    if not len(rises):
+        raise RunError("the strobe never rose")
+    delays = []
+    for rise in rises:
+        later = falls[falls > rise]
+        end = later[0] if len(later) else time[-1]
+        window = (time >= rise) & (time <= end)
+        decided = crossings(time[window], apart[window], vdd / 2)
+        delays.append(decided[0] - rise if len(decided) else end - rise)
+    return np.array(delays)
+
+
 def ramp_error(found, vref, discard=1, count=8):
     """Largest code error against the ideal codes after removing the mean, and the errors themselves."""
     if len(found) < discard + count:
@@ -96,7 +119,7 @@ def wake_time(found, vref, release, stop, limit=2.0):
     return stop - release, errors
 
 
-def _report(found, vref):
+def report(found, vref):
     for edge, instant, differential, code in found:
         print(f"code at {edge * 1e6:8.3f} us: {code:4d}, input {differential:+.5f} V at {instant * 1e6:.3f} us, "
               f"ideal {ideal_code(differential, vref)}")
@@ -104,11 +127,12 @@ def _report(found, vref):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("kind", choices=["convert", "wake"])
+    parser.add_argument("kind", choices=["convert"])
     parser.add_argument("data", help="wrdata file of the run")
     parser.add_argument("--vdd", type=float, default=None)
     parser.add_argument("--vref", type=float, default=None)
-    parser.add_argument("--release", type=float, default=1e-6, help="power-down release, s")
+    parser.add_argument("--count", type=int, default=8, help="codes judged after the first")
+    parser.add_argument("--decisions", help="wrdata file of the strobe and the latch outputs")
     args = parser.parse_args(argv)
     vdd = args.vdd if args.vdd is not None else float(os.environ.get("SIGNOFF_VDD", "nan"))
     vref = args.vref if args.vref is not None else float(os.environ.get("SIGNOFF_VREF", "nan"))
@@ -118,15 +142,14 @@ def main(argv=None):
     try:
         data = read_wrdata(args.data)
         found = conversions(data, vdd, vref)
-        _report(found, vref)
-        if args.kind == "convert":
-            worst, errors = ramp_error(found, vref)
-            print("errors after the mean:", " ".join(f"{e:+.2f}" for e in errors - errors.mean()))
-            print(f"code_error_lsb = {worst:.4g}")
-        else:
-            wake, errors = wake_time(found, vref, args.release, float(data["time"][-1]))
-            print("errors after the offset:", " ".join(f"{e:+.2f}" for e in errors))
-            print(f"wake_us = {wake * 1e6:.4g}")
+        report(found, vref)
+        if args.decisions:
+            delays = decision_times(read_wrdata(args.decisions), vdd)
+            print(f"decisions = {len(delays)}")
+            print(f"decide_max_ns = {delays.max() * 1e9:.4g}")
+        worst, errors = ramp_error(found, vref, count=args.count)
+        print("errors after the mean:", " ".join(f"{e:+.2f}" for e in errors - errors.mean()))
+        print(f"code_error_lsb = {worst:.4g}")
     except RunError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -3,6 +3,7 @@
 import argparse
 import itertools
 import json
+import math
 import sys
 from dataclasses import dataclass, field
 from fractions import Fraction
@@ -11,6 +12,8 @@ from pathlib import Path
 import numpy as np
 
 FULL_SCALE = 512  # weights plus the dummy, in LSB of the 10-bit code
+UNIT_UM = 6  # side of the square cap_mim_m3_1 unit, sized by the sndr row at the larger mismatch figure
+PITCH_MARGIN_UM = 2.0  # capm spacing, metal3 enclosure and the strap of each unit cell
 
 
 @dataclass
@@ -134,25 +137,31 @@ def search(msb_caps=5, lsb_caps=6, bridges=range(1, 9), max_units=100, msb_margi
 def neutral_mask(array):
     """Per step, True where its neutral state holds both plates at VREF.
 
-    Half the weight (dummy included) rests at VREF and half at GND, so the bottom-plate common mode is VREF/2
-    at the first decision. The largest capacitor rests at GND so that the largest common-mode step goes up.
-    Among the splits, the one that keeps the common mode closest to VREF/2 after each step is taken.
+    The LSB side rests half at VREF and half at GND by units, dummy included (the dummy sits at VREF
+    whenever the drivers are on), so that the bridge node starts each search at the input common mode
+    and never sits near ground at either end of full scale. The MSB side comes as near to half as its
+    unit counts allow, with the largest capacitor at GND so that the largest common-mode step goes up.
+    Among those splits, the smallest common-mode excursion, then the least drift, is taken.
     """
+    steps = array.steps()
     weights = [int(w) for w in array.weights()]
-    half = (sum(weights) + array.dummy) // 2
+    lsb_half = array.lsb_total / 2
+    msb_total = sum(array.msb)
     best = None
     for high in itertools.product([False, True], repeat=len(weights) - 1):
         mask = [False, *high]
-        if sum(w for w, h in zip(weights, mask) if h) + array.dummy != half:
+        lsb_high = sum(n for (side, _, n, _), h in zip(steps, mask) if side == "lsb" and h) + array.dummy
+        msb_high = sum(n for (side, _, n, _), h in zip(steps, mask) if side == "msb" and h)
+        if lsb_high != lsb_half:
             continue
-        # Common-mode excursion after each step moves the capacitor away from neutral by half its weight
-        excursion = max(abs(w if not h else -w) for w, h in zip(weights, mask))
-        drift = sum(abs(sum((w if not h else -w) for w, h in zip(weights[:k + 1], mask[:k + 1]))) for k in range(len(weights)))
-        key = (excursion, drift)
+        path = common_mode_path(array, mask)
+        excursion = max(abs(level) for level in path)
+        drift = sum(abs(level) for level in path)
+        key = (abs(2 * msb_high - msb_total), excursion, drift)
         if best is None or key < best[0]:
             best = (key, mask)
     if best is None:
-        raise ValueError("no neutral split puts half the weight at VREF")
+        raise ValueError("no neutral split puts half of the LSB side at VREF")
     return best[1]
 
 
@@ -160,12 +169,15 @@ def common_mode_path(array, mask=None):
     """Bottom-plate common-mode shift after each decision, in LSB of the differential code.
 
     A step that leaves a GND neutral raises one plate of the pair to VREF, and one that leaves a VREF
-    neutral drops one plate to GND, so the common mode moves by half the weight either way.
+    neutral drops one plate to GND, so the common mode moves by half the weight either way. The search
+    starts from the neutral split's own offset from VREF/2.
     """
     mask = neutral_mask(array) if mask is None else mask
-    path, level = [], 0.0
-    for weight, high in zip(array.weights(), mask):
-        level += -weight / 2 if high else weight / 2
+    weights = array.weights()
+    high = sum(w for w, h in zip(weights, mask) if h) + array.dummy
+    path, level = [], float(high - (sum(weights) + array.dummy - high)) / 2
+    for weight, rests_high in zip(weights, mask):
+        level += -weight / 2 if rests_high else weight / 2
         path.append(level)
     return path
 
@@ -208,6 +220,14 @@ def effective_ratio(array, bridge_ground=0.0, bridge_top=0.0):
     return 1 + (array.lsb_total + bridge_ground) / (array.bridge + bridge_top)
 
 
+def array_area_um2(array, unit_um=UNIT_UM):
+    """Estimated area of both halves, each a near-square grid of unit cells ringed by dummy units."""
+    pitch = unit_um + PITCH_MARGIN_UM
+    columns = math.ceil(math.sqrt(array.units))
+    rows = math.ceil(array.units / columns)
+    return 2 * (columns + 2) * (rows + 2) * pitch ** 2
+
+
 FIRST_CUT = Array([20, 10, 4, 3, 2], [20, 10, 6, 4, 2, 1], 4, name="first cut")
 THESIS_12BIT = Array([28, 16, 8, 4, 2, 1, 1], [32, 16, 8, 4, 2, 1], 2, name="reference thesis Table 4.5.1")
 
@@ -233,7 +253,7 @@ def write_outputs(array, svh_path, json_path):
     bits = "".join("1" if h else "0" for h in reversed(mask))
     svh.append(f"localparam logic [STEPS-1:0] NEUTRAL_HIGH = {steps}'b{bits};  // bit i is step i + 1")
     Path(svh_path).write_text("\n".join(svh) + "\n")
-    data = {"generator": "menkap/weights.py", "msb_units": array.msb, "lsb_units": array.lsb, "dummy": array.dummy,
+    data = {"generator": "menkap/weights.py", "unit_um": UNIT_UM, "msb_units": array.msb, "lsb_units": array.lsb, "dummy": array.dummy,
             "bridge": array.bridge, "ratio": float(array.ratio), "units_per_half": array.units,
             "steps": [dict(row) for row in table(array)]}
     Path(json_path).write_text(json.dumps(data, indent=1) + "\n")
@@ -261,6 +281,7 @@ def main(argv=None):
         print("  step {step:2d} {side} {units:2d} units  W {weight:3d}  r {redundancy:3d}  neutral {neutral}".format(**row))
     path = common_mode_path(chosen)
     print(f"top-plate common mode moves from {min(path):+.1f} to {max(path):+.1f} LSB during the search")
+    print(f"{UNIT_UM} um units: array area about {array_area_um2(chosen):.0f} um^2 with a ring of dummies round each half")
     ratio = effective_ratio(chosen, args.cpb, args.cbp)
     print(f"R with Cpb {args.cpb} and Cbp {args.cbp} units: {ratio:.4f} (error {ratio - float(chosen.ratio):+.4f})")
     if args.svh and args.json:

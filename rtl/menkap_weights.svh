@@ -2,4 +2,4 @@
 
 localparam int STEPS = 11;
 localparam logic [8*STEPS-1:0] WEIGHTS = {8'd1, 8'd2, 8'd3, 8'd6, 8'd11, 8'd20, 8'd24, 8'd48, 8'd72, 8'd120, 8'd204};  // step i + 1 in bits 8i + 7 to 8i
-localparam logic [STEPS-1:0] NEUTRAL_HIGH = 11'b10101001110;  // bit i is step i + 1
+localparam logic [STEPS-1:0] NEUTRAL_HIGH = 11'b10111001110;  // bit i is step i + 1

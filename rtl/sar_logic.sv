@@ -101,9 +101,8 @@ module sar_logic (
 
     // SEARCH
     // Decision j comes from the strobe of cycle j + 2 and is read at the next rising edge.
-    // In power-down every plate is at GND. The wake cycles set the plates neutral, half at VREF by
-    // weight, as a conversion leaves them: the first sample then kicks the top plates no further than
-    // any later one. From all plates at GND, a sample lifts both top plates together, and at 1.62 V
+    // In power-down every plate is at GND. The wake cycles set the plates neutral, as a conversion
+    // leaves them: the first sample then kicks the top plates no further than any later one. From all plates at GND, a sample lifts both top plates together, and at 1.62 V
     // their reset switches could not bring them back to vcm in time.
     logic [STEPS-1:0] plus;
     logic             up;

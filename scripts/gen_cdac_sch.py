@@ -4,7 +4,6 @@ import sys
 
 from xschem_symbol import write_generated
 
-UNIT = "W=4 L=4 MF=1"  # 4 um x 4 um unit, about 34.4 fF
 PITCH_X, PITCH_Y = 60, 120
 
 
@@ -24,6 +23,7 @@ def schematic(array):
     pins = [f"bp_{side}[{index}]" for side in "pn" for index in range(11, -1, -1)] + ["top_p", "top_n", "bridge_p", "bridge_n"]
     for number, pin in enumerate(pins):
         lines.append(f"C {{iopin.sym}} -400 {number * 20} 0 0 {{name=p{number + 1} lab={pin}}}")
+    size = f"W={array['unit_um']} L={array['unit_um']} MF=1"
     count = 0
     for row, side in enumerate("pn"):
         column = 0
@@ -36,7 +36,7 @@ def schematic(array):
                 x, y = (column + unit) * PITCH_X, row * 3 * PITCH_Y
                 top = f"{capm}_{side}"
                 bottom = f"bp_{side}[{index}]" if index is not None else f"top_{side}"
-                lines.append(f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 {{name=C{count} model=cap_mim_m3_1 {UNIT} spiceprefix=X}}")
+                lines.append(f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 {{name=C{count} model=cap_mim_m3_1 {size} spiceprefix=X}}")
                 lines.append(f"C {{lab_pin.sym}} {x} {y - 30} 0 0 {{name=l{2 * count - 1} lab={top}}}")
                 lines.append(f"C {{lab_pin.sym}} {x} {y + 30} 0 0 {{name=l{2 * count} lab={bottom}}}")
             column += units + 1

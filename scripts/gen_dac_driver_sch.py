@@ -19,16 +19,23 @@ class Sheet:
     def text(self, words, x, y):
         self.lines.append(f"T {{{words}}} {x} {y} 0 0 0.2 0.2 {{}}")
 
-    def fet(self, kind, x, y, width, d, g, s, b, why):
+    def fet(self, kind, x, y, width, d, g, s, b, why, length=0.15):
         self.devices += 1
         model = f"{kind}_01v8"
-        self.lines.append(f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name=M{self.devices} W={width:g} L=0.15 nf=1 mult=1 "
+        self.lines.append(f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name=M{self.devices} W={width:g} L={length:g} nf=1 mult=1 "
                           f"model={model} spiceprefix=X {JUNCTIONS}}}")
         for pin, net in zip("dgsb", (d, g, s, b)):
             dx, dy = PINS[kind][pin]
             self.labels += 1
             self.lines.append(f"C {{lab_pin.sym}} {x + dx} {y + dy} 0 {0 if pin == 'g' else 1} {{name=l{self.labels} lab={net}}}")
         self.text(why, x + 45, y - 10)
+
+
+def narrow(ratio):
+    """(W, L) in um for a W/L, at the smallest gate area: a long gate would dump its channel charge on the plate."""
+    if ratio * 0.15 >= 0.42:
+        return round(ratio * 0.15, 2), 0.15
+    return 0.42, round(0.42 / ratio, 2)
 
 
 def schematic(array):
@@ -42,24 +49,32 @@ def schematic(array):
         sheet.lines.append(f"C {{{kind}.sym}} -600 {number * 20} 0 0 {{name=p{number + 1} lab={pin}}}")
 
     # Enable
-    sheet.fet("pfet", -300, -200, 0.84, "drive_b", "drive", "VDD", "VDD", "enable inverter, drives 24 gates")
-    sheet.fet("nfet", -300, -100, 0.42, "drive_b", "drive", "VSS", "VSS", "minimum")
+    # drive_b enables the pull-ups, and drive_late the pull-downs one inverter later, so that no plate
+    # bound for VREF still floats while its neighbours fall to GND. At turn-off the pull-ups leave first.
+    sheet.fet("pfet", -300, -200, 2, "drive_b", "drive", "VDD", "VDD", "enable inverter, drives the 24 pull-up enables")
+    sheet.fet("nfet", -300, -100, 1, "drive_b", "drive", "VSS", "VSS", "balanced with its PMOS")
+    sheet.fet("pfet", -300, 0, 1.68, "drive_late", "drive_b", "VDD", "VDD", "second inverter, drives the 22 pull-down enables")
+    sheet.fet("nfet", -300, 100, 0.84, "drive_late", "drive_b", "VSS", "VSS", "balanced with its PMOS")
 
     for row, side in enumerate("pn"):
         for index, units in enumerate(counts):
             x, y = index * 400, row * 700
             level, plate = f"dac_{side}[{index}]", f"bp_{side}[{index}]"
             inverse, upper, lower = f"dac_{side}b_{index}", f"pull_up_{side}_{index}", f"pull_down_{side}_{index}"
-            # Up to 0.1 um of PMOS and 0.05 um of NMOS per unit keeps the stack RC under 4 ns
-            pmos = max(0.42, round(0.1 * units, 2))
-            nmos = max(0.42, round(0.05 * units, 2))
+            # Pull-up and pull-down are matched per um^2 of MIM, a few ns each, although the PMOS sees
+            # only VREF of gate drive: wide PMOS, narrow NMOS. With a faster pull-down the top plate
+            # drags the plates held at VREF down whenever others fall to GND, and near full scale the
+            # top plates and bridge nodes went 0.4 V below ground.
+            area = units * array["unit_um"] ** 2
+            pmos = max(0.42, round(0.0163 * area, 2))
+            nmos, nmos_length = narrow(0.00167 * area)
             sheet.text(f"step {index + 1}, {units} units", x, y - 120)
             sheet.fet("pfet", x, y, 0.84, inverse, level, "VDD", "VDD", "level inverter in VDD")
             sheet.fet("nfet", x, y + 100, 0.42, inverse, level, "VSS", "VSS", "minimum")
             sheet.fet("pfet", x + 200, y, pmos, upper, "drive_b", "VREF", "VDD", f"enable, {units} units")
             sheet.fet("pfet", x + 200, y + 100, pmos, plate, inverse, upper, "VDD", "body at VDD stays reverse biased")
-            sheet.fet("nfet", x + 200, y + 200, nmos, plate, inverse, lower, "VSS", f"{units} units to GND")
-            sheet.fet("nfet", x + 200, y + 300, nmos, lower, "drive", "VSS", "VSS", "enable")
+            sheet.fet("nfet", x + 200, y + 200, nmos, plate, inverse, lower, "VSS", f"{units} units to GND", length=nmos_length)
+            sheet.fet("nfet", x + 200, y + 300, nmos, lower, "drive_late", "VSS", "VSS", "enable, after the pull-up's", length=nmos_length)
         # The dummy rests at VREF whenever the drivers are on
         sheet.fet("pfet", len(counts) * 400, row * 700, 0.42, f"bp_{side}[11]", "drive_b", "VREF", "VDD", "dummy, one unit at VREF")
     return "\n".join(sheet.lines) + "\n"

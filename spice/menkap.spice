@@ -87,37 +87,38 @@ xbuf_code0 l_code0 VSS VSS VDD VDD code[0] sky130_fd_sc_hd__buf_2
 xbuf_valid l_valid VSS VSS VDD VDD valid sky130_fd_sc_hd__buf_2
 
 * WIRE ESTIMATES
-* Until the array is drawn, the top plates, bridge nodes and bottom plates carry estimated wiring.
-* Bridge nodes take 0.3 unit, the plan's budget point for the weight ratio.
-cw_top_p top_p VSS 40f
-cw_top_n top_n VSS 40f
-cw_bridge_p bridge_p VSS 10f
-cw_bridge_n bridge_n VSS 10f
-cw_bp_p0 bp_p[0] VSS 20f
-cw_bp_p1 bp_p[1] VSS 12f
-cw_bp_p2 bp_p[2] VSS 8f
-cw_bp_p3 bp_p[3] VSS 6f
-cw_bp_p4 bp_p[4] VSS 5f
-cw_bp_p5 bp_p[5] VSS 22f
-cw_bp_p6 bp_p[6] VSS 13f
-cw_bp_p7 bp_p[7] VSS 8f
-cw_bp_p8 bp_p[8] VSS 5f
-cw_bp_p9 bp_p[9] VSS 5f
-cw_bp_p10 bp_p[10] VSS 4f
-cw_bp_p11 bp_p[11] VSS 4f
-cw_bp_n0 bp_n[0] VSS 20f
-cw_bp_n1 bp_n[1] VSS 12f
-cw_bp_n2 bp_n[2] VSS 8f
-cw_bp_n3 bp_n[3] VSS 6f
-cw_bp_n4 bp_n[4] VSS 5f
-cw_bp_n5 bp_n[5] VSS 22f
-cw_bp_n6 bp_n[6] VSS 13f
-cw_bp_n7 bp_n[7] VSS 8f
-cw_bp_n8 bp_n[8] VSS 5f
-cw_bp_n9 bp_n[9] VSS 5f
-cw_bp_n10 bp_n[10] VSS 4f
-cw_bp_n11 bp_n[11] VSS 4f
-cw_vcm vcm VSS 30f
+* Until the array is drawn, the top plates, bridge nodes and bottom plates carry estimated wiring,
+* scaled with the array's side from 4 um to 6 um units. Bridge nodes take 0.3 unit (23 fF), the
+* budget point for the weight ratio.
+cw_top_p top_p VSS 60f
+cw_top_n top_n VSS 60f
+cw_bridge_p bridge_p VSS 23f
+cw_bridge_n bridge_n VSS 23f
+cw_bp_p0 bp_p[0] VSS 30f
+cw_bp_p1 bp_p[1] VSS 18f
+cw_bp_p2 bp_p[2] VSS 12f
+cw_bp_p3 bp_p[3] VSS 9f
+cw_bp_p4 bp_p[4] VSS 8f
+cw_bp_p5 bp_p[5] VSS 33f
+cw_bp_p6 bp_p[6] VSS 20f
+cw_bp_p7 bp_p[7] VSS 12f
+cw_bp_p8 bp_p[8] VSS 8f
+cw_bp_p9 bp_p[9] VSS 8f
+cw_bp_p10 bp_p[10] VSS 6f
+cw_bp_p11 bp_p[11] VSS 6f
+cw_bp_n0 bp_n[0] VSS 30f
+cw_bp_n1 bp_n[1] VSS 18f
+cw_bp_n2 bp_n[2] VSS 12f
+cw_bp_n3 bp_n[3] VSS 9f
+cw_bp_n4 bp_n[4] VSS 8f
+cw_bp_n5 bp_n[5] VSS 33f
+cw_bp_n6 bp_n[6] VSS 20f
+cw_bp_n7 bp_n[7] VSS 12f
+cw_bp_n8 bp_n[8] VSS 8f
+cw_bp_n9 bp_n[9] VSS 8f
+cw_bp_n10 bp_n[10] VSS 6f
+cw_bp_n11 bp_n[11] VSS 6f
+cw_vcm vcm VSS 45f
 cw_ibias ibias VSS 10f
 cw_outp outp VSS 5f
 cw_outn outn VSS 5f

@@ -91,3 +91,41 @@ def test_missing_and_garbled_runs_fail(tmp_path):
     with pytest.raises(codes.RunError):
         codes.conversions(codes.read_wrdata(short), VDD, VREF)
     assert codes.main(["convert", str(garbled), "--vdd", "1.8", "--vref", "1.2"]) == 1
+
+
+def latch_run(delays, window=150e-9, step=0.1e-9):
+    """A strobe every 312.5 ns; the latch outputs split linearly over 1 ns after each given delay."""
+    time = np.arange(0, 312.5e-9 * len(delays) + 100e-9, step)
+    strobe, la, lb = np.zeros_like(time), np.full_like(time, VDD), np.full_like(time, VDD)
+    for k, delay in enumerate(delays):
+        rise = 20e-9 + 312.5e-9 * k
+        on = (time >= rise) & (time < rise + window)
+        strobe[on] = VDD
+        fall = np.clip((time - rise - delay) / 1e-9, 0, 1) * VDD
+        falling = la if k % 2 else lb  # the other side falls on every other decision
+        falling[on] = VDD - fall[on]
+    return {"time": time, "v(xdut.strobe)": strobe, "v(xdut.xcomparator.la)": la, "v(xdut.xcomparator.lb)": lb}
+
+
+def test_decision_times_known_delays():
+    # Each split reaches VDD/2 half a nanosecond after it starts
+    found = codes.decision_times(latch_run([4e-9, 9e-9, 2e-9]), VDD)
+    assert found == pytest.approx([4.5e-9, 9.5e-9, 2.5e-9], abs=0.15e-9)
+    assert codes.decision_times(latch_run([9e-9, 2e-9]), VDD).max() == pytest.approx(9.5e-9, abs=0.15e-9)
+
+
+def test_undecided_latch_counts_the_whole_window():
+    found = codes.decision_times(latch_run([3e-9, 400e-9]), VDD)
+    assert found[0] == pytest.approx(3.5e-9, abs=0.15e-9)
+    assert found[1] == pytest.approx(150e-9, abs=0.15e-9)
+
+
+def test_decision_times_need_the_latch():
+    data = latch_run([3e-9])
+    del data["v(xdut.xcomparator.lb)"]
+    with pytest.raises(codes.RunError, match="lb"):
+        codes.decision_times(data, VDD)
+    flat = latch_run([3e-9])
+    flat["v(xdut.strobe)"][:] = 0
+    with pytest.raises(codes.RunError, match="never rose"):
+        codes.decision_times(flat, VDD)

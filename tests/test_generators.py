@@ -21,5 +21,6 @@ def test_cdac_has_one_instance_per_unit():
     units = sum(array["msb_units"]) + sum(array["lsb_units"]) + array["dummy"] + array["bridge"]
     text = (ROOT / "xschem/cdac.sch").read_text()
     assert text.count("cap_mim_m3_1.sym") == 2 * units
-    assert "MF=1" in text and "W=4 L=4" in text
+    side = array["unit_um"]
+    assert "MF=1" in text and f"W={side} L={side}" in text
     assert "MF=2" not in text and " m=" not in text

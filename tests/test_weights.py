@@ -73,29 +73,38 @@ def test_search_prefers_the_larger_settling_tolerance():
     assert all(wt.settling_tolerance(best) >= wt.settling_tolerance(other) for other in found[:50] if other.units == best.units)
 
 
-def test_neutral_mask_splits_the_weight_in_half():
+def test_neutral_mask_balances_the_lsb_side():
     for array in (wt.FIRST_CUT, wt.search()[0]):
         mask = wt.neutral_mask(array)
-        weights = [int(w) for w in array.weights()]
-        high = sum(w for w, h in zip(weights, mask) if h) + array.dummy
-        assert high == 256 and sum(weights) + array.dummy - high == 256
+        steps = array.steps()
+        lsb_high = sum(n for (side, _, n, _), h in zip(steps, mask) if side == "lsb" and h) + array.dummy
+        msb_high = sum(n for (side, _, n, _), h in zip(steps, mask) if side == "msb" and h)
+        assert 2 * lsb_high == array.lsb_total
+        assert abs(2 * msb_high - sum(array.msb)) <= 1
         assert mask[0] is False
 
 
+def test_chosen_neutral_mask():
+    # 204 and 24 at GND on the MSB side (19 of 39 units); 20 and 2 at GND on the LSB side (22 of 44)
+    mask = wt.neutral_mask(wt.search()[0])
+    assert mask == [False, True, True, True, False, False, True, True, True, False, True]
+
+
 def test_common_mode_stays_in_the_comparator_range():
-    # The plan's first cut peaks at +120 LSB (about +0.28 V) after its first decision
-    assert max(wt.common_mode_path(wt.FIRST_CUT)) == 120
     path = wt.common_mode_path(wt.search()[0])
     volts = [level * 1.2 / 512 for level in path]
     assert max(volts) < 0.35 and min(volts) > -0.1
-    assert path[0] == max(path) and abs(path[-1]) <= 1
+    assert path[0] == max(path) == 108
+    assert abs(path[-1]) <= 12
 
 
-def test_common_mode_path_follows_the_mask():
+def test_common_mode_path_starts_from_the_neutral_offset():
+    # Weights 6 and 1 and the dummy at VREF: the path starts at half the weight above VREF/2 less
+    # half the weight below it, then moves by half of each step
     array = wt.Array([2], [1], 1, name="tiny")
-    weights = [float(w) for w in array.weights()]
-    assert wt.common_mode_path(array, [False, True]) == [weights[0] / 2, weights[0] / 2 - weights[1] / 2]
-    assert wt.common_mode_path(array, [True, False]) == [-weights[0] / 2, -weights[0] / 2 + weights[1] / 2]
+    assert [float(w) for w in array.weights()] == [6.0, 1.0]
+    assert wt.common_mode_path(array, [False, True]) == [(2 - 6) / 2 + 3, (2 - 6) / 2 + 3 - 0.5]
+    assert wt.common_mode_path(array, [True, False]) == [(7 - 1) / 2 - 3, (7 - 1) / 2 - 3 + 0.5]
 
 
 def test_generated_files_are_current(tmp_path):
@@ -108,3 +117,9 @@ def test_generated_files_are_current(tmp_path):
 def test_garbled_parasitic_is_refused():
     run = subprocess.run([sys.executable, "-m", "menkap.weights", "--cpb", "lots"], cwd=ROOT, capture_output=True, text=True)
     assert run.returncode != 0
+
+
+def test_array_area_estimate():
+    # 87 units a half on a 10 x 9 grid, ringed: 12 x 11 cells of 8 um pitch, two halves
+    assert wt.array_area_um2(wt.search()[0], unit_um=6) == pytest.approx(2 * 12 * 11 * 64)
+    assert wt.array_area_um2(wt.search()[0], unit_um=7) > wt.array_area_um2(wt.search()[0], unit_um=6)

@@ -8,7 +8,7 @@ T {PREAMPLIFIER} -40 -1160 0 0 0.5 0.5 {}
 T {STRONGARM LATCH} 1160 -1160 0 0 0.5 0.5 {}
 T {SR LATCH AND OUTPUTS} -40 -460 0 0 0.5 0.5 {}
 T {diode load, 18 um^2} 60 -1060 0 0 0.2 0.2 {}
-T {half of M5, 9 um^2: gain 3 gm3/gm5} 360 -1060 0 0 0.2 0.2 {}
+T {half of M5, 9 um^2: gain gm3/(gm5 - gm7) = 2 gm3/gm5} 360 -1060 0 0 0.2 0.2 {}
 T {same as M7} 660 -1060 0 0 0.2 0.2 {}
 T {same as M5} 960 -1060 0 0 0.2 0.2 {}
 T {12 um^2 for offset, near weak inversion} 360 -860 0 0 0.2 0.2 {}

@@ -1,7 +1,7 @@
-Menkap wake-up from power-down on transistors
+* Menkap wake-up from power-down on transistors, PD released at the given instant
 
-.param period=312.5n duty=0.5 rise=1n
-.param release=1u stop=29u
+.param period=312.5n duty=0.5 rise=1n max_step=5n
+.param stop=29u
 .include macro_fixture.spice
 
 * INPUT STEPS
@@ -14,12 +14,13 @@ vin_n in_n_source 0 pwl(0 0.6 2u 0.6 2.001u 0.3 7u 0.3 7.001u 1.1 12u 1.1 12.001
 rin_p in_p_source vinp 1k
 rin_n in_n_source vinn 1k
 
+.csparam max_step={max_step}
+
 .control
 save v(vinp) v(vinn) v(valid) v(xdut.reset_top) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 5n 29u
+tran 5n 29u 0 $&max_step
 linearize
 set wr_singlescale
 set wr_vecnames
 wrdata codes.txt v(vinp) v(vinn) v(valid) v(xdut.reset_top) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc
-.end
