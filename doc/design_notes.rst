@@ -14,6 +14,59 @@ Weight search
   the architecture, so the common-mode path of its neutral mask was checked again
   (``test_common_mode_stays_in_the_comparator_range``): the top plates move from -18 to +102 LSB
   (-0.04 V to +0.24 V), inside the comparator's range of -0.1 V to +0.35 V.
+- That neutral mask split the whole array in half by weight, but left 28 of the 44 LSB-side units
+  at GND. Near full scale this held the bridge node about 0.15 V below where a balanced LSB side
+  puts it (a static calculation of the charge on the two nodes gave 0.006 V against 0.156 V at
+  0.6 V input common mode, and -0.093 V against 0.057 V at 0.7 V). The mask now splits the LSB side
+  exactly (20 and 2 at GND, 11, 6, 3, 1 and the dummy at VREF) and the MSB side as near as its unit
+  counts allow (17 and 2 at GND, 19 of 39 units), so the neutral state sits 6 LSB above VREF/2
+  and the common mode moves from -12 to +108 LSB (-0.03 V to +0.25 V) during the search
+  (``test_chosen_neutral_mask``, ``test_common_mode_stays_in_the_comparator_range``). The dummy
+  stays at VREF, so the drivers did not change for it.
+
+Unit capacitor
+--------------
+
+- With the larger of the kit's two MIM mismatch figures (2.8 % of the area and perimeter
+  capacitance over the square root of the unit's area, 0.70 % for a 4 um unit), the 4 um array
+  missed the sndr row: the second lowest of 20 draws was 56.50, 56.63 and 56.19 dB at tt, slow and
+  fast. The same model gave 58.46, 58.52 and 58.31 dB with 6 um units (0.47 %). These were model
+  runs of ``python3 -m menkap.model sndr`` started by hand with the variables, header and netlists
+  that signoff gives it, before the model's cell list held the bias cell; the sndr row's own figures
+  are in the README. We take 6 um, the smallest whole-micron unit that keeps 58 dB at every corner.
+  The switch widths, boot capacitor, drivers and wire estimates scale with the unit's area or
+  side, and the array is about 16,900 um^2 with a ring of dummy units round each half
+  (``python3 -m menkap.weights``, an estimate until the array is drawn).
+- The model read the unit capacitance as the constant part of the kit's expression, so every
+  corner took the typical 34.4 fF. It now evaluates the expression at the corner: 75.6, 87.0 and
+  65.3 fF for a 6 um unit at tt, slow and fast, equal to what ngspice gives for one unit in an AC
+  run at each corner.
+
+DAC drivers
+-----------
+
+- With the balanced mask and 6 um units, conversions at 98 % of full scale and 0.7 V input common
+  mode still took the top plates to -0.40 V and the bridge nodes to -0.45 V for 10 to 30 ns after
+  drive rose (``signoff sim signoff/menkap.toml ends --corner tt``, schematic), although the
+  settled level was about +0.06 V. The plates bound for VREF were dragged down with the top
+  plate while their neighbours fell to GND: the NMOS pull-down, with the full supply on its gate,
+  was about six times stronger than the PMOS pull-up from VREF, and a 10-unit plate held at VREF
+  fell from 1.10 V to 0.22 V within a nanosecond. What was tried, each with the same run:
+
+  - pull-downs enabled one inverter after the pull-ups: -0.42 V;
+  - the same, with the slow ramp of a long PMOS on the pull-down enables: -0.25 V, because the
+    NMOS still turned on within a few ns once its gate passed threshold;
+  - PMOS 2.6 times wider: -0.37 V;
+  - NMOS three times weaker again, by a longer gate: -0.16 V (L = 1 um), +0.017 V at tt and
+    -0.015 V at fast (L = 3 um), +0.003 V at tt and -0.029 V at fast (L = 4 um). At fast the low
+    point had moved to the first decision, where the long gates' channel charge kicked the
+    bottom plates as the level inverters switched.
+
+  The drivers now match pull-up and pull-down per um^2 of MIM: 16.3 nm of PMOS per um^2, and the
+  NMOS at the same strength with the least gate area (0.42 um wide, 0.35 to 7 um long). The
+  pull-downs are enabled one inverter after the pull-ups. The lowest node is then +0.068 V at tt
+  and +0.040 V at fast, and every end code is exact (``signoff sim signoff/menkap.toml ends
+  --corner fast,tt``, schematic). The ramp codes at tt stayed within 0.875 LSB.
 
 Logic and co-simulation
 -----------------------
@@ -36,6 +89,12 @@ Benches
   power-down decks compute their averages from ``let`` vectors instead.
 - The first flow constraint applied the 1 ns clock uncertainty to hold as well, so the fast
   corner failed hold. Setup and hold uncertainty are now set apart (1.0 ns and 0.05 ns).
+- The ramp, wake and end-of-scale decks ran ``tran 5n`` with no maximum step, which can leave a
+  balanced latch looking metastable. Each now sets its maximum step, and the ramp deck was run
+  once at 0.5 ns against 5 ns (``signoff sim signoff/menkap.toml convert -D
+  convert_deck=convert_fine --corner tt``): the nine codes were the same, and the 108 decision
+  times, strobe to latch outputs VDD/2 apart, agreed within 23 ps (0.45 to 1.18 ns). That run
+  took 8.5 minutes against 2.6, so the benches keep 5 ns.
 
 Comparator
 ----------
@@ -106,6 +165,32 @@ Sampling switch
   sees vin + Vt, 1.9 V with the input at 1.26 V; and with the input 60 mV below VSS, each device
   from VDD to an input-side node sees VDD + 60 mV at the edges. The row stays unmet with its
   best figure, -0.27 V at slow.
+- Resized for the 6 um unit, with only the switches, boot cap and pass device scaled, the slow
+  corner printed a settling error of 21.25 LSB (``signoff sim signoff/menkap.toml sample_switch
+  --corner slow``, schematic). The side whose input rose boosted about 80 ns after the other, so
+  the top plates took their kicks one at a time, vcm fell to about 0.43 V, and top_p was still
+  60 mV off when the sample was taken. The control node's pull-down now scales with the pass
+  device (0.94 um), both sides boost together, and slow settles to 0.002 LSB.
+- Two runs of the same switch deck printed different plate voltages and a vcm 13 mV apart at
+  t = 0. A run through signoff loads its start-up file, which sets ngspice's hsa compatibility
+  mode that the kit's models need, and a hand run of the same deck does not: with the mode the
+  operating point gave vcm = 0.7533 V, without it 0.7668 V. The deck now stops with an error
+  outside that mode. Its operating point also left the comparator's SR latch balanced at
+  mid-rail; a nodeset starts it set and the bias cell at its running state. Two runs at tt then
+  printed the same figures to every digit, and a tenfold finer maximum step (0.1 ns) moved the
+  settling figure from 0.0105 to 0.0105 LSB (0.010539 against 0.010453).
+- The settling figure was read at reset_top's 0.9 V crossing, in the 0.5 ns dip that both plates
+  take as the reset switches open. It is now the mean of each plate's held difference from 10 to
+  20 ns after the fall, against the source at the fall.
+- At the end of tracking the boot cap's bottom plate is grounded at once, while the switch gate
+  still falls through the weak gate discharge for about 3 ns. The input device, held on by the
+  gate, pulls vin and every bottom plate down with it: near full scale the plates fell from
+  1.288 V to 0.84 V after the top plates had opened (an ends run at tt with the bottom plates
+  saved). The held charge does not change, but the side's common mode does. A weak base
+  pull-down (0.42/4 um) left the plates 0.18 V low instead. Once the drivers were matched it made
+  no difference to the lowest DAC node (0.0680 V at tt and 0.0398 V at fast either way) and cost
+  stress margin (-0.305 V against -0.231 V at slow), so the 1 um pull-down stays (``signoff sim
+  signoff/menkap.toml ends`` and ``sample_switch``, schematic).
 
 Wake
 ----

@@ -28,10 +28,10 @@ class Sheet:
         self.labels += 1
         self.lines.append(f"C {{devices/lab_pin.sym}} {x} {y} 0 {0 if left else 1} {{name=l{self.labels} lab={net}}}")
 
-    def fet(self, model, x, y, width, d, g, s, b, why, length=0.15):
+    def fet(self, model, x, y, width, d, g, s, b, why):
         self.devices += 1
         kind = model[:4]
-        self.lines.append(f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name=M{self.devices}\nW={width:g}\nL={length:g}\nnf=1\nmult=1\n"
+        self.lines.append(f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name=M{self.devices}\nW={width:g}\nL=0.15\nnf=1\nmult=1\n"
                           f"{JUNCTIONS}\nmodel={model}\nspiceprefix=X\n}}")
         for pin, net in zip("dgsb", (d, g, s, b)):
             dx, dy = PINS[kind][pin]
@@ -96,9 +96,7 @@ def schematic(array):
         source, gate, boost, base = f"vin{side}", f"gate_{side}", f"boost_{side}", f"base_{side}"
         control, cascode = f"ctrl_{side}", f"casc_{side}"
         sheet.text(f"BOOTSTRAP, {side.upper()} SIDE", x0, -300, 0.4)
-        sheet.fet("nfet_01v8", x0, -200, 0.42, base, "sample_b", "VSS", "VSS",
-                  "empties the boot bottom plate in hold; long and weak, because until the gate has fallen "
-                  "it pulls vin and every bottom plate down through the input device", length=4)
+        sheet.fet("nfet_01v8", x0, -200, 1, base, "sample_b", "VSS", "VSS", "empties the boot bottom plate in hold")
         sheet.fet("pfet_01v8", x0, -100, 1, "VDD", gate, boost, boost,
                   "charges the boot cap over the hold, off once gate is boosted")
         sheet.fet("pfet_01v8", x0, 0, 0.42, control, "sample", "VDD", "VDD", "holds the pass device off")
