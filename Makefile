@@ -7,7 +7,7 @@ CORNER ?= tt
 FIN ?= 1000
 PYTHON ?= python3
 
-.PHONY: all netlists rtl generated test convert wake noise model sndr signoff clean logic-bench check
+.PHONY: all netlists rtl generated test convert convert-fine wake noise model sndr signoff clean logic-bench check
 
 all: netlists rtl
 
@@ -44,6 +44,9 @@ test: all
 # DAILY BENCHES
 convert: all
 	signoff sim $(CONFIG) convert --corner $(CORNER)
+
+convert-fine: all
+	signoff sim $(CONFIG) convert -D convert_deck=convert_fine --corner $(CORNER)
 
 wake: all
 	signoff sim $(CONFIG) wake --corner $(CORNER)

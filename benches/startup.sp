@@ -21,6 +21,10 @@ ctop vcm 0 6.2p
 .nodeset v(xdut.vn)=0.5 v(xdut.vp)={vdd-1.1} v(xdut.vgn)=1.4 v(xdut.x)=0.75
 + v(xdut.vgp)=0.35 v(vcm)=0.75
 
+* Trapezoidal integration rang on the tail current at fast and 0 C, 6.6 % each way from step to step
+* for 10 us after PD release, and the ringing alone crossed the 5 % band.
+.options method=gear
+
 .control
 save i(vtail) v(vcm)
 

@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each note records a failure met while building the converter, its cause and the fix. Figures
-name the run that gave them.
+name the run that gave them. "Sign-off run" means ``signoff run signoff/menkap.toml`` of
+2026-12-25 at commit 3bca1c7, on the schematic.
 
 Weight search
 -------------
@@ -92,9 +93,13 @@ Benches
 - The ramp, wake and end-of-scale decks ran ``tran 5n`` with no maximum step, which can leave a
   balanced latch looking metastable. Each now sets its maximum step, and the ramp deck was run
   once at 0.5 ns against 5 ns (``signoff sim signoff/menkap.toml convert -D
-  convert_deck=convert_fine --corner tt``): the nine codes were the same, and the 108 decision
-  times, strobe to latch outputs VDD/2 apart, agreed within 23 ps (0.45 to 1.18 ns). That run
-  took 8.5 minutes against 2.6, so the benches keep 5 ns.
+  convert_deck=convert_fine --corner tt`` against the sign-off run's convert at tt, schematic,
+  2026-12-25): the nine codes were the same, and the 108 decision times, strobe to latch outputs
+  VDD/2 apart, agreed within 30 ps (0.45 to 1.17 ns). The fine run took 10.7 minutes of one core
+  against about 2.6, so the benches keep 5 ns.
+- Wake is now run with PD released at two clock phases: 62.5 ns after a rising edge, and 3 ns
+  after one, which the synchroniser just misses. The first valid code came 7.752 and 7.812 us
+  after release at every corner (sign-off run), so the second is the figure.
 
 Comparator
 ----------
@@ -131,6 +136,18 @@ Comparator
   preamplifier's 152 uV, 331 uV in all, under the 350 uV of the plan's budget (``signoff run
   signoff/menkap.toml``, 2026-12-24, schematic). Holding la and lb at VDD - 0.5 V is one choice of
   decision point; the latch's gain there ranges from 4.8 at tt to 44 at slow.
+- The noise bench's latch share was taken at one held point through the gain of a stage biased
+  where it regenerates, and read zero at slow. The bench now holds the x nodes at five points
+  along the fall that a 5 ns transient at the corner shows, with the strobe high, refers the
+  latch's own density through the preamplifier's gain of the same run, and weights it by the
+  integration window (sinc squared of pi f T, where T is the time to the latch outputs' first
+  50 mV) up to 10 GHz, because the window still passes noise above 1 GHz. A held node integrating
+  over its own RC gave only 46 to 56 uV of latch noise, against a window of 0.3 to 1.1 ns. The
+  bias cell now biases the comparator. The latch is the larger share: 217, 211 and 236 uV
+  against 139, 142 and 147 uV from the preamplifier, 258, 254 and 278 uV in all at tt, slow and
+  fast (sign-off run). The worst point is the last, where the cross-coupled pair takes over, so
+  the figure leans high. The offset bench takes its bias and common mode from the bias cell too:
+  30 samples give 3-sigma bounds of -9.7 and +8.4 mV at tt.
 - The offset deck measured against ``v(vdd)`` without saving it, so every run failed its first
   measure. The deck now saves the supply.
 
@@ -206,3 +223,22 @@ Wake
   as every later one; PD still holds every plate at GND. Wake is 7.75 us at every corner (same
   command at each corner). A low-Vt reset switch of 8 um also settled the first sample, but its
   channel charge moved the held sample by 0.11 LSB at the fast corner.
+
+Crossings
+---------
+
+- The short benches (comp_noise, startup, sample_switch, ends, comp_offset with 30 samples) were
+  run once at three crossings of the corner ranges: slow at 85 C, fast at 0 C and fast at 1.62 V
+  (``signoff sim signoff/menkap.toml comp_noise startup sample_switch ends comp_offset --corner
+  slow --at temp=85``, and likewise, 2026-12-25, schematic). Every row held there except the
+  switch stress margin, unmet as at the corners (-0.177, -0.149 and -0.114 V), and the bias
+  start-up at fast and 0 C, which printed 10.0 us. The cell itself had settled within 1 us: the
+  tail current rang by 6.6 % each way from one time step to the next under trapezoidal
+  integration until a breakpoint of the supply source at 11 us, and the 5 % band caught the
+  ringing (the same deck rerun by hand in signoff's start-up mode, with the current written out). The start-up bench now integrates with gear, which gives 0.51 us there and 0.84, 1.44
+  and 0.38 us at tt, slow and fast (``signoff sim signoff/menkap.toml startup``). The lowest DAC
+  node was +0.072, +0.061 and +0.035 V at the three crossings, and the comparator noise 281, 244
+  and 270 uV. The process crossings sf and fs, and passives against transistors, were not run:
+  signoff holds the three corners of the configuration, and ``--at`` sets only supply,
+  temperature and parameters.
+

@@ -94,6 +94,95 @@ Second review
        through the preamplifier gain and added as a root sum of squares.
      - ``benches/comp_noise.sp`` prints both parts and their sum.
 
+Review of the first landing
+---------------------------
+
+The converter as it first landed was read as netlists and run at three corners. Figures in this
+table name the run that made them; "sign-off run" is ``signoff run signoff/menkap.toml`` of
+2026-12-25 at commit 3bca1c7, on the schematic (its figures are in the README).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The comparator noise bench took the latch's share from one held point and divided it by
+       the 50 Hz gain of a stage biased where it regenerates: at slow the whole comparator read
+       less than the preamplifier alone, and at fast the latch added 293 uV.
+     - Serious
+     - The latch is estimated in its integration phase (strobe high, precharge off), with the x
+       nodes held at five points along the fall that a 5 ns transient at the corner shows. Its
+       own density, above the preamplifier's, is referred through the preamplifier's gain of the
+       same run and weighted by the integration window; the worst point is kept. The bias cell
+       biases the comparator and sets its input common mode. The latch is the larger share
+       (about 210 to 240 uV), but the total stays under the 350 uV of the noise budget, so it
+       was not resized.
+     - The comparator_noise row at every corner: 257.6, 254.4 and 277.8 uV at tt, slow and fast
+       (sign-off run), printed as a .noise estimate.
+   * - The model drew each unit with the combined model set's 0.47 %.um, 0.11 % for a 4 um unit,
+       where the kit's standard library gives 0.70 %. At 0.70 % the 4 um array gives 56.2 to
+       56.6 dB.
+     - Serious
+     - The model evaluates both of the kit's expressions for each unit, draws with the larger
+       and prints the other. The unit grew to 6 um (0.47 %), the smallest whole-micron square
+       that keeps 58 dB at every corner.
+     - ``test_kit_mismatch_is_the_larger_figure`` (4, 6 and 7 um, both figures read from the
+       kit's files) and ``test_larger_sigma_either_order``; the sndr row: 58.46, 58.49 and
+       58.39 dB (sign-off run).
+   * - The model kept only the constant part of the kit's capacitance expression, so every corner
+       took the typical unit.
+     - Minor
+     - A small evaluator works out the kit's expressions at the corner and fails on anything it
+       can't read.
+     - ``test_unit_capacitance_at_the_corner`` (typical, high and low at 4 and 6 um, against
+       ngspice's own figure for one unit), ``test_width_bias_follows_the_corner``,
+       ``test_garbled_expression_fails``.
+   * - The neutral mask left 28 of the 44 LSB-side units at GND. Near full scale the bridge node
+       dipped to -0.33 V and the top plate to -0.22 V as the drivers switched, and at 0.7 V input
+       common mode the bridge node sat below ground for 1.9 us.
+     - Serious
+     - The LSB side rests half at VREF (20 and 2 at GND), the MSB side as near half as its units
+       allow. Conversions near full scale then still took both nodes 0.45 V below ground for tens
+       of ns: the NMOS pull-downs were six times stronger than the PMOS pull-ups from VREF, so
+       the top plate dragged the plates held at VREF down. The drivers now match the two per
+       um^2 of MIM, and the pull-downs are enabled one inverter after the pull-ups (design notes,
+       DAC drivers).
+     - ``test_neutral_mask_balances_the_lsb_side``, ``test_chosen_neutral_mask``,
+       ``test_common_mode_stays_in_the_comparator_range``; the rows end_codes and
+       dac_nodes_above_ground at every corner, at 0.6 V and 0.7 V input common mode: every code
+       exact, lowest node +0.068, +0.093 and +0.040 V at tt, slow and fast (sign-off run).
+   * - ``tran 5n`` with no maximum step could hide or make metastability: a balanced latch looked
+       undecided for 130 to 155 ns.
+     - Minor
+     - Every transistor deck sets its maximum step. The ramp deck was run once at a tenfold finer
+       step.
+     - Recorded run (design notes, Benches): the same codes, and decision times that agree
+       within tens of ps. The convert and settle_half benches print their slowest decision.
+   * - The switch-settling figure was read mid-transient at reset_top's crossing, and two runs of
+       the same deck gave a vcm 13 mV apart.
+     - Minor
+     - The figure is the mean of each plate's held difference 10 to 20 ns after the fall. The
+       runs differed because only a run through signoff sets ngspice's hsa compatibility mode,
+       which the kit's models need; the deck now stops outside it, and a nodeset starts the
+       comparator's SR latch and the bias cell in a defined state.
+     - The switch_settling row; two runs at tt that printed the same figures to every digit
+       (design notes, Sampling switch).
+   * - Wake was run with PD released at one clock phase, 62.5 ns after a rising edge.
+     - Minor
+     - The wake bench releases PD also 3 ns after a rising edge, which the synchroniser just
+       misses, and takes the worse of the two.
+     - The wake_time row: 7.812 us at every corner, from the release after an edge (7.752 us
+       from the other), sign-off run.
+   * - The comparator's gain comment read 3 gm3/gm5; the README showed the offset and decision
+       rows at one corner.
+     - Minor
+     - The comment reads gm3/(gm5 - gm7) = 2 gm3/gm5. The README gives the figures of every
+       corner that each row runs at.
+     - Reading the schematic and the README.
+
 Recorded runs
 -------------
 
@@ -101,4 +190,7 @@ Dead converter (first review, third finding). In a copy of the project with
 ``tests/faults/bias_held_off.patch`` applied, which ties the bias cell's PD input to VDD,
 ``make all`` and then ``signoff sim signoff/menkap.toml wake --corner tt`` (2026-12-24, schematic)
 gave the codes 615, 1023, 0, 0 and 1023 for the ideal codes 768, 85, 597, 960 and 298, and printed
-``wake_us = 28``: the length of the run after PD release. The wake row fails it.
+``wake_us = 28``: the length of the run after PD release. The wake row fails it. The same case
+with the wake bench that releases PD at two clock phases (2026-12-25, commit 3bca1c7, schematic)
+printed ``wake_mid_us = 28`` and ``wake_edge_us = 28.06``, the run length after each release, and
+``wake_us = 28.06``.

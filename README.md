@@ -7,8 +7,9 @@ number of cap_mim_m3_1 units: redundant integer weights free the ratio across th
 needs no calibration, no trim and no extra reference. The macro powers down between bursts and wakes
 to a defined first valid code.
 
-This is a first cut: every block is on transistors and the whole converter runs at the three
-corners, but nothing is drawn yet. What is not met or not built stands in `signoff/pending`.
+Every block is on transistors and the whole converter runs at the three corners on the schematic,
+with the unit capacitor sized for the kit's larger MIM mismatch figure. Nothing is drawn yet. What
+is not met or not built stands in `signoff/pending`.
 
 ## Block diagram
 
@@ -45,54 +46,68 @@ schematics are typed out by the scripts beside them in `scripts/`, from the weig
 `menkap/weights.py` finds and writes to `menkap/weights.json` and `rtl/menkap_weights.svh`.
 
 The array: MSB units 17, 10, 6, 4, 2; LSB units 20, 11, 6, 3, 2, 1; dummy 1; bridge 4 units; 87
-units a half, weight ratio 12.
+units a half, weight ratio 12. The unit is a 6 um x 6 um cap_mim_m3_1 (75.6 fF at typical, 65.3 and
+87.0 fF at the low and high capacitance corners), about 3.3 pF on each top plate. The array is
+estimated at 16,900 um^2 with a ring of dummy units round each half (`python3 -m menkap.weights`;
+the drawn figure comes with the layout). At rest between decisions the LSB side is split evenly,
+20 and 2 at GND and the rest with the dummy at VREF; on the MSB side 17 and 2 rest at GND.
 
 ## Results
 
-All figures are from `signoff run signoff/menkap.toml` on 2026-12-24 (its table is
-`build/signoff/menkap/spec/table.md` after a run), except where a row names another command. The
+All figures are from `signoff run signoff/menkap.toml` on 2026-12-25 at commit 3bca1c7 (its table
+is `build/signoff/menkap/spec/table.md` after a run), except where a row names another run. The
 analog cells are schematics with estimated wire loads; no layout is extracted yet. "Schematic"
 means transistors from the schematics; "model" means the real-number model in `model/`, fed with
-the schematic's capacitor network and the comparator noise bench at the same corner.
+the schematic's capacitor network at the corner and the comparator noise bench at the same corner.
 
 | Row | Limit | tt | slow | fast | From |
 |---|---|---|---|---|---|
-| Eight ramp codes, worst error after the mean offset | 2 LSB | 0.875 | 0.875 | 0 | schematic |
-| Comparator noise, input-referred (.noise) | 500 uV | 171 | 140 | 331 | schematic |
-| Comparator offset, 3 sigma of 30 samples | 12 mV | -7.4 / +8.5 | | | schematic, tt only |
-| Comparator decision, strobe to output, 30 samples | 20 ns | | 9.9 | | schematic, slow only |
-| Wake, PD release to the first in-spec code | 10 us | 7.75 | 7.75 | 7.75 | schematic |
-| Bias start-up (running current) | 5 us | 1.04 (1.98 uA) | 1.59 (1.65 uA) | 0.32 (2.42 uA) | schematic |
-| Power-down current, analog + logic leakage | 5 uA | | | 2.44 (0.39 + 2.05) | schematic + Liberty |
-| Active power, analog + logic | 100 uW | 45.6 (34.5 + 11.1) | | | schematic + OpenSTA |
-| SNDR at 1 kHz, second lowest of 20 draws | 57 dB | 60.64 | 60.71 | 59.94 | model |
+| Eight ramp codes, worst error after the mean offset | 2 LSB | 0.875 | 0.875 | 0.875 | schematic |
+| Codes at 98% of full scale, 0.6 and 0.7 V common mode | 2 LSB | 0 | 0 | 0 | schematic |
+| Lowest top-plate or bridge-node voltage, same runs | at least 0 V | 0.068 | 0.093 | 0.040 | schematic |
+| Comparator noise, input-referred (.noise estimate) | 500 uV | 258 | 254 | 278 | schematic |
+| Comparator offset, 3 sigma bounds of 30 samples | 12 mV | -9.7 / +8.4 | -10.2 / +8.4 | -9.9 / +7.8 | schematic (1) |
+| Comparator decision, strobe to output, 30 samples | 20 ns | 11.4 | 9.7 | 11.9 | schematic (1) |
+| Wake, PD release to the first in-spec code | 10 us | 7.81 | 7.81 | 7.81 | schematic |
+| Bias start-up (running current) | 5 us | 0.84 | 1.44 | 0.38 | schematic (2) |
+| Power-down current, analog + logic leakage | 5 uA | | | 2.64 (0.57 + 2.07) | schematic + Liberty |
+| Active power, analog + logic | 100 uW | 46.8 (35.8 + 11.0) | | | schematic + OpenSTA |
+| SNDR at 1 kHz, second lowest of 20 draws | 57 dB | 58.46 | 58.49 | 58.39 | model |
 | Model against transistor codes | 1 LSB | 0.875 | 0.875 | 0.875 | model and schematic |
-| DNL (stretch) | 0.5 LSB | 0.38 | 0.31 | 0.44 | model |
+| DNL (stretch) | 0.5 LSB | **0.687** | **0.687** | **0.687** | model, unmet |
 | Ramp codes with settling halved (stretch) | 2 LSB | 0.875 | | | schematic |
-| Switch settling at the sampling instant | 0.1 LSB | 0.037 | 0.024 | 0.063 | schematic |
-| Switch stress margin | 0 V | **-0.19** | **-0.27** | **-0.18** | schematic, unmet |
+| Switch settling at the sampling instant | 0.1 LSB | 0.0075 | 0.0025 | 0.036 | schematic |
+| Switch stress margin | 0 V | **-0.141** | **-0.231** | **-0.128** | schematic, unmet |
 | Logic bench: failures, unknown outputs after reset | 0 | 0, 0 | | | Icarus |
-| Logic flow: violations, slack slow / fast (5% derate) | 0 | 0; 0.61 ns / 0.18 ns | | | OpenROAD |
+| Logic flow: violations, slack slow / fast (5% derate) | 0 | 0; 0.60 ns / 0.17 ns | | | OpenROAD |
+
+(1) The sign-off run holds the offset row at tt and the decision row at slow, which is where the
+rows are set; the other two corners of each come from `signoff sim signoff/menkap.toml comp_offset
+--corner tt` and `--corner slow,fast` on 2026-12-25, with the same comparator and bench.
+(2) From `signoff sim signoff/menkap.toml startup --corner tt,slow,fast` after the start-up bench
+moved to gear integration (design notes, Crossings); the sign-off run's trapezoidal figures were
+1.04, 1.59 and 0.32 us.
 
 The verdict of that run is SIGNOFF OPEN: everything above is met except the switch stress margin,
-which is listed with its reason in `signoff/pending`. The agreement, DNL and slow/fast ramp figures
-per corner are read from the run's folders under `build/signoff/menkap/spec/`.
+which is listed with its reason in `signoff/pending`, and the DNL stretch row, which gates nothing
+and is listed there too. The model draws each unit with 0.47 %, the larger of the kit's two
+figures at 6 um; the other, 0.076 %, is printed beside it.
 
 ### What the runs showed
 
-- **The eight ramp codes** at tt were 232, 326, 419, 513, 607, 700, 794 and 887 for ideal codes
-  232 to 888 in steps of about 94: seven exact, the last one LSB low, so 0.875 LSB after the mean.
-  The first conversion, which the bench discards, gave 139 for 138.
-- **The wake run** releases PD at 1 us with the input stepping to a new level for every
-  conversion. At each corner the first code, valid 7.75 us after release, was 767 against an
-  ideal of 767 or 768, and the next four (85, 597, 959, 298) were within one LSB. With the bias
-  held off, the same run gives codes stuck at 0 and 1023 and prints the run length, 28 us (see
-  the design review's recorded runs). An earlier wake run at slow was one conversion late; its
-  cause and fix are in the design notes (Wake).
-- **The comparator's decisions** on the offset ramp (0.625 mV a decision) flip once, at the
-  threshold. Without mismatch, ramping up and down gave thresholds within one step of each other
-  at every corner after the latch was resized (design notes, Comparator). The decision that
-  flips, under 0.625 mV of input, took at most 9.9 ns at slow.
+- **The eight ramp codes** at each corner were 232, 326, 419, 513, 607, 700, 794 and 887 for ideal
+  codes 232 to 888 in steps of about 94: seven exact, the last one LSB low, so 0.875 LSB after the
+  mean. The first conversion, which the bench discards, gave 139 (138 at slow) for an ideal 138.
+  A run at a tenfold finer maximum step at tt gave the same codes (design notes, Benches).
+- **Near full scale** (inputs of plus and minus 1.176 V at 0.6 and 0.7 V common mode) every code
+  was exact (1013 and 10), and the top plates and bridge nodes stayed above ground, lowest at
+  fast. Before the drivers were matched they went 0.4 V below ground (design notes, DAC drivers).
+- **The wake runs** release PD at 1 us, 62.5 ns after a rising clock edge, and at 940.5 ns, just
+  after one, with the input stepping to a new level for every conversion. The first code was valid
+  and in specification 7.752 and 7.812 us after release at every corner. With the bias held off,
+  the same bench prints the run length (see the design review's recorded runs).
+- **The comparator's noise** is mostly the latch's in its integration phase (217 to 236 uV of the
+  totals above); the preamplifier gives 139 to 147 uV with a gain of 5.6 to 6.4.
 
 ## Tools
 
@@ -114,7 +129,8 @@ calls this):
     make check
 
 Other daily targets: `make wake`, `make noise`, `make model`, `make sndr FIN=1000`, each one bench
-at one corner (`CORNER=` where it applies).
+at one corner (`CORNER=` where it applies), and `make convert-fine`, the ramp at a tenfold finer
+maximum step that checks the benches' time step.
 
 ## Documents
 
