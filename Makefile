@@ -7,9 +7,9 @@ CORNER ?= tt
 FIN ?= 1000
 PYTHON ?= python3
 
-.PHONY: all netlists rtl generated test convert convert-fine wake noise model sndr signoff clean logic-bench check
+.PHONY: all netlists layout rtl generated test convert convert-fine wake noise cdac model sndr signoff clean logic-bench check
 
-all: netlists rtl
+all: netlists layout rtl
 
 # GENERATED SOURCES
 generated:
@@ -25,6 +25,20 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	$(XSCHEM) -o build/xschem -N $*.spice $<
 	@grep -q '^\*\*\.subckt $* ' $@
+
+# LAYOUT
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/cdac.gds
+
+build/layout/cdac.gds: xschem/cdac_layout.tcl menkap/weights.json
+	@mkdir -p build/layout
+	$(MAGIC) xschem/cdac_layout.tcl > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
+	@grep '^cdac:' build/layout.log
+
+# the committed picture of the drawn array
+doc/cdac_layout.png: build/layout/cdac.gds scripts/plot_layout.py
+	$(PYTHON) scripts/plot_layout.py $< $@
 
 # LOGIC
 rtl: build/rtl/sar_logic.vvp build/rtl/sar_logic.v
@@ -54,6 +68,9 @@ wake: all
 noise: all
 	signoff sim $(CONFIG) comp_noise --corner $(CORNER)
 
+cdac: all
+	signoff run signoff/cdac.toml
+
 model: all
 	signoff sim $(CONFIG) linearity --corner $(CORNER)
 
@@ -61,6 +78,7 @@ sndr: all
 	MENKAP_FIN=$(FIN) signoff sim $(CONFIG) sndr --corner $(CORNER)
 
 signoff: all
+	signoff run signoff/cdac.toml
 	signoff run $(CONFIG)
 
 clean:

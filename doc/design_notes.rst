@@ -3,7 +3,9 @@ Design notes
 
 Each note records a failure met while building the converter, its cause and the fix. Figures
 name the run that gave them. "Sign-off run" means ``signoff run signoff/menkap.toml`` of
-2026-12-25 at commit 3bca1c7, on the schematic.
+2026-12-25 at commit 3bca1c7, on the schematic, unless a note names the drawn array. "cdac run"
+means ``signoff sim signoff/cdac.toml cdac`` on the extracted array, loaded by the schematics of
+the reset switches and the comparator.
 
 Weight search
 -------------
@@ -208,6 +210,68 @@ Sampling switch
   no difference to the lowest DAC node (0.0680 V at tt and 0.0398 V at fast either way) and cost
   stress margin (-0.305 V against -0.231 V at slow), so the 1 um pull-down stays (``signoff sim
   signoff/menkap.toml ends`` and ``sample_switch``, schematic).
+
+CDAC layout
+-----------
+
+The array is drawn by ``xschem/cdac_layout.tcl`` in Magic. Each half is four rows, one bridge unit
+in each: a 4 x 10 MSB block in common centroid, a shield column, the bridge column, a split shield
+column and a 4 x 11 LSB block, all inside a ring of dummies on one grounded metal3 frame. Bottom
+plates leave their rows by metal3 tabs into two wiring channels, where metal2 wires take them to
+metal3 bus lines outside the frame; the MSB side leaves to the left, the LSB side to the right, so
+no bottom-plate wire runs under a unit of another capacitor or beside the bridge column. A 4 x 10
+MSB block has one spare slot, which holds a filler unit from the top plate to VSS, so the cell has
+a VSS port and its schematic a filler unit each half; it adds one unit of top-plate capacitance,
+which scales the input and the DAC alike.
+
+- The first extraction had a node untied_substrate behind a 1e15 ohm resistor, which the model's
+  network reader refused: nothing tied the substrate under the array. Substrate taps under the
+  bottom ring, stacked to the frame, put it on VSS.
+- The first LVS shorted bridge_p to VSS and to bridge_n. The LSB-side straps ran on to the cell
+  edge over the ring dummies' via3 fields; they now stop half a gap past the last LSB column.
+- The first array that passed DRC and LVS gave R = 12.075 and a weight error of 0.124 LSB on the
+  array alone (the network reader on the extraction at tt). The bridge node had 28.5 fF to ground,
+  and most of it came with the units: Magic gives every metal4 edge a fringe to the substrate even
+  over its own metal3 plate (0.68 fF for one unit with a 5 um via3 field, 0.35 fF for a strap
+  inside the plate), and 44 LSB units and 4 bridge units carry it on the bridge node. Then the
+  next stage's load, 7.2 fF on the bridge node (``benches/dac_loads.sp``), lifted R to 12.10, or
+  0.16 LSB. We tried, measuring each variant with the cdac run at fast:
+
+  - a narrow strap through the middle of every unit, over one 1 um via3 patch, in place of the 5 um
+    fields: 20 fF to ground, but R stayed 12.075, because the per-unit coupling of metal4 to the
+    bottom plate, which Magic counts under the capm too, fell with it;
+  - one metal4 sheet over each pair of rows: R 12.10, its outline fringes to the substrate and the
+    frame (not kept);
+  - the bridge spine moved from the gap beside the ring into the middle of the LSB block: 1.7 fF
+    less; a metal5 exit over the ring in place of metal4 gained nothing;
+  - the shield between the bridge and the LSB block split round the bridge strap, its halves joined
+    by metal2 jumpers: 0.148 to 0.136 LSB at fast;
+  - a smaller bridge reset switch, which loaded the bridge node with 7.2 fF at 10 um (below).
+
+  The cdac run now gives 0.121, 0.106 and 0.139 LSB at tt, slow and fast, with R = 12.073, 12.064
+  and 12.084, within the 0.15 LSB row. The error is R's: the largest is on the 20-unit LSB step,
+  and it is largest at fast, where the low capacitance corner makes the units smaller against
+  wiring that the extraction holds fixed. Without both shield columns the figure at fast is 0.126
+  LSB; they stay, because the bridge column's metal3 is the top plate.
+- A 1 um bridge reset (0.74 fF) failed switch_settling at slow by 241 LSB in the sign-off run of
+  the drawn array: when tracking starts the bottom plates step by up to 1.32 V and kick the bridge
+  node, and at 1.62 V and 0 C a reset whose source sits at vcm has little overdrive to slew it back
+  within the 625 ns. The sample_switch bench at slow gave 10 LSB at 3 um, 0.29 at 4 um, 0.010 at
+  5 um and 0.0026 at 6 um, but at 6 um the cdac run at fast read 0.156 LSB. A low-Vt device of
+  2 um gives 0.0027 LSB at slow and 0.026 at fast, and 0.139 LSB in the cdac run at fast. Its
+  channel charge lands alike on both bridge nodes, so the differential sample does not see it.
+- The planted layout fault was to be a bridge strap moved beside the top plate. With the spine in
+  the gap next to the bridge column's metal3, R went from 12.08 to 11.98 and the error at fast from
+  0.136 to 0.033 LSB: the array's R sits above 12, and a coupling from the bridge node to the top
+  plate moves it down first. Only a larger coupling crosses the row, so the planted slip runs the
+  spine up the bridge column itself, over the top plate's metal3, which passes DRC and LVS and
+  gives 0.25, 0.22 and 0.29 LSB (R about 11.85). The design does not use the downward pull to
+  cancel the bridge node's parasitic, since the two would have to track over layout changes.
+- The shield between the MSB block and the bridge keeps its full plate; only the top plate's strap
+  crosses it, and top-plate capacitance costs no weight.
+- The plan routes bottom plates in metal3 away from the top-plate wires. Here they leave their
+  plates in metal3 but run in metal2 along the channels, under nothing of the top plate, so that
+  the tabs of one row can cross the wires of another.
 
 Wake
 ----

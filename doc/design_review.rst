@@ -86,8 +86,9 @@ Second review
      - The weight calculation takes a full capacitance network per half, so every plate's weight
        follows from its own couplings to both nodes. The extracted netlist feeds it once the array
        is drawn.
-     - ``test_stray_coupling_to_the_top_plate_bypasses_the_bridge``. The per-weight limit on the
-       extracted array is open until the layout exists.
+     - ``test_stray_coupling_to_the_top_plate_bypasses_the_bridge``, and on the drawn array the
+       row cdac_weights of ``signoff/cdac.toml``, which measures every plate's weight on the
+       extracted netlist loaded by its reset switches and the comparator input.
    * - The comparator noise bench ran with the latch in reset and so left out the latch's noise.
      - Serious
      - A second .noise run with the latch input pair at its decision point, referred to the input

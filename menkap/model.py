@@ -324,6 +324,15 @@ def plate_shares(network, side):
     return weights.top_shares(to_top, to_bridge, coupling, ground[top], ground[bridge])
 
 
+def with_loads(network, loads):
+    """The network with each load added as a capacitor from its node to VSS."""
+    nodes = {node for a, b, _ in network for node in (a, b)}
+    missing = sorted(set(loads) - nodes)
+    if missing:
+        raise RunError(f"the array has no node {', '.join(missing)} to load")
+    return network + [(node, "VSS", farads) for node, farads in loads.items()]
+
+
 def ratio_from_shares(shares, array):
     """Weight ratio of an MSB-side unit to an LSB-side unit, from the shares of the first plate of each side."""
     msb, lsb = array["msb_units"], array["lsb_units"]
@@ -337,6 +346,29 @@ def comparator_noise(folder, header, netlist):
     bench = (ROOT / "benches/comp_noise.sp").read_text().split("\n", 1)[1]
     deck.write_text(f"Comparator noise for the model\n.include {header}\n.include {netlist}\n{bench}")
     return run_ngspice(deck, "noise_uv") * 1e-6
+
+
+# LOADS OF THE NEXT STAGE FROM THEIR OWN BENCH
+
+def dac_loads(folder, header, netlist):
+    """{node: farads} that the reset switches and the comparator's input pair put on the top plates and bridge nodes."""
+    deck = Path(folder) / "dac_loads.sp"
+    bench = (ROOT / "benches/dac_loads.sp").read_text().split("\n", 1)[1]
+    deck.write_text(f"DAC node loads for the model\n.include {header}\n.include {netlist}\n{bench}")
+    run_ngspice(deck)
+    log = (deck.parent / "ngspice.log").read_text()
+    loads = {}
+    for kind in ("top", "bridge"):
+        for side in ("p", "n"):
+            figure = f"{kind}_load_ff_{side}"
+            found = re.findall(rf"(?m)^{figure} = ({NUMBER})\s*$", log)
+            if len(found) != 1:
+                raise RunError(f"benches/dac_loads.sp printed {len(found)} values of {figure}")
+            farads = float(found[0]) * 1e-15
+            if not 0 < farads < 1e-12:
+                raise RunError(f"benches/dac_loads.sp gives {found[0]} fF on {kind}_{side}")
+            loads[f"{kind}_{side}"] = farads
+    return loads
 
 
 # MODEL RUNS
@@ -390,13 +422,22 @@ def main(argv=None):
         mim = kit_mim(cap_corner, res_corner)
         check_header(header, mim)
         netlist_text, top_text = Path(netlist).read_text(), (ROOT / "spice/menkap.spice").read_text()
-        nominal = capacitors(netlist_text, top_text, mim)
+        bare = capacitors(netlist_text, top_text, mim)
         print(f"corner {corner}: SIGNOFF_CAP={cap_corner}, SIGNOFF_RES={res_corner}, header loads {mim.parameter_file}")
         for (width, length), unit in sorted(mim.units.items()):
             other = "standard" if unit["source"] == "combined" else "combined"
             print(f"MIM unit {width:g} x {length:g} um at cap {cap_corner}: {unit['farads'] * 1e15:.2f} fF, "
                   f"mismatch sigma {unit['sigma'] * 100:.3f} % from the {MIM_SOURCES[unit['source']]} (drawn), "
                   f"{unit[other] * 100:.3f} % from the {MIM_SOURCES[other]} (informative)")
+        print(f"weight ratio R = {ratio_from_shares(plate_shares(bare, 'p'), array):.4f} (P half), "
+              f"{ratio_from_shares(plate_shares(bare, 'n'), array):.4f} (N half) without the next stage's loads")
+
+        # next stage's loads
+        loads = dac_loads(folder, header, netlist)
+        for node, farads in loads.items():
+            print(f"{node}: {farads * 1e15:.2f} fF to VSS added, the next stage's load from benches/dac_loads.sp at {corner}")
+        nominal = with_loads(bare, loads)
+
         ideal_p, ideal_n = plate_shares(nominal, "p"), plate_shares(nominal, "n")
         print(f"weight ratio R = {ratio_from_shares(ideal_p, array):.4f} (P half), {ratio_from_shares(ideal_n, array):.4f} (N half)")
         print(f"top-plate attenuation = {ideal_p.sum():.4f}")
@@ -409,7 +450,7 @@ def main(argv=None):
             results = []
             for draw in range(DRAWS):
                 rng = np.random.default_rng(1000 + draw)
-                network = capacitors(netlist_text, top_text, mim, rng)
+                network = with_loads(capacitors(netlist_text, top_text, mim, rng), loads)
                 found = run_model(vvp, folder, plate_shares(network, "p"), plate_shares(network, "n"), inputs, vref, noise_v, 7 + draw, f"draw{draw}")
                 results.append(spectrum.sndr_db(found, cycles))
                 print(f"draw {draw:2d}: SNDR {results[-1]:.2f} dB")
@@ -420,7 +461,7 @@ def main(argv=None):
             print(f"sndr_db = {ordered[1]:.4g}")
         elif args.kind == "linearity":
             rng = np.random.default_rng(1000)
-            network = capacitors(netlist_text, top_text, mim, rng)
+            network = with_loads(capacitors(netlist_text, top_text, mim, rng), loads)
             inputs = np.linspace(-1.02 * vref, 1.02 * vref, 1044 * 16)
             found = run_model(vvp, folder, plate_shares(network, "p"), plate_shares(network, "n"), inputs, vref, noise_v, 7, "ramp")
             steps = spectrum.dnl(found)

@@ -10,7 +10,8 @@ JUNCTIONS = ("ad=\"'int((nf+1)/2) * W/nf * 0.29'\"\npd=\"'2*int((nf+1)/2) * (W/n
 PINS = {"nfet": {"d": (20, -30), "g": (-20, 0), "s": (20, 30), "b": (20, 0)},
         "pfet": {"d": (20, 30), "g": (-20, 0), "s": (20, -30), "b": (20, 0)}}
 SWITCH_PER_AREA = 0.015625  # input switch width per um^2 of MIM on its plate, um
-RESET_PER_AREA = 0.0058  # reset switch width per um^2 of MIM on its held node, um
+RESET_PER_AREA = 0.0058  # top-plate reset width per um^2 of MIM on its held node, um
+BRIDGE_RESET_UM = 2  # low-Vt bridge reset; its junction and overlap load the bridge node, which sets the weight ratio
 BOOT_UNITS = 10  # MIM units of each boot capacitor, at the array's unit size
 # The boost route spans the boot cap and the gate route the switch row, and both grow with the unit's side.
 WIRE_PER_SIDE = {"boost": 1.25, "gate": 2.5}  # wire estimate per um of unit side, fF
@@ -83,6 +84,10 @@ def schematic(array):
     held = {"top": sum(array["msb_units"]) + array["bridge"], "bridge": lsb_side + array["bridge"]}
     for row, node in enumerate(("top_p", "top_n", "bridge_p", "bridge_n")):
         units = held[node.split("_")[0]]
+        if node.startswith("bridge"):
+            sheet.fet("nfet_01v8_lvt", -400, 800 + 100 * row, BRIDGE_RESET_UM, node, "reset_top", "vcm", "VSS",
+                      f"low Vt, so that {BRIDGE_RESET_UM:g} um takes the LSB side's kick at 1.62 V and 0 C; small, as it loads the bridge node")
+            continue
         width = round(RESET_PER_AREA * area * units, 1)
         sheet.fet("nfet_01v8", -400, 800 + 100 * row, width, node, "reset_top", "vcm", "VSS",
                   f"{units} units of {side_um:g} um held at vcm, width in step with their MIM area")

@@ -10,7 +10,7 @@ xswitch vinp vinn sample reset_top vcm
 + top_p top_n bridge_p bridge_n VDD VSS sample_switch
 xdac bp_p[11] bp_p[10] bp_p[9] bp_p[8] bp_p[7] bp_p[6] bp_p[5] bp_p[4] bp_p[3] bp_p[2] bp_p[1] bp_p[0]
 + bp_n[11] bp_n[10] bp_n[9] bp_n[8] bp_n[7] bp_n[6] bp_n[5] bp_n[4] bp_n[3] bp_n[2] bp_n[1] bp_n[0]
-+ top_p top_n bridge_p bridge_n cdac
++ top_p top_n bridge_p bridge_n VSS cdac
 xdriver dac_p[10] dac_p[9] dac_p[8] dac_p[7] dac_p[6] dac_p[5] dac_p[4] dac_p[3] dac_p[2] dac_p[1] dac_p[0]
 + dac_n[10] dac_n[9] dac_n[8] dac_n[7] dac_n[6] dac_n[5] dac_n[4] dac_n[3] dac_n[2] dac_n[1] dac_n[0] drive
 + bp_p[11] bp_p[10] bp_p[9] bp_p[8] bp_p[7] bp_p[6] bp_p[5] bp_p[4] bp_p[3] bp_p[2] bp_p[1] bp_p[0]
@@ -87,37 +87,38 @@ xbuf_code0 l_code0 VSS VSS VDD VDD code[0] sky130_fd_sc_hd__buf_2
 xbuf_valid l_valid VSS VSS VDD VDD valid sky130_fd_sc_hd__buf_2
 
 * WIRE ESTIMATES
-* Until the array is drawn, the top plates, bridge nodes and bottom plates carry estimated wiring,
-* scaled with the array's side from 4 um to 6 um units. Bridge nodes take 0.3 unit (23 fF), the
-* budget point for the weight ratio.
-cw_top_p top_p VSS 60f
-cw_top_n top_n VSS 60f
-cw_bridge_p bridge_p VSS 23f
-cw_bridge_n bridge_n VSS 23f
-cw_bp_p0 bp_p[0] VSS 30f
-cw_bp_p1 bp_p[1] VSS 18f
-cw_bp_p2 bp_p[2] VSS 12f
-cw_bp_p3 bp_p[3] VSS 9f
-cw_bp_p4 bp_p[4] VSS 8f
-cw_bp_p5 bp_p[5] VSS 33f
-cw_bp_p6 bp_p[6] VSS 20f
-cw_bp_p7 bp_p[7] VSS 12f
-cw_bp_p8 bp_p[8] VSS 8f
-cw_bp_p9 bp_p[9] VSS 8f
-cw_bp_p10 bp_p[10] VSS 6f
-cw_bp_p11 bp_p[11] VSS 6f
-cw_bp_n0 bp_n[0] VSS 30f
-cw_bp_n1 bp_n[1] VSS 18f
-cw_bp_n2 bp_n[2] VSS 12f
-cw_bp_n3 bp_n[3] VSS 9f
-cw_bp_n4 bp_n[4] VSS 8f
-cw_bp_n5 bp_n[5] VSS 33f
-cw_bp_n6 bp_n[6] VSS 20f
-cw_bp_n7 bp_n[7] VSS 12f
-cw_bp_n8 bp_n[8] VSS 8f
-cw_bp_n9 bp_n[9] VSS 8f
-cw_bp_n10 bp_n[10] VSS 6f
-cw_bp_n11 bp_n[11] VSS 6f
+* The array is drawn and its extraction holds its own wiring. The runs from its pins to the cells that
+* are not drawn keep estimates at 0.1 fF/um: top plates 120 um along the top edge to the comparator
+* and the top-plate resets at the centre, bridge nodes 10 um up to their resets beside the bridge pins,
+* bottom plates 15 um down to their drivers and input switches below the array.
+cw_top_p top_p VSS 12f
+cw_top_n top_n VSS 12f
+cw_bridge_p bridge_p VSS 1f
+cw_bridge_n bridge_n VSS 1f
+cw_bp_p0 bp_p[0] VSS 1.5f
+cw_bp_p1 bp_p[1] VSS 1.5f
+cw_bp_p2 bp_p[2] VSS 1.5f
+cw_bp_p3 bp_p[3] VSS 1.5f
+cw_bp_p4 bp_p[4] VSS 1.5f
+cw_bp_p5 bp_p[5] VSS 1.5f
+cw_bp_p6 bp_p[6] VSS 1.5f
+cw_bp_p7 bp_p[7] VSS 1.5f
+cw_bp_p8 bp_p[8] VSS 1.5f
+cw_bp_p9 bp_p[9] VSS 1.5f
+cw_bp_p10 bp_p[10] VSS 1.5f
+cw_bp_p11 bp_p[11] VSS 1.5f
+cw_bp_n0 bp_n[0] VSS 1.5f
+cw_bp_n1 bp_n[1] VSS 1.5f
+cw_bp_n2 bp_n[2] VSS 1.5f
+cw_bp_n3 bp_n[3] VSS 1.5f
+cw_bp_n4 bp_n[4] VSS 1.5f
+cw_bp_n5 bp_n[5] VSS 1.5f
+cw_bp_n6 bp_n[6] VSS 1.5f
+cw_bp_n7 bp_n[7] VSS 1.5f
+cw_bp_n8 bp_n[8] VSS 1.5f
+cw_bp_n9 bp_n[9] VSS 1.5f
+cw_bp_n10 bp_n[10] VSS 1.5f
+cw_bp_n11 bp_n[11] VSS 1.5f
 cw_vcm vcm VSS 45f
 cw_ibias ibias VSS 10f
 cw_outp outp VSS 5f

@@ -18,9 +18,12 @@ def test_generated_schematic_is_current(tmp_path, cell):
 def test_cdac_has_one_instance_per_unit():
     import json
     array = json.loads((ROOT / "menkap/weights.json").read_text())
-    units = sum(array["msb_units"]) + sum(array["lsb_units"]) + array["dummy"] + array["bridge"]
+    rows, msb = array["bridge"], sum(array["msb_units"])
+    fillers = -msb % rows
+    units = msb + sum(array["lsb_units"]) + array["dummy"] + array["bridge"]
     text = (ROOT / "xschem/cdac.sch").read_text()
-    assert text.count("cap_mim_m3_1.sym") == 2 * units
+    assert text.count("cap_mim_m3_1.sym") == 2 * (units + fillers)
+    assert text.count("lab=VSS}") == 1 + 2 * fillers
     side = array["unit_um"]
     assert "MF=1" in text and f"W={side} L={side}" in text
     assert "MF=2" not in text and " m=" not in text

@@ -68,6 +68,16 @@ def test_stray_lsb_plate_coupling_to_the_top_plate():
     assert added == pytest.approx(12 * 2 / 34.4, rel=1e-6)
 
 
+def test_load_on_the_bridge_node_counts_as_its_parasitic():
+    network = model.with_loads(model.capacitors(half("p"), TOP, fixed_unit), {"bridge_p": 0.4 * UNIT})
+    assert model.ratio_from_shares(model.plate_shares(network, "p"), ARRAY) == pytest.approx(12.1, abs=1e-9)
+
+
+def test_load_on_a_node_the_array_lacks_fails():
+    with pytest.raises(RunError, match="no node top_n"):
+        model.with_loads(model.capacitors(half("p"), TOP, fixed_unit), {"top_p": 50e-15, "top_n": 50e-15})
+
+
 def test_both_halves_are_read_apart():
     text = half("p") + half("n", bridge_ground=0.4).replace("**.subckt cdac", "**.subckt other")
     assert model.ratio_from_shares(shares(text), ARRAY) == pytest.approx(12.0, abs=1e-9)

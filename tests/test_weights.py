@@ -123,3 +123,13 @@ def test_array_area_estimate():
     # 87 units a half on a 10 x 9 grid, ringed: 12 x 11 cells of 8 um pitch, two halves
     assert wt.array_area_um2(wt.search()[0], unit_um=6) == pytest.approx(2 * 12 * 11 * 64)
     assert wt.array_area_um2(wt.search()[0], unit_um=7) > wt.array_area_um2(wt.search()[0], unit_um=6)
+
+
+def test_cdac_bench_takes_the_chosen_weights():
+    import re
+    array = json.loads((ROOT / "menkap/weights.json").read_text())
+    deck = (ROOT / "benches/cdac.sp").read_text()
+    typed = [int(word) for word in re.search(r"compose logic values ([\d ]+)", deck)[1].split()]
+    assert typed == [step["weight"] for step in array["steps"]]
+    first = re.search(r"shares_\{\$side\}\[0\]/(\d+)\)/\(shares_\{\$side\}\[5\]/(\d+)", deck)
+    assert (int(first[1]), int(first[2])) == (array["msb_units"][0], array["lsb_units"][0])
