@@ -305,4 +305,10 @@ Crossings
   and 270 uV. The process crossings sf and fs, and passives against transistors, were not run:
   signoff holds the three corners of the configuration, and ``--at`` sets only supply,
   temperature and parameters.
+- With the extracted array and the 2 um low-Vt bridge reset, sample_switch and ends were run again
+  at the three crossings (same commands, 2026-12-25, commit d3754d4): switch settling 0.0045,
+  0.0040 and 0.019 LSB, every end code exact, lowest DAC node +0.075, +0.062 and +0.036 V, and the
+  stress margin, still unmet, -0.194, -0.148 and -0.220 V. At the corners the stress margin moved
+  from -0.231 to -0.249 V at slow with the same change (sign-off run at d3754d4); which of the
+  array and the smaller bridge reset moved it was not separated.
 

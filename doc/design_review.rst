@@ -23,7 +23,10 @@ First review
      - 4 um units. The LSB side and the bridge are one compact block. The weight search takes
        the bridge-node parasitics and reports the R that they leave.
      - ``tests/test_weights.py`` (Cpb = 0.4 unit gives R = 12.1, coupling to the top plate lowers
-       R). The extracted check comes with the layout (open).
+       R). On the drawn array, the row cdac_weights of ``signoff/cdac.toml`` and the planted fault
+       ``bridge_spine_on_top_plate``. R is 12.073, 12.064 and 12.084 at tt, slow and fast on the
+       extraction with its loads (``signoff run signoff/cdac.toml``, commit d3754d4); the row is
+       listed in ``signoff/pending`` while its loads are schematics.
    * - The first conversion after wake samples while the drivers still hold the plates, so the
        first good code comes at about 12.8 us.
      - Serious
@@ -183,6 +186,38 @@ table name the run that made them; "sign-off run" is ``signoff run signoff/menka
      - The comment reads gm3/(gm5 - gm7) = 2 gm3/gm5. The README gives the figures of every
        corner that each row runs at.
      - Reading the schematic and the README.
+
+Review of the drawn array
+-------------------------
+
+Two findings of the plan's later review bear on the layout. Figures are from ``signoff run
+signoff/cdac.toml`` and ``signoff run signoff/menkap.toml`` of 2026-12-25 at commit d3754d4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A weight limit of 0.25 LSB on the drawn array lets R reach about 12.17, and a strap slip of
+       about 1 fF would not cross it.
+     - Serious
+     - cdac_weights holds every weight within 0.15 LSB, R within 0.1 of 12. The planted slip was
+       checked by extraction: a bridge strap merely beside the top plate pulls R down towards 12
+       from the drawn 12.08 and passes, so the planted fault runs the bridge spine over the top
+       plate's metal3 column (design notes, CDAC layout).
+     - The row cdac_weights (0.121, 0.106 and 0.139 LSB) and the fault
+       ``bridge_spine_on_top_plate`` (0.22 to 0.29 LSB), in ``signoff/cdac.toml``.
+   * - Back-annotation would drop the wire estimates between the array and the cells that stay
+       undrawn.
+     - Minor
+     - Only the array's own wiring left the top cell. The runs from its pins to the comparator and
+       top-plate resets, the bridge resets, and the drivers and input switches keep estimates
+       sized from the drawn pin positions (12 fF, 1 fF and 1.5 fF per node at 0.1 fF/um).
+     - Reading ``spice/menkap.spice``; every transistor bench and the model take the extraction
+       with those estimates.
 
 Recorded runs
 -------------
