@@ -99,6 +99,12 @@ Benches
   2026-12-25): the nine codes were the same, and the 108 decision times, strobe to latch outputs
   VDD/2 apart, agreed within 30 ps (0.45 to 1.17 ns). The fine run took 10.7 minutes of one core
   against about 2.6, so the benches keep 5 ns.
+- The same check on the extracted array (the same command at commit 4f51b9d, against the
+  sign-off run's convert at tt at d3754d4) gave the same first eight codes and 887 for the last
+  one, where the 5 ns run gave 888 for an ideal 888 (input +0.8817 V, ideal code 888.2). Both
+  are within the row, 0.875 and 0 LSB after the mean. The 108 decision times agreed within
+  76 ps, the largest in the last conversion's final steps (0.45 to 1.30 ns). The fine run took
+  8.2 minutes of one core.
 - Wake is now run with PD released at two clock phases: 62.5 ns after a rising edge, and 3 ns
   after one, which the synchroniser just misses. The first valid code came 7.752 and 7.812 us
   after release at every corner (sign-off run), so the second is the figure.

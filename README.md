@@ -130,7 +130,8 @@ figures at 6 um; the other, 0.076 %, is printed beside it.
   the ideal code; at slow the last was 887, one LSB low, so 0.875 LSB after the mean. The first
   conversion, which the bench discards, gave 139 (138 at slow) for an ideal 138. On the schematic
   array before the layout, the last code was 887 at every corner. A run at a tenfold finer maximum
-  step at tt, on the schematic array, gave the same codes (design notes, Benches).
+  step at tt on the extracted array gave 887 for the last code and the same others, 0.875 LSB
+  after the mean (design notes, Benches).
 - **Near full scale** (inputs of plus and minus 1.176 V at 0.6 and 0.7 V common mode) every code
   was exact (1013 and 10), and the top plates and bridge nodes stayed above ground, lowest at
   fast. Before the drivers were matched they went 0.4 V below ground (design notes, DAC drivers).
