@@ -179,6 +179,15 @@ proc pin {name layer x0 y0 x1 y1} {
     port make
 }
 
+# the y of wire n of channel k, and a via2 onto it centred at x
+proc wire_y {k n} {
+    global band_y pitch
+    expr {[lindex $band_y $k] + $n * $pitch}
+}
+proc wire_via {x wy} {
+    rect via2 [expr {$x - 0.14}] [expr {$wy + 0.06}] [expr {$x + 0.14}] [expr {$wy + 0.34}]
+}
+
 # capm on its metal3 plate, with a via3 patch to metal4. Metal4 over the plate reads as stray capacitance of the
 # capm node in extraction, so an active unit has one small patch under its strap. A shield's patch sits below the
 # strap that crosses it, and a ring dummy's is a strip on its outer side.
@@ -251,8 +260,8 @@ proc substrate_tap {cx y0 y1} {
 }
 
 proc draw_half {side} {
-    global unit enclosure contact_inset gap bridge_gap clear wire pitch line line_pitch margin strap_low strap_high
-    global rows channels columns column_x row_y band_y frame_top wires msb_grid lsb_grid msb_columns lsb_columns
+    global unit enclosure contact_inset gap bridge_gap clear wire line line_pitch margin strap_low strap_high
+    global rows channels columns column_x row_y frame_top wires msb_grid lsb_grid msb_columns lsb_columns
     global bridge_column shield_columns ring_columns
 
     set first [lindex $column_x 0]
@@ -325,8 +334,7 @@ proc draw_half {side} {
                 set x [lindex $column_x [expr {$offset + $c}]]
                 set net [dict get $grid $r,$c]
                 unit_cell $x $y
-                set n [lsearch [dict get $wires $section,$k] $net]
-                set wy [expr {[lindex $band_y $k] + $n * $pitch}]
+                set wy [wire_y $k [lsearch [dict get $wires $section,$k] $net]]
 
                 # bottom-plate tab into the channel, ending on its wire
                 if {$r % 2} {
@@ -336,7 +344,7 @@ proc draw_half {side} {
                     set tx [expr {$x + $contact_inset + 0.5}]
                     rect m3 $tx [expr {$wy - 0.05}] [expr {$tx + 0.5}] $y
                 }
-                rect via2 [expr {$tx + 0.11}] [expr {$wy + 0.06}] [expr {$tx + 0.39}] [expr {$wy + 0.34}]
+                wire_via [expr {$tx + 0.25}] $wy
                 dict lappend tabs $section,$k,$net [expr {$tx + 0.25}]
             }
 
@@ -378,12 +386,12 @@ proc draw_half {side} {
             for {set k 0} {$k < $channels} {incr k} {
                 set n [lsearch [dict get $wires $section,$k] $net]
                 if {$n < 0} continue
-                set wy [expr {[lindex $band_y $k] + $n * $pitch}]
+                set wy [wire_y $k $n]
                 set xs [dict get $tabs $section,$k,$net]
                 set x0 [expr {min($lx, [tcl::mathfunc::min {*}$xs] - 0.3)}]
                 set x1 [expr {max($lx + $line, [tcl::mathfunc::max {*}$xs] + 0.3)}]
                 rect m2 $x0 $wy $x1 [expr {$wy + $wire}]
-                rect via2 [expr {$lx + 0.11}] [expr {$wy + 0.06}] [expr {$lx + 0.39}] [expr {$wy + 0.34}]
+                wire_via [expr {$lx + $line / 2}] $wy
                 set high [expr {max($high, $wy + $wire + 0.1)}]
             }
             rect m3 $lx [expr {$bottom - $margin}] [expr {$lx + $line}] $high
@@ -393,11 +401,11 @@ proc draw_half {side} {
     for {set k 0} {$k < $channels} {incr k} {
         set n [lsearch [dict get $wires msb,$k] filler]
         if {$n < 0} continue
-        set wy [expr {[lindex $band_y $k] + $n * $pitch}]
+        set wy [wire_y $k $n]
         set fx [expr {$first + $unit / 2.0}]
         set xs [dict get $tabs msb,$k,filler]
         rect m2 [expr {$fx - 0.2}] $wy [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$wy + $wire}]
-        rect via2 [expr {$fx - 0.14}] [expr {$wy + 0.06}] [expr {$fx + 0.14}] [expr {$wy + 0.34}]
+        wire_via $fx $wy
     }
 }
 
