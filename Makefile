@@ -7,7 +7,7 @@ CORNER ?= tt
 FIN ?= 1000
 PYTHON ?= python3
 
-.PHONY: all netlists layout rtl generated test convert convert-fine wake noise cdac model sndr signoff clean logic-bench check
+.PHONY: all netlists layout rtl generated test convert convert-fine wake noise cdac model sndr datasheet signoff clean logic-bench check
 
 all: netlists layout rtl
 
@@ -75,7 +75,11 @@ model: all
 	signoff sim $(CONFIG) linearity --corner $(CORNER)
 
 sndr: all
-	MENKAP_FIN=$(FIN) signoff sim $(CONFIG) sndr --corner $(CORNER)
+	MENKAP_FIN=$(FIN) signoff sim $(CONFIG) sndr --corner $(CORNER) --out build/signoff/sndr_$(FIN)
+
+# from the last signoff run of both configurations
+datasheet:
+	$(PYTHON) scripts/datasheet.py
 
 signoff: all
 	signoff run signoff/cdac.toml
@@ -103,4 +107,5 @@ check: all
 	@cat signoff/pending
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		signoff run $$config || status=1; \
-	done; exit $$status
+	done; \
+	$(PYTHON) scripts/datasheet.py || status=1; exit $$status

@@ -1,19 +1,20 @@
-"""The real-number model of the converter, fed from the circuit: SNDR, DNL and agreement with the transistors."""
+"""The real-number model of the converter, fed from block runs at the corner: SNDR, DNL and agreement with the transistors."""
 
 import argparse
 import ast
+import dataclasses
 import math
 import os
 import re
 import subprocess
 import sys
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
 from . import codes as code_tools
 from . import spectrum
-from . import weights
 from .power import NUMBER, RunError, run_ngspice, write_deck
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -252,6 +253,22 @@ def check_header(header, mim):
 
 # CAPACITANCE NETWORK
 
+PLATES = 12  # eleven steps and the dummy, bus index order
+
+
+@dataclass
+class Half:
+    """One half of the array as the model reads it: MIM units by plate, and the rest in farads."""
+    top_units: list = field(default_factory=lambda: [0] * PLATES)
+    bridge_units: list = field(default_factory=lambda: [0] * PLATES)
+    stray_top: list = field(default_factory=lambda: [0.0] * PLATES)
+    stray_bridge: list = field(default_factory=lambda: [0.0] * PLATES)
+    bridge_cap: int = 0
+    bridge_stray: float = 0.0
+    top_ground: float = 0.0
+    bridge_ground: float = 0.0
+
+
 def subcircuit(text, name):
     """The element lines of one subcircuit, continuations joined; xschem's commented top cell counts too."""
     text = re.sub(r"\n\*?\+", " ", text)
@@ -269,12 +286,10 @@ def value(word):
     return float(found[1]) * scale.get(found[2], 1.0)
 
 
-def capacitors(netlist_text, top_text, mim, rng=None):
-    """[(node, node, farads)] of the DAC array and the estimated wiring on its nodes at the top level.
-
-    mim(width, length) gives a unit's farads and relative mismatch sigma. With rng, each MIM unit takes its own draw.
-    """
-    found = []
+def elements(netlist_text, top_text):
+    """[(node, node, farads or None for a MIM unit)] of the array and the top cell's wiring on its nodes,
+    with the size (width, length) of the array's MIM unit."""
+    found, sizes = [], set()
     for words in subcircuit(netlist_text, "cdac"):
         name = words[0].lower()
         if name.startswith("x") and len(words) > 3 and words[3].lower() == UNIT_MODEL:
@@ -288,120 +303,231 @@ def capacitors(netlist_text, top_text, mim, rng=None):
             # Copies under one instance would share a single draw.
             if copies != 1:
                 raise RunError(f"a MIM instance must be one unit, not mf or m copies: {' '.join(words)}")
-            farads, spread = mim(width, length)
-            farads *= 1 + (rng.standard_normal() * spread if rng else 0.0)
-            found.append((words[1], words[2], farads))
+
+            # The grounded ring and shields short their own plates
+            if words[1] == words[2]:
+                continue
+            sizes.add((width, length))
+            found.append((words[1], words[2], None))
         elif name.startswith("c") and len(words) > 3:
             found.append((words[1], words[2], value(words[3])))
         elif not name.startswith("x") or len(words) < 3:
             raise RunError(f"the cdac netlist has an element that is not a capacitor: {' '.join(words)}")
+    if len(sizes) != 1:
+        raise RunError(f"the array's MIM units come in {len(sizes)} sizes, the model takes one")
     dac_nodes = {node for a, b, _ in found for node in (a, b)}
     for words in subcircuit(top_text, "menkap"):
         if words[0].lower().startswith("c") and len(words) > 3 and (words[1] in dac_nodes or words[2] in dac_nodes):
             found.append((words[1], words[2], value(words[3])))
-    return found
+    return found, sizes.pop()
 
 
-def plate_shares(network, side):
-    """Top-plate volts for one volt on each bottom plate of one half (12 plates, dummy last)."""
-    top, bridge = f"top_{side}", f"bridge_{side}"
-    plates = [f"bp_{side}[{index}]" for index in range(12)]
-    to_top, to_bridge = np.zeros(12), np.zeros(12)
-    ground = {top: 0.0, bridge: 0.0}
-    coupling = 0.0
-    for a, b, farads in network:
-        for here, there in ((a, b), (b, a)):
-            if here in plates and there == top:
-                to_top[plates.index(here)] += farads
-            elif here in plates and there == bridge:
-                to_bridge[plates.index(here)] += farads
-            elif here in ground and there not in ground and there not in plates:
-                ground[here] += farads
-        if {a, b} == {top, bridge}:
-            coupling += farads
-    if not np.all(to_top + to_bridge > 0):
-        raise RunError(f"a bottom plate of the {side} half has no capacitor")
-    return weights.top_shares(to_top, to_bridge, coupling, ground[top], ground[bridge])
+def halves(found, unit_farads):
+    """{side: Half} of the elements. A MIM unit off the plates and the bridge (a filler) loads its node."""
+    result = {}
+    for side in ("p", "n"):
+        top, bridge = f"top_{side}", f"bridge_{side}"
+        plates = [f"bp_{side}[{index}]" for index in range(PLATES)]
+        half = Half()
+        for a, b, farads in found:
+            nodes = {a, b}
+            plate = next((plates.index(node) for node in nodes if node in plates), None)
+            other = (nodes - {plates[plate]}).pop() if plate is not None and len(nodes) == 2 else None
+            if plate is not None and other == top:
+                if farads is None:
+                    half.top_units[plate] += 1
+                else:
+                    half.stray_top[plate] += farads
+            elif plate is not None and other == bridge:
+                if farads is None:
+                    half.bridge_units[plate] += 1
+                else:
+                    half.stray_bridge[plate] += farads
+            elif plate is not None:
+                continue
+            elif nodes == {top, bridge}:
+                if farads is None:
+                    half.bridge_cap += 1
+                else:
+                    half.bridge_stray += farads
+            elif top in nodes and len(nodes) == 2:
+                half.top_ground += unit_farads if farads is None else farads
+            elif bridge in nodes and len(nodes) == 2:
+                half.bridge_ground += unit_farads if farads is None else farads
+        if not all(t + b > 0 for t, b in zip(half.top_units, half.bridge_units)):
+            raise RunError(f"a bottom plate of the {side} half has no MIM unit")
+        if half.bridge_cap == 0:
+            raise RunError(f"the {side} half has no bridge capacitor")
+        result[side] = half
+    return result
 
 
-def with_loads(network, loads):
-    """The network with each load added as a capacitor from its node to VSS."""
-    nodes = {node for a, b, _ in network for node in (a, b)}
-    missing = sorted(set(loads) - nodes)
-    if missing:
-        raise RunError(f"the array has no node {', '.join(missing)} to load")
-    return network + [(node, "VSS", farads) for node, farads in loads.items()]
+def ideal_halves(array):
+    """{side: Half} of an array of the weight search, with no parasitics."""
+    half = Half(top_units=[], bridge_units=[])
+    for side, _, units, _ in array.steps():
+        half.top_units.append(units if side == "msb" else 0)
+        half.bridge_units.append(units if side == "lsb" else 0)
+    half.top_units.append(0)
+    half.bridge_units.append(array.dummy)
+    half.stray_top = [0.0] * len(half.top_units)
+    half.stray_bridge = [0.0] * len(half.top_units)
+    half.bridge_cap = array.bridge
+    return {"p": half, "n": dataclasses.replace(half)}
 
 
-def ratio_from_shares(shares, array):
-    """Weight ratio of an MSB-side unit to an LSB-side unit, from the shares of the first plate of each side."""
-    msb, lsb = array["msb_units"], array["lsb_units"]
-    return (shares[0] / msb[0]) / (shares[len(msb)] / lsb[0])
+def with_loads(found, loads):
+    """The halves with each load added to its node's capacitance to the nodes held still."""
+    result = {side: dataclasses.replace(half) for side, half in found.items()}
+    for node, farads in loads.items():
+        kind, _, side = node.partition("_")
+        if side not in result or kind not in ("top", "bridge"):
+            raise RunError(f"the array has no node {node} to load")
+        if kind == "top":
+            result[side].top_ground += farads
+        else:
+            result[side].bridge_ground += farads
+    return result
 
 
-# COMPARATOR NOISE FROM ITS OWN BENCH
+# BLOCK RUNS AT THE CORNER
 
-def comparator_noise(folder, header, netlist):
-    deck = Path(folder) / "comp_noise.sp"
-    bench = (ROOT / "benches/comp_noise.sp").read_text().split("\n", 1)[1]
-    deck.write_text(f"Comparator noise for the model\n.include {header}\n.include {netlist}\n{bench}")
-    return run_ngspice(deck, "noise_uv") * 1e-6
+def block_figures(folder, bench, header, netlist, names):
+    """{name: value} that one block bench prints, run on the corner's header and netlist."""
+    deck = Path(folder) / f"{bench}.sp"
+    body = (ROOT / f"benches/{bench}.sp").read_text().split("\n", 1)[1]
+    deck.write_text(f"Block run of {bench} for the model\n.include {header}\n.include {netlist}\n{body}")
+    run_ngspice(deck)
+    log = (deck.parent / "ngspice.log").read_text()
+    (deck.parent / f"{bench}.log").write_text(log)
+    figures = {}
+    for name in names:
+        found = re.findall(rf"(?m)^{name} = ({NUMBER})\s*$", log)
+        if len(found) != 1:
+            raise RunError(f"benches/{bench}.sp printed {len(found)} values of {name}")
+        figures[name] = float(found[0])
+    return figures
 
-
-# LOADS OF THE NEXT STAGE FROM THEIR OWN BENCH
 
 def dac_loads(folder, header, netlist):
     """{node: farads} that the reset switches and the comparator's input pair put on the top plates and bridge nodes."""
-    deck = Path(folder) / "dac_loads.sp"
-    bench = (ROOT / "benches/dac_loads.sp").read_text().split("\n", 1)[1]
-    deck.write_text(f"DAC node loads for the model\n.include {header}\n.include {netlist}\n{bench}")
-    run_ngspice(deck)
-    log = (deck.parent / "ngspice.log").read_text()
+    names = [f"{kind}_load_ff_{side}" for kind in ("top", "bridge") for side in ("p", "n")]
     loads = {}
-    for kind in ("top", "bridge"):
-        for side in ("p", "n"):
-            figure = f"{kind}_load_ff_{side}"
-            found = re.findall(rf"(?m)^{figure} = ({NUMBER})\s*$", log)
-            if len(found) != 1:
-                raise RunError(f"benches/dac_loads.sp printed {len(found)} values of {figure}")
-            farads = float(found[0]) * 1e-15
-            if not 0 < farads < 1e-12:
-                raise RunError(f"benches/dac_loads.sp gives {found[0]} fF on {kind}_{side}")
-            loads[f"{kind}_{side}"] = farads
+    for name, femtofarads in block_figures(folder, "dac_loads", header, netlist, names).items():
+        kind, _, _, side = name.split("_")
+        if not 0 < femtofarads < 1000:
+            raise RunError(f"benches/dac_loads.sp gives {femtofarads} fF on {kind}_{side}")
+        loads[f"{kind}_{side}"] = femtofarads * 1e-15
     return loads
+
+
+@dataclass
+class Figures:
+    """The model's figures besides the array, each with the run that gave it."""
+    vref: float
+    temperature: float
+    tau_ns: float = 0.0
+    delay_ns: float = 0.0
+    offset_v: float = 0.0
+    noise_v: float = 0.0
+    sampled_noise: bool = True
+    unit_farads: float = 1e-15
+    unit_sigma: float = 0.0
+    deviation_msb: float = 0.0
+    deviation_lsb: float = 0.0
+    deviation_bridge: float = 0.0
+
+
+def corner_figures(folder, header, netlist, corner, vref, temperature, mim, width, length):
+    """Figures and their sources from the corner's block runs, and the loads of the next stage."""
+    unit = mim.figures(width, length)
+    settle = block_figures(folder, "dac_settle", header, netlist, ["dac_tau_ns", "dac_delay_ns"])
+    noise = block_figures(folder, "comp_noise", header, netlist, ["noise_uv"])
+    offset = block_figures(folder, "comp_offset", header, netlist, ["offset_mv"])
+    loads = dac_loads(folder, header, netlist)
+    # The bench times the step's 10 % and 1 % points; the exponential through them starts tau ln 10
+    # before the first, which can be ahead of the logic edge, because the step first slews.
+    start = settle["dac_delay_ns"] - settle["dac_tau_ns"] * math.log(10)
+    figures = Figures(vref=vref, temperature=temperature, tau_ns=settle["dac_tau_ns"], delay_ns=start,
+                      offset_v=offset["offset_mv"] * 1e-3, noise_v=noise["noise_uv"] * 1e-6,
+                      unit_farads=unit["farads"], unit_sigma=unit["sigma"])
+    other = "standard" if unit["source"] == "combined" else "combined"
+    print(f"MIM unit {width:g} x {length:g} um at cap {mim.cap_corner}: {unit['farads'] * 1e15:.2f} fF, "
+          f"mismatch sigma {unit['sigma'] * 100:.3f} % from the {MIM_SOURCES[unit['source']]} (drawn), "
+          f"{unit[other] * 100:.3f} % from the {MIM_SOURCES[other]} (informative)")
+    print(f"DAC settling: time constant {figures.tau_ns:.3f} ns from {figures.delay_ns:+.3f} ns after the logic edge "
+          f"(10 % of the step at {settle['dac_delay_ns']:.3f} ns), from benches/dac_settle.sp at {corner} "
+          "(drivers and extracted array, reference through 200 ohm)")
+    print(f"comparator noise {figures.noise_v * 1e6:.1f} uV rms, from benches/comp_noise.sp at {corner} (a .noise estimate)")
+    print(f"comparator offset {figures.offset_v * 1e3:+.3f} mV, from benches/comp_offset.sp at {corner} (nominal devices)")
+    for node, farads in loads.items():
+        print(f"{node}: {farads * 1e15:.2f} fF added, the next stage's load from benches/dac_loads.sp at {corner}")
+    print(f"kT/C noise at {temperature:.2f} K on each top plate and bridge node, drawn at each sampling instant")
+    return figures, loads
 
 
 # MODEL RUNS
 
-def compile_model(folder):
+def compile_model(folder, include=None):
+    """The model around the conversion control, built on the weights of the include folder's header."""
+    include = Path(include or ROOT / "rtl")
     target = Path(folder) / "model.vvp"
     sources = [ROOT / "rtl/sar_logic.sv", ROOT / "model/menkap_model.sv", ROOT / "model/menkap_run.sv"]
-    run = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "rtl"), "-s", "menkap_run", "-o", str(target), *map(str, sources)],
+    run = subprocess.run(["iverilog", "-g2012", "-I", str(include), "-s", "menkap_run", "-o", str(target), *map(str, sources)],
                          capture_output=True, text=True)
     if run.returncode != 0:
         raise RunError("iverilog: " + run.stderr[-400:])
     return target
 
 
-def run_model(vvp, folder, shares_p, shares_n, inputs, vref, noise_v, seed, tag):
+def write_parameters(path, figures, found):
+    lines = [f"{name} {float(getattr(figures, name)):.9e}" for name in
+             ("vref", "tau_ns", "delay_ns", "temperature", "sampled_noise", "offset_v", "noise_v", "unit_farads",
+              "unit_sigma", "deviation_msb", "deviation_lsb", "deviation_bridge")]
+    for side in ("p", "n"):
+        half = found[side]
+        lines.append(f"half {side}")
+        for index, row in enumerate(zip(half.top_units, half.bridge_units, half.stray_top, half.stray_bridge)):
+            lines.append(f"plate {index} {row[0]:.9e} {row[1]:.9e} {row[2]:.9e} {row[3]:.9e}")
+        lines += [f"bridge_cap {half.bridge_cap:.9e}", f"bridge_stray {half.bridge_stray:.9e}",
+                  f"top_ground {half.top_ground:.9e}", f"bridge_ground {half.bridge_ground:.9e}"]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return Path(path)
+
+
+def run_model(vvp, folder, parameters, inputs, mismatch, noise, tag):
+    """(codes, {figure: value} that the model printed) of one run over the inputs, in volts."""
     folder = Path(folder)
     given, taken = folder / f"model_{tag}.in", folder / f"model_{tag}.out"
-    lines = [" ".join(f"{x:.9e}" for x in shares_p), " ".join(f"{x:.9e}" for x in shares_n),
-             f"{vref:.6f} 0 {noise_v:.6e} 0 {seed}", str(len(inputs)), *(f"{x:.9e}" for x in inputs)]
-    given.write_text("\n".join(lines) + "\n")
-    run = subprocess.run(["vvp", "-n", str(vvp), f"+in={given}", f"+out={taken}"], capture_output=True, text=True, timeout=1200)
-    if run.returncode != 0 or not taken.exists():
+    given.write_text("\n".join([str(len(inputs)), *(f"{x:.9e}" for x in inputs)]) + "\n")
+    taken.unlink(missing_ok=True)
+    run = subprocess.run(["vvp", "-n", str(vvp), f"+parameters={parameters}", f"+inputs={given}", f"+out={taken}",
+                          f"+mismatch={mismatch}", f"+noise={noise}"], capture_output=True, text=True, timeout=1200)
+    if run.returncode != 0 or "FATAL" in run.stdout + run.stderr or not taken.exists():
         raise RunError(f"the model run {tag} failed: {run.stdout[-300:]}{run.stderr[-300:]}")
+    printed = {name: float(number) for name, number in re.findall(rf"(?m)^(\w+) = ({NUMBER})\s*$", run.stdout)}
     found = [int(word) for word in taken.read_text().split()]
     if len(found) != len(inputs):
         raise RunError(f"the model run {tag} gave {len(found)} codes for {len(inputs)} inputs")
-    return np.array(found)
+    return np.array(found), printed
 
 
-def sine(vref, amplitude_dbfs=-0.5, frequency=1e3):
-    cycles, actual = spectrum.coherent_bin(SAMPLES, RATE, frequency)
+def sine(vref, amplitude_dbfs=-0.5, frequency=1e3, samples=SAMPLES):
+    cycles, actual = spectrum.coherent_bin(samples, RATE, frequency)
     amplitude = vref * 10 ** (amplitude_dbfs / 20)
-    return cycles, actual, amplitude * np.sin(2 * np.pi * cycles * np.arange(SAMPLES) / SAMPLES + 0.1)
+    return cycles, actual, amplitude * np.sin(2 * np.pi * cycles * np.arange(samples) / samples + 0.1)
+
+
+def ramp(vref, hits=32, bits=10):
+    """A slow ramp past both ends of full scale, about hits inputs a code."""
+    codes = (1 << bits) + 20
+    return np.linspace(-vref * codes / (1 << bits), vref * codes / (1 << bits), codes * hits)
+
+
+def print_network(printed, what):
+    print(f"{what}: weight ratio R = {printed['ratio_p']:.4f} (P half), {printed['ratio_n']:.4f} (N half), "
+          f"top-plate attenuation {printed['attenuation_p']:.4f}, top plates {printed['top_cap_ff_p']:.0f} and "
+          f"{printed['top_cap_ff_n']:.0f} fF, kT/C {printed['sampled_noise_uv_p']:.1f} and {printed['sampled_noise_uv_n']:.1f} uV rms")
 
 
 def main(argv=None):
@@ -411,60 +537,45 @@ def main(argv=None):
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         corner, cap_corner, res_corner = os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_CAP"], os.environ["SIGNOFF_RES"]
-        vref = float(os.environ["SIGNOFF_VREF"])
+        vref, temperature = float(os.environ["SIGNOFF_VREF"]), float(os.environ["SIGNOFF_TEMP"]) + 273.15
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     except KeyError as missing:
         print(f"error: {missing} is not set; run this as a signoff command bench", file=sys.stderr)
         return 2
     try:
-        import json
-        array = json.loads((ROOT / "menkap/weights.json").read_text())
         mim = kit_mim(cap_corner, res_corner)
         check_header(header, mim)
-        netlist_text, top_text = Path(netlist).read_text(), (ROOT / "spice/menkap.spice").read_text()
-        bare = capacitors(netlist_text, top_text, mim)
         print(f"corner {corner}: SIGNOFF_CAP={cap_corner}, SIGNOFF_RES={res_corner}, header loads {mim.parameter_file}")
-        for (width, length), unit in sorted(mim.units.items()):
-            other = "standard" if unit["source"] == "combined" else "combined"
-            print(f"MIM unit {width:g} x {length:g} um at cap {cap_corner}: {unit['farads'] * 1e15:.2f} fF, "
-                  f"mismatch sigma {unit['sigma'] * 100:.3f} % from the {MIM_SOURCES[unit['source']]} (drawn), "
-                  f"{unit[other] * 100:.3f} % from the {MIM_SOURCES[other]} (informative)")
-        print(f"weight ratio R = {ratio_from_shares(plate_shares(bare, 'p'), array):.4f} (P half), "
-              f"{ratio_from_shares(plate_shares(bare, 'n'), array):.4f} (N half) without the next stage's loads")
-
-        # next stage's loads
-        loads = dac_loads(folder, header, netlist)
-        for node, farads in loads.items():
-            print(f"{node}: {farads * 1e15:.2f} fF to VSS added, the next stage's load from benches/dac_loads.sp at {corner}")
-        nominal = with_loads(bare, loads)
-
-        ideal_p, ideal_n = plate_shares(nominal, "p"), plate_shares(nominal, "n")
-        print(f"weight ratio R = {ratio_from_shares(ideal_p, array):.4f} (P half), {ratio_from_shares(ideal_n, array):.4f} (N half)")
-        print(f"top-plate attenuation = {ideal_p.sum():.4f}")
-        noise_v = comparator_noise(folder, header, netlist)
-        print(f"comparator noise = {noise_v * 1e6:.1f} uV rms, from benches/comp_noise.sp at {corner} (a .noise estimate)")
+        found, (width, length) = elements(Path(netlist).read_text(), (ROOT / "spice/menkap.spice").read_text())
+        figures, loads = corner_figures(folder, header, netlist, corner, vref, temperature, mim, width, length)
+        network = with_loads(halves(found, figures.unit_farads), loads)
+        parameters = write_parameters(folder / "model_parameters.txt", figures, network)
         vvp = compile_model(folder)
+        _, printed = run_model(vvp, folder, parameters, [0.0], 0, 1, "nominal")
+        print_network(printed, "nominal array with the extracted parasitics and the loads")
 
         if args.kind == "sndr":
             cycles, frequency, inputs = sine(vref, frequency=float(os.environ.get("MENKAP_FIN", "1000")))
             results = []
             for draw in range(DRAWS):
-                rng = np.random.default_rng(1000 + draw)
-                network = with_loads(capacitors(netlist_text, top_text, mim, rng), loads)
-                found = run_model(vvp, folder, plate_shares(network, "p"), plate_shares(network, "n"), inputs, vref, noise_v, 7 + draw, f"draw{draw}")
-                results.append(spectrum.sndr_db(found, cycles))
-                print(f"draw {draw:2d}: SNDR {results[-1]:.2f} dB")
+                found_codes, printed = run_model(vvp, folder, parameters, inputs, 1000 + draw, 7 + draw, f"draw{draw}")
+                results.append(spectrum.sndr_db(found_codes, cycles))
+                print(f"draw {draw:2d}: SNDR {results[-1]:.2f} dB, R = {printed['ratio_p']:.4f} and {printed['ratio_n']:.4f}")
             ordered = sorted(results)
+            median = sorted(range(DRAWS), key=lambda draw: (results[draw], draw))[(DRAWS - 1) // 2]
+            power = spectrum.dbfs(np.loadtxt(folder / f"model_draw{median}.out"))
+            bins = "\n".join(f"{k * RATE / SAMPLES:.3f} {level:.3f}" for k, level in enumerate(power) if k > 0)
+            (folder / "spectrum.txt").write_text(f"# hertz dBFS, model draw {median} (the median)\n{bins}\n")
+            print(f"spectrum of draw {median}, the median, in {folder / 'spectrum.txt'}")
             print(f"input {frequency:.1f} Hz at -0.5 dBFS, {SAMPLES} samples at {RATE / 1e3:.0f} kS/s")
             print(f"sndr_min_db = {ordered[0]:.4g}")
             print(f"sndr_median_db = {float(np.median(ordered)):.4g}")
             print(f"sndr_db = {ordered[1]:.4g}")
         elif args.kind == "linearity":
-            rng = np.random.default_rng(1000)
-            network = with_loads(capacitors(netlist_text, top_text, mim, rng), loads)
-            inputs = np.linspace(-1.02 * vref, 1.02 * vref, 1044 * 16)
-            found = run_model(vvp, folder, plate_shares(network, "p"), plate_shares(network, "n"), inputs, vref, noise_v, 7, "ramp")
-            steps = spectrum.dnl(found)
+            inputs = ramp(vref)
+            found_codes, _ = run_model(vvp, folder, parameters, inputs, 1000, 7, "ramp")
+            steps = spectrum.dnl(found_codes)
+            print(f"ramp of {len(inputs)} inputs from {inputs[0]:+.4f} to {inputs[-1]:+.4f} V, mismatch draw 0 of the sndr bench")
             print(f"dnl_lsb = {float(np.max(np.abs(steps))):.4g}")
         else:
             # The convert deck's own duty and time step
@@ -475,13 +586,13 @@ def main(argv=None):
             if len(transistor) != 8:
                 raise RunError(f"the transistor run gave {len(transistor)} codes after the first, not 8")
             inputs = np.array([differential for _, _, differential, _ in transistor])
-            found = run_model(vvp, folder, ideal_p, ideal_n, inputs, vref, noise_v, 7, "agree")
-            difference = np.array([code for *_, code in transistor]) - found
+            found_codes, _ = run_model(vvp, folder, parameters, inputs, 0, 7, "agree")
+            difference = np.array([code for *_, code in transistor]) - found_codes
             difference = difference - difference.mean()
-            for (_, _, differential, code), model_code in zip(transistor, found):
+            for (_, _, differential, code), model_code in zip(transistor, found_codes):
                 print(f"input {differential:+.5f} V: transistors {code}, model {model_code}")
             print(f"agree_lsb = {float(np.max(np.abs(difference))):.4g}")
-    except (RunError, ValueError, subprocess.TimeoutExpired) as error:
+    except (RunError, ValueError, KeyError, subprocess.TimeoutExpired) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 KIT_LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{}.lib"
 # The Liberty corner nearest each simulated corner, at or beyond it in supply and temperature
 LIBERTY_CORNER = {"tt": "tt_025C_1v80", "slow": "ss_n40C_1v60", "fast": "ff_100C_1v95"}
+SDC = ROOT / "flow/constraint.sdc"
 NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 
 
@@ -60,23 +61,40 @@ def run_ngspice(deck, figure=None):
     return float(found[0])
 
 
-def sta_power(folder, corner, netlist, vcd=None, scope="sar_logic_activity/dut"):
-    """(total, leakage) power of the logic in watts from OpenSTA's report_power."""
+def sta_power(folder, corner, netlist, vcd=None, scope="sar_logic_activity/dut", sdc=None):
+    """(total, leakage) power of the logic in watts from OpenSTA's report_power.
+
+    The clock, the output loads and the input drivers come from the flow's constraint file, the one
+    the placed-and-routed timing reads, so the benches and the flow see the same top cell around
+    the logic."""
+    sdc = Path(sdc or SDC)
+    if not sdc.is_file():
+        raise RunError(f"{sdc} is missing; OpenSTA would run without the clock and the loads")
     script = [f"read_liberty {liberty(corner)}", f"read_verilog {netlist}", "link_design sar_logic",
-              "create_clock -name clk -period 312.5 [get_ports clk]"]
+              f"read_sdc {sdc}", 'puts "clocks = [llength [all_clocks]]"']
     if vcd:
         script.append(f"read_vcd -scope {scope} {vcd}")
     script += ["report_power", "exit"]
     path = Path(folder) / "logic_power.tcl"
     path.write_text("\n".join(script) + "\n")
-    run = subprocess.run(["sta", "-no_init", "-no_splash", str(path)], capture_output=True, text=True, timeout=600)
+    # -exit: an error in the script ends OpenSTA with a nonzero status instead of leaving it at a prompt
+    run = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(path)], stdin=subprocess.DEVNULL,
+                         capture_output=True, text=True, timeout=600)
     (Path(folder) / "logic_power.log").write_text(run.stdout + run.stderr)
-    return parse_report(run.stdout + run.stderr, run.returncode)
+    return parse_report(run.stdout + run.stderr, run.returncode, sdc.name)
 
 
-def parse_report(text, returncode=0):
+def parse_report(text, returncode=0, sdc_name=None):
     if returncode != 0 or re.search(r"(?m)^Error", text):
         raise RunError("OpenSTA failed: " + text[-400:])
+    if sdc_name is not None:
+        # A port or cell that the constraints name and the netlist lacks is only a warning to OpenSTA
+        warned = [line for line in text.splitlines() if line.startswith("Warning") and sdc_name in line]
+        if warned:
+            raise RunError(f"OpenSTA warned on {sdc_name}: " + "; ".join(warned)[:400])
+        clocks = re.findall(r"(?m)^clocks = (\d+)\s*$", text)
+        if clocks != ["1"]:
+            raise RunError(f"OpenSTA holds {clocks[0] if clocks else 'no count of'} clocks after {sdc_name}, not one")
     total = re.search(rf"(?m)^Total\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})", text)
     if not total:
         raise RunError("OpenSTA's report has no Total row")

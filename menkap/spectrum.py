@@ -29,6 +29,14 @@ def sndr_db(codes, cycles):
     return 10 * math.log10(signal / rest)
 
 
+def dbfs(codes, bits=10):
+    """Power of each bin in dB against a full-scale sine, the mean left out."""
+    codes = np.asarray(codes, float)
+    magnitude = np.abs(np.fft.rfft(codes - codes.mean()))
+    with np.errstate(divide="ignore"):
+        return 20 * np.log10(magnitude / ((1 << (bits - 1)) * len(codes) / 2))
+
+
 def dnl(codes, bits=10):
     """DNL of each inner code, in LSB, from the code density of a ramp that runs past both ends."""
     counts = np.bincount(np.asarray(codes, int), minlength=1 << bits)[: 1 << bits]

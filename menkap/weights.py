@@ -24,6 +24,11 @@ class Array:
     dummy: int = 1
     name: str = ""
     neutral_high: list = field(default_factory=list)
+    full_scale: int = FULL_SCALE  # half the code range: 512 for 10 bits, 2048 for 12
+
+    @property
+    def bits(self):
+        return self.full_scale.bit_length()
 
     @property
     def lsb_total(self):
@@ -61,8 +66,8 @@ def problems(array, msb_margin=16):
     weights = array.weights()
     if any(w.denominator != 1 for w in weights):
         return found + ["weights are not whole numbers"]
-    if sum(weights) + array.dummy != FULL_SCALE:
-        found.append(f"weights and dummy sum to {sum(weights) + array.dummy}, not {FULL_SCALE}")
+    if sum(weights) != array.full_scale - 1:
+        found.append(f"weights sum to {sum(weights)}, not {array.full_scale - 1}")
     for (side, index, _, weight), margin in zip(array.steps(), redundancy(weights)):
         if margin < 0:
             found.append(f"step of weight {weight} has negative redundancy {margin}")
@@ -106,8 +111,10 @@ def _legal(weights, msb_flags, msb_margin):
     return True
 
 
-def search(msb_caps=5, lsb_caps=6, bridges=range(1, 9), max_units=100, msb_margin=16):
+def search(msb_caps=5, lsb_caps=6, bridges=range(1, 9), max_units=100, msb_margin=16, full_scale=FULL_SCALE, dummy=1):
     """Every legal array with these numbers of capacitors, best first.
+
+    The weights sum to full_scale - 1, so that the final decision completes a code range of 2 full_scale.
 
     Best means fewest units per half (area and switching power), then the larger bridge, which shrinks the
     weight-ratio error for each unit of bridge-node parasitic, then the largest settling tolerance over every
@@ -115,18 +122,18 @@ def search(msb_caps=5, lsb_caps=6, bridges=range(1, 9), max_units=100, msb_margi
     """
     found = []
     for bridge in bridges:
-        for lsb_total in range(bridge, FULL_SCALE, bridge):
+        for lsb_total in range(bridge, full_scale, bridge):
             ratio = 1 + lsb_total // bridge
-            msb_total, rest = divmod(FULL_SCALE - lsb_total, ratio)
+            msb_total, rest = divmod(full_scale - 1 - lsb_total + dummy, ratio)
             if rest or msb_total < msb_caps or msb_total + lsb_total + bridge > max_units:
                 continue
-            for lsb in _partitions(lsb_total - 1, lsb_caps, lsb_total):
+            for lsb in _partitions(lsb_total - dummy, lsb_caps, lsb_total):
                 if not _legal(list(lsb), [False] * lsb_caps, msb_margin):
                     continue
                 for msb in _partitions(msb_total, msb_caps, msb_total):
                     caps = sorted([(n * ratio, True) for n in msb] + [(n, False) for n in lsb], key=lambda cap: -cap[0])
                     if _legal([w for w, _ in caps], [m for _, m in caps], msb_margin):
-                        found.append(Array(list(msb), list(lsb), bridge))
+                        found.append(Array(list(msb), list(lsb), bridge, dummy, full_scale=full_scale))
 
     def score(array):
         return (array.units, -array.bridge, -round(settling_tolerance(array), 9), -round(settling_tolerance(array, "msb"), 9))
@@ -139,7 +146,7 @@ def neutral_mask(array):
 
     The LSB side rests half at VREF and half at GND by units, dummy included (the dummy sits at VREF
     whenever the drivers are on), so that the bridge node starts each search at the input common mode
-    and never sits near ground at either end of full scale. The MSB side comes as near to half as its
+    and never sits near ground at either end of full scale. An LSB side of odd units comes within one. The MSB side comes as near to half as its
     unit counts allow, with the largest capacitor at GND so that the largest common-mode step goes up.
     Among those splits, the smallest common-mode excursion, then the least drift, is taken.
     """
@@ -152,12 +159,12 @@ def neutral_mask(array):
         mask = [False, *high]
         lsb_high = sum(n for (side, _, n, _), h in zip(steps, mask) if side == "lsb" and h) + array.dummy
         msb_high = sum(n for (side, _, n, _), h in zip(steps, mask) if side == "msb" and h)
-        if lsb_high != lsb_half:
+        if abs(lsb_high - lsb_half) > 0.5:
             continue
         path = common_mode_path(array, mask)
         excursion = max(abs(level) for level in path)
         drift = sum(abs(level) for level in path)
-        key = (abs(2 * msb_high - msb_total), excursion, drift)
+        key = (abs(2 * lsb_high - array.lsb_total), abs(2 * msb_high - msb_total), excursion, drift)
         if best is None or key < best[0]:
             best = (key, mask)
     if best is None:
@@ -196,10 +203,10 @@ def top_shares(to_top, to_bridge, bridge, top_ground=0.0, bridge_ground=0.0, bri
     return np.linalg.solve(node, np.vstack([to_top, to_bridge]))[0]
 
 
-def network_weights(to_top, to_bridge, bridge, top_ground=0.0, bridge_ground=0.0, bridge_top=0.0):
-    """Weight of every bottom plate in LSB, scaled so that the weights of the network sum to 512."""
+def network_weights(to_top, to_bridge, bridge, top_ground=0.0, bridge_ground=0.0, bridge_top=0.0, full_scale=FULL_SCALE):
+    """Weight of every bottom plate in LSB, scaled so that the weights of the network sum to full scale."""
     top_step = top_shares(to_top, to_bridge, bridge, top_ground, bridge_ground, bridge_top)
-    return top_step / top_step.sum() * FULL_SCALE
+    return top_step / top_step.sum() * full_scale
 
 
 def plate_weights(array, top_ground=0.0, bridge_ground=0.0, bridge_top=0.0, strays=None):
@@ -212,7 +219,7 @@ def plate_weights(array, top_ground=0.0, bridge_ground=0.0, bridge_top=0.0, stra
     to_bridge = [n if side == "lsb" else 0.0 for side, _, n, _ in steps] + [float(array.dummy)]
     for index, extra in (strays or {}).items():
         to_top[index] += extra
-    return network_weights(to_top, to_bridge, array.bridge, top_ground, bridge_ground, bridge_top)
+    return network_weights(to_top, to_bridge, array.bridge, top_ground, bridge_ground, bridge_top, array.full_scale)
 
 
 def effective_ratio(array, bridge_ground=0.0, bridge_top=0.0):
@@ -243,16 +250,28 @@ def table(array):
 SVH_HEAD = "// Generated by menkap/weights.py from the chosen split array; do not edit.\n"
 
 
-def write_outputs(array, svh_path, json_path):
+def svh_text(array):
+    """The package of weights and neutral mask that the logic and the model include."""
     mask = neutral_mask(array)
     weights = [int(w) for w in array.weights()]
     steps = len(weights)
-    svh = [SVH_HEAD, f"localparam int STEPS = {steps};"]
-    packed = ", ".join(f"8'd{w}" for w in reversed(weights))
-    svh.append(f"localparam logic [8*STEPS-1:0] WEIGHTS = {{{packed}}};  // step i + 1 in bits 8i + 7 to 8i")
+    width = max(weights).bit_length()
+    packed = ", ".join(f"{width}'d{w}" for w in reversed(weights))
     bits = "".join("1" if h else "0" for h in reversed(mask))
-    svh.append(f"localparam logic [STEPS-1:0] NEUTRAL_HIGH = {steps}'b{bits};  // bit i is step i + 1")
-    Path(svh_path).write_text("\n".join(svh) + "\n")
+    lines = [SVH_HEAD.rstrip("\n"), "`ifndef MENKAP_WEIGHTS_SVH", "`define MENKAP_WEIGHTS_SVH", "",
+             "package menkap_weights;", f"    localparam int STEPS = {steps};",
+             f"    localparam int CODE_BITS = {array.bits};",
+             f"    localparam int WEIGHT_BITS = {width};",
+             f"    localparam logic [WEIGHT_BITS*STEPS-1:0] WEIGHTS = {{{packed}}};  // step i + 1 in bits WEIGHT_BITS i and up",
+             f"    localparam logic [STEPS-1:0] NEUTRAL_HIGH = {steps}'b{bits};  // bit i is step i + 1",
+             "endpackage", "", "`endif", ""]
+    return "\n".join(lines)
+
+
+def write_outputs(array, svh_path, json_path):
+    Path(svh_path).write_text(svh_text(array))
+    if json_path is None:
+        return
     data = {"generator": "menkap/weights.py", "unit_um": UNIT_UM, "msb_units": array.msb, "lsb_units": array.lsb, "dummy": array.dummy,
             "bridge": array.bridge, "ratio": float(array.ratio), "units_per_half": array.units,
             "steps": [dict(row) for row in table(array)]}

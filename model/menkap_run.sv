@@ -1,37 +1,53 @@
 // Runs the conversion control around the real-number model on a list of inputs from a file.
 `timescale 1ns / 1ps
+`include "menkap_weights.svh"
 
 module menkap_run;
+    import menkap_weights::*;
 
     localparam real PERIOD = 312.5;
 
     logic clk = 1'b0, pd = 1'b1;
     logic comp_p, comp_n, sample, reset_top, strobe, drive, valid;
-    logic [10:0] dac_p, dac_n;
-    logic [9:0] code;
+    logic [STEPS-1:0] dac_p, dac_n;
+    logic [CODE_BITS-1:0] code;
 
     sar_logic dut (.*);
-    menkap_model #(.SEED(1)) model (.*);
+    menkap_model model (.*);
 
     always #(PERIOD / 2) clk = ~clk;
 
-    // The file holds the model's parameters, then the count of inputs and the inputs, in volts:
-    //   plate shares of the P half (12, dummy last), of the N half, vref, offset, noise rms,
-    //   settling share, noise seed
-    string input_file, output_file;
-    int in, out, count, status, seed;
+    // +parameters= the model's figures, +inputs= a count and the differential inputs in volts,
+    // +out= one code a line, +mismatch= the capacitor draw (0 is nominal), +noise= the noise seed.
+    // The drawn network's figures and weights, in LSB of full scale, go to the standard output.
+    string parameter_file, input_file, output_file;
+    int in, out, count, mismatch, noise;
     real value;
 
     initial begin
-        if (!$value$plusargs("in=%s", input_file) || !$value$plusargs("out=%s", output_file)) $fatal(1, "give +in= and +out=");
+        if (!$value$plusargs("parameters=%s", parameter_file) || !$value$plusargs("inputs=%s", input_file)
+            || !$value$plusargs("out=%s", output_file) || !$value$plusargs("mismatch=%d", mismatch)
+            || !$value$plusargs("noise=%d", noise))
+            $fatal(1, "give +parameters= +inputs= +out= +mismatch= +noise=");
+        model.load(parameter_file);
+        model.draw(mismatch);
+        model.seed = noise;
+        $display("ratio_p = %.6f", model.ratio(0));
+        $display("ratio_n = %.6f", model.ratio(1));
+        $display("attenuation_p = %.6f", model.attenuation(0));
+        $display("attenuation_n = %.6f", model.attenuation(1));
+        $display("top_cap_ff_p = %.3f", model.node_top[0] * 1e15);
+        $display("top_cap_ff_n = %.3f", model.node_top[1] * 1e15);
+        $display("sampled_noise_uv_p = %.3f", model.sampled_rms(0) * 1e6);
+        $display("sampled_noise_uv_n = %.3f", model.sampled_rms(1) * 1e6);
+        for (int plate = 0; plate <= STEPS; plate++) begin
+            $display("weight_p_%0d = %.6f", plate, model.share[0][plate] / model.total_share[0] * real'(1 << (CODE_BITS - 1)));
+            $display("weight_n_%0d = %.6f", plate, model.share[1][plate] / model.total_share[1] * real'(1 << (CODE_BITS - 1)));
+        end
+
         in = $fopen(input_file, "r");
         if (in == 0) $fatal(1, "can't read %s", input_file);
-        for (int plate = 0; plate < 12; plate++) status = $fscanf(in, "%f", model.plate_p[plate]);
-        for (int plate = 0; plate < 12; plate++) status = $fscanf(in, "%f", model.plate_n[plate]);
-        status = $fscanf(in, "%f %f %f %f %d", model.vref, model.offset_v, model.noise_v, model.settle_share, seed);
-        model.seed = seed;
-        status = $fscanf(in, "%d", count);
-        if (status != 1 || count < 1) $fatal(1, "%s has no input count", input_file);
+        if ($fscanf(in, "%d", count) != 1 || count < 1) $fatal(1, "%s has no input count", input_file);
         out = $fopen(output_file, "w");
 
         #(3 * PERIOD) pd = 1'b0;

@@ -1,22 +1,21 @@
 // Conversion control of the Menkap SAR converter.
 `timescale 1ns / 1ps
-
-module sar_logic (
-    input  logic        clk,
-    input  logic        pd,
-    input  logic        comp_p,
-    input  logic        comp_n,
-    output logic        sample,
-    output logic        reset_top,
-    output logic        strobe,
-    output logic        drive,
-    output logic [10:0] dac_p,
-    output logic [10:0] dac_n,
-    output logic [9:0]  code,
-    output logic        valid
-);
-
 `include "menkap_weights.svh"
+
+module sar_logic import menkap_weights::*; (
+    input  logic                 clk,
+    input  logic                 pd,
+    input  logic                 comp_p,
+    input  logic                 comp_n,
+    output logic                 sample,
+    output logic                 reset_top,
+    output logic                 strobe,
+    output logic                 drive,
+    output logic [STEPS-1:0]     dac_p,
+    output logic [STEPS-1:0]     dac_n,
+    output logic [CODE_BITS-1:0] code,
+    output logic                 valid
+);
 
     // PHASES
     // 0 to 6 hold the DAC while the bias wakes, 7 acts as cycle 15, 8 to 23 are conversion cycles 0 to 15
@@ -100,6 +99,9 @@ module sar_logic (
     endfunction
 
     // SEARCH
+    // The 16-cycle frame holds eleven steps and the final decision.
+    if (STEPS != 11) $error("the conversion frame holds 11 steps, the weights have %0d", STEPS);
+
     // Decision j comes from the strobe of cycle j + 2 and is read at the next rising edge.
     // In power-down every plate is at GND. The wake cycles set the plates neutral, as a conversion
     // leaves them: the first sample then kicks the top plates no further than any later one. From all plates at GND, a sample lifts both top plates together, and at 1.62 V
@@ -124,12 +126,12 @@ module sar_logic (
         end
 
     // RESULT
-    logic [9:0] total;
+    logic [CODE_BITS-1:0] total;
 
     always_comb begin
         total = '0;
         for (int step = 0; step < STEPS; step++)
-            if (plus[step]) total = total + {1'b0, WEIGHTS[8*step +: 8], 1'b0};
+            if (plus[step]) total = total + (CODE_BITS'(WEIGHTS[WEIGHT_BITS*step +: WEIGHT_BITS]) << 1);
     end
 
     always_ff @(posedge gclk or posedge rst)
@@ -137,7 +139,7 @@ module sar_logic (
             code  <= '0;
             valid <= 1'b0;
         end else begin
-            if (converting && cycle == 4'd14) code <= total | 10'(up);
+            if (converting && cycle == 4'd14) code <= total | CODE_BITS'(up);
             valid <= converting && cycle == 4'd14;
         end
 

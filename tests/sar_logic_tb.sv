@@ -1,7 +1,9 @@
 // Self-checking testbench of the conversion control around the real-number model.
 `timescale 1ns / 1ps
+`include "menkap_weights.svh"
 
 module sar_logic_tb;
+    import menkap_weights::*;
 
     localparam real PERIOD = 312.5;
     localparam real FULL_SCALE_LSB = 512.0;
@@ -9,8 +11,8 @@ module sar_logic_tb;
 
     logic clk = 1'b0, pd = 1'b1;
     logic comp_p, comp_n, sample, reset_top, strobe, drive, valid;
-    logic [10:0] dac_p, dac_n;
-    logic [9:0] code;
+    logic [STEPS-1:0] dac_p, dac_n;
+    logic [CODE_BITS-1:0] code;
 
     int failures = 0, unknown = 0, overlaps = 0, conversions = 0;
     bit checking_reset = 1'b0;
@@ -106,15 +108,16 @@ module sar_logic_tb;
             convert((real'($urandom(seed) % 102400) / 100.0) - 512.0 + 0.005, 0.0, 0, "ideal random");
 
         // Settling errors inside the redundancy leave at most the last steps' LSB
-        model.settle_share = 0.15;
+        // 82 ns leaves 15 % of each step at the strobe half a cycle later.
+        model.tau_ns = 82.0;
         for (int k = 0; k < 100; k++)
             convert((real'($urandom(seed) % 102200) / 100.0) - 511.0 + 0.005, 0.0, 1, "settling");
-        model.settle_share = 0.0;
+        model.tau_ns = 0.0;
 
-        // Comparator offset shifts the code by the same amount
+        // A comparator that flips 3 LSB up reads every input 3 LSB higher
         model.offset_v = 3.0 * LSB;
         for (int k = 0; k < 50; k++)
-            convert((real'($urandom(seed) % 100000) / 100.0) - 500.0 + 0.005, 3.0, 0, "offset");
+            convert((real'($urandom(seed) % 100000) / 100.0) - 500.0 + 0.005, -3.0, 0, "offset");
         model.offset_v = 0.0;
 
         $display("conversions = %0d", conversions);

@@ -1,25 +1,22 @@
+import dataclasses
 import json
 import math
 import os
 import re
 import shutil
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from menkap import model
+from menkap import model, spectrum, weights
 from menkap.power import RunError
 
 ROOT = Path(__file__).resolve().parents[1]
 UNIT = 34.4e-15
 KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.tech"
 ARRAY = json.loads((ROOT / "menkap/weights.json").read_text())
-
-
-def fixed_unit(width, length):
-    """One unit per 4 um square, no width bias, a fixed small sigma."""
-    return UNIT * width * length / 16, 0.0047 / math.sqrt(width * length)
 
 
 def half(side, stray=None, bridge_ground=0.0, size=4):
@@ -45,81 +42,305 @@ def half(side, stray=None, bridge_ground=0.0, size=4):
 TOP = ".subckt menkap a b\nxdac a b cdac\n.ends menkap\n"
 
 
-def shares(text):
-    return model.plate_shares(model.capacitors(text, TOP, fixed_unit), "p")
+def read(text, top=TOP):
+    found, _ = model.elements(text, top)
+    return model.halves(found, UNIT)
 
 
-def test_ideal_array_has_the_designed_ratio():
-    found = shares(half("p"))
-    assert model.ratio_from_shares(found, ARRAY) == pytest.approx(12.0, abs=1e-9)
-    assert found / found[-1] == pytest.approx([204, 120, 72, 48, 24, 20, 11, 6, 3, 2, 1, 1])
+def array(p_half, n_half):
+    """One cdac netlist of both halves."""
+    return p_half.replace("**.ends\n", "") + "\n".join(n_half.splitlines()[2:]) + "\n"
 
 
-def test_bridge_parasitic_moves_the_ratio_up():
-    # 0.4 unit from the bridge node to ground gives R = 12.1 (the plan's Cpb example)
-    assert model.ratio_from_shares(shares(half("p", bridge_ground=0.4)), ARRAY) == pytest.approx(12.1, abs=1e-9)
+# NETWORK OF THE NETLIST
+
+def test_ideal_array_reads_as_its_units():
+    found = read(array(half("p"), half("n")))["p"]
+    msb = len(ARRAY["msb_units"])
+    assert found.top_units == ARRAY["msb_units"] + [0] * (12 - msb)
+    assert found.bridge_units == [0] * msb + ARRAY["lsb_units"] + [ARRAY["dummy"]]
+    assert found.bridge_cap == ARRAY["bridge"]
+    assert found.stray_top == [0.0] * 12 and found.top_ground == 0.0 and found.bridge_ground == 0.0
 
 
-def test_stray_lsb_plate_coupling_to_the_top_plate():
-    # 2 fF from the 20-unit LSB plate to the MSB top plate adds 12 x 2 / 34.4 = 0.70 LSB to its weight
-    clean = shares(half("p"))
-    stray = shares(half("p", stray="C901 bp_p[5] top_p 2f"))
-    added = stray[5] / stray[-1] - clean[5] / clean[-1]
-    assert added == pytest.approx(12 * 2 / 34.4, rel=1e-6)
+def test_strays_fillers_and_shorted_shields_are_sorted_by_node():
+    text = half("p", stray="C901 bp_p[5] top_p 2f\nC902 bridge_p top_p 0.5f\nC903 top_p VSS 3f\n"
+                "XF1 top_p VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1\n"
+                "XS1 VSS VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=1.75 MF=1 m=1\nC904 bp_p[2] bp_p[3] 1f")
+    found = read(array(text, half("n")))["p"]
+    assert found.stray_top[5] == pytest.approx(2e-15)
+    assert found.bridge_stray == pytest.approx(0.5e-15)
+    assert found.top_ground == pytest.approx(3e-15 + UNIT)
+    assert found.bridge_cap == ARRAY["bridge"]
 
 
-def test_load_on_the_bridge_node_counts_as_its_parasitic():
-    network = model.with_loads(model.capacitors(half("p"), TOP, fixed_unit), {"bridge_p": 0.4 * UNIT})
-    assert model.ratio_from_shares(model.plate_shares(network, "p"), ARRAY) == pytest.approx(12.1, abs=1e-9)
-
-
-def test_load_on_a_node_the_array_lacks_fails():
-    with pytest.raises(RunError, match="no node top_n"):
-        model.with_loads(model.capacitors(half("p"), TOP, fixed_unit), {"top_p": 50e-15, "top_n": 50e-15})
+def test_top_cell_wiring_on_the_dac_nodes_counts():
+    top = ".subckt menkap a b\nxdac a b cdac\ncw_bridge bridge_p VSS 1f\ncw_other clk VSS 5f\n.ends menkap\n"
+    assert read(array(half("p"), half("n")), top)["p"].bridge_ground == pytest.approx(1e-15)
 
 
 def test_both_halves_are_read_apart():
-    text = half("p") + half("n", bridge_ground=0.4).replace("**.subckt cdac", "**.subckt other")
-    assert model.ratio_from_shares(shares(text), ARRAY) == pytest.approx(12.0, abs=1e-9)
+    found = read(array(half("p"), half("n", bridge_ground=0.4)))
+    assert found["p"].bridge_ground == 0.0
+    assert found["n"].bridge_ground == pytest.approx(0.4 * UNIT, rel=1e-4)
 
 
-def test_mismatch_draws_are_seeded_and_at_the_kit_sigma():
-    # the standard library's 2.8 % / 3.975 um = 0.70 % for a 4 um unit, not the combined set's 0.11 %
-    mim = model.kit_mim("typ")
-    first = model.capacitors(half("p"), TOP, mim, np.random.default_rng(3))
-    again = model.capacitors(half("p"), TOP, mim, np.random.default_rng(3))
-    assert [c for *_, c in first] == [c for *_, c in again]
-    units = [c for *_, c in first]
-    assert 0.0050 < np.std(units) / np.mean(units) < 0.0095
+def test_loads_add_to_their_nodes():
+    found = model.with_loads(read(array(half("p"), half("n"))), {"bridge_p": 0.4 * UNIT})
+    assert found["p"].bridge_ground == pytest.approx(0.4 * UNIT)
+    assert found["n"].bridge_ground == 0.0
+
+
+def test_load_on_a_node_the_array_lacks_fails():
+    with pytest.raises(RunError, match="no node clk_p"):
+        model.with_loads({"p": model.Half()}, {"clk_p": 50e-15})
 
 
 def test_missing_cell_fails():
     with pytest.raises(RunError, match="no subcircuit"):
-        model.capacitors("* empty\n", TOP, fixed_unit)
+        model.elements("* empty\n", TOP)
 
 
 def test_garbled_capacitor_fails():
     with pytest.raises(RunError, match="capacitance"):
-        model.capacitors(half("p", stray="C902 bp_p[5] top_p twofemto"), TOP, fixed_unit)
+        model.elements(half("p", stray="C902 bp_p[5] top_p twofemto"), TOP)
 
 
 def test_other_device_in_the_array_fails():
     with pytest.raises(RunError, match="not a capacitor"):
-        model.capacitors(half("p", stray="R1 bp_p[5] top_p 1k"), TOP, fixed_unit)
+        model.elements(half("p", stray="R1 bp_p[5] top_p 1k"), TOP)
 
 
 def test_plate_without_capacitor_fails():
     text = half("p").replace("bp_p[11] sky130", "bp_p[10] sky130")
-    with pytest.raises(RunError, match="no capacitor"):
-        shares(text)
+    with pytest.raises(RunError, match="no MIM unit"):
+        read(array(text, half("n")))
 
 
-def test_unit_of_copies_fails():
+def test_unit_of_copies_or_two_sizes_fails():
     for copies in ("MF=2 m=1", "MF=1 m=2"):
         with pytest.raises(RunError, match="one unit"):
-            model.capacitors(half("p").replace("MF=1 m=1", copies), TOP, fixed_unit)
+            model.elements(half("p").replace("MF=1 m=1", copies), TOP)
     with pytest.raises(RunError, match="size"):
-        model.capacitors(half("p").replace("W=4", "W=four"), TOP, fixed_unit)
+        model.elements(half("p").replace("W=4", "W=four"), TOP)
+    with pytest.raises(RunError, match="2 sizes"):
+        model.elements(half("p").replace("XC3 top_p bp_p[0] sky130_fd_pr__cap_mim_m3_1 W=4", "XC3 top_p bp_p[0] sky130_fd_pr__cap_mim_m3_1 W=5"), TOP)
+
+
+# THE MODEL ON KNOWN ARRAYS
+
+QUIET = model.Figures(vref=1.2, temperature=300.0, sampled_noise=False, unit_farads=UNIT)
+LSB = 1.2 / 512
+
+
+@pytest.fixture(scope="module")
+def vvp(tmp_path_factory):
+    return model.compile_model(tmp_path_factory.mktemp("model"))
+
+
+def nominal(vvp, folder, found, figures=QUIET, mismatch=0):
+    parameters = model.write_parameters(folder / "parameters.txt", figures, found)
+    return model.run_model(vvp, folder, parameters, [0.0], mismatch, 1, f"nominal{mismatch}")[1]
+
+
+def product():
+    return model.ideal_halves(weights.Array(ARRAY["msb_units"], ARRAY["lsb_units"], ARRAY["bridge"], ARRAY["dummy"]))
+
+
+def test_ideal_array_gives_its_weights_and_ratio(vvp, tmp_path):
+    printed = nominal(vvp, tmp_path, product())
+    assert printed["ratio_p"] == pytest.approx(12.0, abs=1e-6)
+    assert printed["attenuation_p"] == pytest.approx(1.0, abs=1e-6)
+    assert [printed[f"weight_p_{k}"] for k in range(12)] == pytest.approx([204, 120, 72, 48, 24, 20, 11, 6, 3, 2, 1, 1], abs=1e-4)
+
+
+def test_bridge_parasitic_moves_the_ratio_up(vvp, tmp_path):
+    # 0.4 unit from the bridge node to ground gives R = 12.1 (the plan's Cpb example)
+    found = read(array(half("p", bridge_ground=0.4), half("n")))
+    assert nominal(vvp, tmp_path, found)["ratio_p"] == pytest.approx(12.1, abs=1e-6)
+
+
+def test_stray_lsb_plate_coupling_to_the_top_plate(vvp, tmp_path):
+    # 2 fF from the 20-unit LSB plate to the MSB top plate adds 12 x 2 / 34.4 = 0.70 LSB to its weight
+    found = read(array(half("p", stray="C901 bp_p[5] top_p 2f"), half("n")))
+    printed = nominal(vvp, tmp_path, found)
+    added = printed["weight_p_5"] / printed["weight_p_11"] - printed["weight_n_5"] / printed["weight_n_11"]
+    assert added == pytest.approx(12 * 2 / 34.4, rel=1e-4)
+
+
+def test_top_plate_parasitic_only_attenuates(vvp, tmp_path):
+    # 43 units more on the top plate: (48 x 39 + 4 x 44) / (86 x 48 - 4 x 4) of a volt on every plate
+    found = product()
+    found["p"].top_ground = 43 * UNIT
+    printed = nominal(vvp, tmp_path, found)
+    assert printed["attenuation_p"] == pytest.approx(2048 / 4112, rel=1e-6)
+    assert printed["ratio_p"] == pytest.approx(12.0, abs=1e-6)
+    assert printed["weight_p_0"] == pytest.approx(204, abs=1e-4)
+def sndr_of(vvp, folder, figures, found, samples=4096, mismatch=0, noise=1, tag="sine"):
+    cycles, _, inputs = model.sine(figures.vref, samples=samples)
+    parameters = model.write_parameters(folder / f"{tag}.txt", figures, found)
+    codes, _ = model.run_model(vvp, folder, parameters, inputs, mismatch, noise, tag)
+    return spectrum.sndr_db(codes, cycles)
+
+
+def expected_sndr(noise_lsb2):
+    """SNDR of a -0.5 dBFS sine on a 10-bit converter with uniform quantisation and the given added noise."""
+    amplitude = 512 * 10 ** (-0.5 / 20)
+    return 10 * math.log10(amplitude ** 2 / 2 / (1 / 12 + noise_lsb2))
+
+
+def test_ideal_array_is_quantisation_limited(vvp, tmp_path):
+    # 61.46 dB for a -0.5 dBFS sine; 4096 coherent samples estimate it within 0.3 dB
+    assert sndr_of(vvp, tmp_path, QUIET, product()) == pytest.approx(expected_sndr(0.0), abs=0.3)
+
+
+def test_known_weight_error_gives_its_dnl(vvp, tmp_path):
+    # A 1 LSB step that weighs 1.4 LSB widens the codes on either side of its decision by 0.4 LSB and
+    # narrows the two beyond them by as much. 0.4 / 12 unit from its plate to the top plate, past the
+    # bridge, adds the 0.4 LSB.
+    found = product()
+    found["p"].stray_top[10] = found["n"].stray_top[10] = 0.4 / 12 * UNIT
+    parameters = model.write_parameters(tmp_path / "dnl.txt", QUIET, found)
+    codes, printed = model.run_model(vvp, tmp_path, parameters, model.ramp(1.2, hits=16), 0, 1, "dnl")
+    assert printed["weight_p_10"] == pytest.approx(1.4, abs=2e-3)
+    steps = spectrum.dnl(codes)
+    assert float(np.max(steps)) == pytest.approx(0.4, abs=0.08)
+    assert float(np.min(steps)) == pytest.approx(-0.4, abs=0.08)
+
+
+def test_comparator_noise_at_a_code_edge(vvp, tmp_path):
+    # An input 0.1 LSB above the edge between codes 611 and 612, with 0.1 LSB rms at the comparator: only the
+    # final decision is that close to its threshold, so 612 comes up with a probability of 0.841
+    noisy = dataclasses.replace(QUIET, noise_v=0.1 * LSB)
+    parameters = model.write_parameters(tmp_path / "noisy.txt", noisy, product())
+    codes, _ = model.run_model(vvp, tmp_path, parameters, [100.1 * LSB] * 2000, 0, 1, "edge")
+    assert set(codes) == {611, 612}
+    assert float(np.mean(codes == 612)) == pytest.approx(0.841, abs=0.03)
+    quiet, _ = model.run_model(vvp, tmp_path, model.write_parameters(tmp_path / "quiet.txt", QUIET, product()),
+                               [100.1 * LSB] * 20, 0, 1, "quiet")
+    assert set(quiet) == {612}
+
+
+def test_sampled_noise_is_kt_over_c(vvp, tmp_path):
+    # One node of 1 pF at 300 K: 64.36 uV rms
+    found = {side: model.Half(top_units=[100] + [0] * 11, bridge_units=[0] * 12) for side in "pn"}
+    printed = nominal(vvp, tmp_path, found, dataclasses.replace(QUIET, unit_farads=1e-14))
+    assert printed["sampled_noise_uv_p"] == pytest.approx(64.36, rel=1e-3)
+
+    # The product array with units so small that each top plate samples 1 LSB rms: the differential
+    # noise is 2 LSB^2
+    unit = 1.380649e-23 * 300 / LSB ** 2 / 512
+    found = {side: model.Half(top_units=[204, 120, 72, 48, 24, 20, 11, 6, 3, 2, 1, 1], bridge_units=[0] * 12) for side in "pn"}
+    small = dataclasses.replace(QUIET, unit_farads=unit, sampled_noise=True)
+    assert nominal(vvp, tmp_path, found, small)["sampled_noise_uv_p"] == pytest.approx(LSB * 1e6, rel=1e-3)
+    assert sndr_of(vvp, tmp_path, small, found) == pytest.approx(expected_sndr(2.0), abs=0.5)
+
+
+def test_settling_within_the_redundancy_costs_nothing(vvp, tmp_path):
+    # Half a cycle is 156 ns: 40 ns leaves 2 % of each step, 300 ns leaves 59 %
+    quick = sndr_of(vvp, tmp_path, dataclasses.replace(QUIET, tau_ns=40.0), product(), tag="quick")
+    slow = sndr_of(vvp, tmp_path, dataclasses.replace(QUIET, tau_ns=300.0), product(), tag="slow")
+    assert quick == pytest.approx(expected_sndr(0.0), abs=0.3)
+    assert slow < expected_sndr(0.0) - 10
+
+
+def test_offset_moves_every_code(vvp, tmp_path):
+    inputs = np.linspace(-1.0, 1.0, 200)
+    shifted = dataclasses.replace(QUIET, offset_v=3 * LSB)
+    plain, _ = model.run_model(vvp, tmp_path, model.write_parameters(tmp_path / "a.txt", QUIET, product()), inputs, 0, 1, "plain")
+    moved, _ = model.run_model(vvp, tmp_path, model.write_parameters(tmp_path / "b.txt", shifted, product()), inputs, 0, 1, "moved")
+    assert np.all(moved - plain == 3)
+
+
+def test_mismatch_draws_are_seeded_and_at_their_sigma(vvp, tmp_path):
+    # R = 1 + L / Cb with L of 44 units and Cb of 4, every unit 2 %: sigma(R) = 11 x 2 % x sqrt(1/44 + 1/4) = 0.115
+    drawn = dataclasses.replace(QUIET, unit_sigma=0.02)
+    ratios = [nominal(vvp, tmp_path, product(), drawn, mismatch=1000 + k)["ratio_p"] for k in range(40)]
+    assert nominal(vvp, tmp_path, product(), drawn, mismatch=1003)["ratio_p"] == ratios[3]
+    assert len(set(ratios)) == 40
+    assert float(np.std(ratios)) == pytest.approx(0.115, rel=0.3)
+
+    # 1 % on the bridge alone: sigma(R) = 11 x 1 % = 0.11
+    bridge = dataclasses.replace(QUIET, deviation_bridge=0.01)
+    ratios = [nominal(vvp, tmp_path, product(), bridge, mismatch=2000 + k)["ratio_p"] for k in range(40)]
+    assert float(np.std(ratios)) == pytest.approx(0.11, rel=0.3)
+
+
+def test_nominal_draw_without_mismatch(vvp, tmp_path):
+    printed = nominal(vvp, tmp_path, product(), dataclasses.replace(QUIET, unit_sigma=0.02), mismatch=0)
+    assert printed["ratio_p"] == pytest.approx(12.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("damage", ["drop", "rename", "garble", "extra"])
+def test_garbled_parameters_fail(vvp, tmp_path, damage):
+    path = model.write_parameters(tmp_path / "parameters.txt", QUIET, product())
+    lines = path.read_text().splitlines()
+    if damage == "drop":
+        del lines[20]
+    elif damage == "rename":
+        lines[1] = lines[1].replace("tau_ns", "tau")
+    elif damage == "garble":
+        lines[2] = "delay_ns fast"
+    else:
+        lines.append("spare 1")
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(RunError, match="failed"):
+        model.run_model(vvp, tmp_path, path, [0.0], 0, 1, "garbled")
+
+
+def test_missing_parameters_fail(vvp, tmp_path):
+    with pytest.raises(RunError, match="failed"):
+        model.run_model(vvp, tmp_path, tmp_path / "none.txt", [0.0], 0, 1, "missing")
+
+
+# TWELVE-BIT ARRAY SPLIT 5/6
+# The reference thesis (section 3.5) puts 1 % deviation on each capacitor of one part of a 12-bit split array,
+# 5 MSB-side and 6 LSB-side stages, and finds about 8.9 ENOB for the MSB side, 11.0 for the bridge and 11.9
+# for the LSB side. The weight search gives the whole-unit form of that array: binary weights, a bridge of one
+# unit and no dummy.
+
+TWELVE_BIT_DRAWS = 40
+TWELVE_BIT_SAMPLES = 1024
+
+
+@pytest.fixture(scope="module")
+def twelve_bit(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("twelve")
+    found = weights.search(5, 6, full_scale=2048, dummy=0, msb_margin=0, max_units=200)
+    assert len(found) == 1
+    array = found[0]
+    assert (array.msb, array.lsb, array.bridge, array.dummy) == ([16, 8, 4, 2, 1], [32, 16, 8, 4, 2, 1], 1, 0)
+    weights.write_outputs(array, folder / "menkap_weights.svh", None)
+    return folder, model.compile_model(folder, include=folder), array
+
+
+def twelve_bit_enob(folder, vvp, array, part):
+    figures = dataclasses.replace(QUIET, **{f"deviation_{part}": 0.01})
+    parameters = model.write_parameters(folder / f"{part}.txt", figures, model.ideal_halves(array))
+    cycles, _, inputs = model.sine(1.2, samples=TWELVE_BIT_SAMPLES, frequency=13e3)
+    found = []
+    for draw in range(TWELVE_BIT_DRAWS):
+        codes, _ = model.run_model(vvp, folder, parameters, inputs, 3000 + draw, 1, f"{part}{draw}")
+        found.append((spectrum.sndr_db(codes, cycles) - 1.76) / 6.02)
+    return float(np.mean(found))
+
+
+def test_twelve_bit_ideal_array(twelve_bit):
+    folder, vvp, array = twelve_bit
+    cycles, _, inputs = model.sine(1.2, samples=TWELVE_BIT_SAMPLES, frequency=13e3)
+    parameters = model.write_parameters(folder / "ideal.txt", QUIET, model.ideal_halves(array))
+    codes, printed = model.run_model(vvp, folder, parameters, inputs, 0, 1, "ideal")
+    assert printed["ratio_p"] == pytest.approx(64.0, abs=1e-6)
+    assert (spectrum.sndr_db(codes, cycles) - 1.76) / 6.02 == pytest.approx(11.92, abs=0.08)
+
+
+def test_twelve_bit_enob_ordering(twelve_bit):
+    folder, vvp, array = twelve_bit
+    with ThreadPoolExecutor(3) as pool:
+        enob = dict(zip(("msb", "bridge", "lsb"), pool.map(lambda part: twelve_bit_enob(folder, vvp, array, part), ("msb", "bridge", "lsb"))))
+    print(f"12-bit 5/6 split, 1 % on each capacitor of one part, mean of {TWELVE_BIT_DRAWS} draws: "
+          f"MSB side {enob['msb']:.2f}, bridge {enob['bridge']:.2f}, LSB side {enob['lsb']:.2f} ENOB")
+    assert enob["msb"] < enob["bridge"] < enob["lsb"]
 
 
 # KIT EXPRESSIONS
@@ -217,8 +438,8 @@ def test_width_bias_follows_the_corner(corner, bias):
 
 def test_six_micron_array_takes_its_own_unit():
     mim = model.kit_mim("typ")
-    network = model.capacitors(half("p", size=6), TOP, mim)
-    assert {round(farads * 1e18) for *_, farads in network} == {75645}
+    _, size = model.elements(half("p", size=6), TOP)
+    assert round(mim(*size)[0] * 1e18) == 75645
     assert mim.figures(6, 6)["sigma"] == pytest.approx(0.028 / 5.975, rel=1e-3)
 
 

@@ -51,3 +51,10 @@ def test_dnl_finds_a_missing_and_a_wide_code():
     assert found[299] == pytest.approx(-1, abs=0.01) and found[300] == pytest.approx(1, abs=0.05)
     with pytest.raises(ValueError):
         spectrum.dnl(np.arange(1024))
+
+
+def test_full_scale_sine_is_zero_dbfs():
+    phase = 2 * np.pi * 67 * np.arange(4096) / 4096
+    assert spectrum.dbfs(512 + 512 * np.sin(phase))[67] == pytest.approx(0.0, abs=1e-9)
+    assert spectrum.dbfs(512 + 256 * np.sin(phase))[67] == pytest.approx(-6.0206, abs=1e-3)
+    assert spectrum.dbfs(2048 + 2048 * np.sin(phase), bits=12)[67] == pytest.approx(0.0, abs=1e-9)
