@@ -2,7 +2,7 @@
 
 import argparse
 import ast
-import dataclasses
+import copy
 import math
 import os
 import re
@@ -373,12 +373,12 @@ def ideal_halves(array):
     half.stray_top = [0.0] * len(half.top_units)
     half.stray_bridge = [0.0] * len(half.top_units)
     half.bridge_cap = array.bridge
-    return {"p": half, "n": dataclasses.replace(half)}
+    return {"p": half, "n": copy.deepcopy(half)}
 
 
 def with_loads(found, loads):
     """The halves with each load added to its node's capacitance to the nodes held still."""
-    result = {side: dataclasses.replace(half) for side, half in found.items()}
+    result = copy.deepcopy(found)
     for node, farads in loads.items():
         kind, _, side = node.partition("_")
         if side not in result or kind not in ("top", "bridge"):

@@ -86,9 +86,17 @@ def test_both_halves_are_read_apart():
 
 
 def test_loads_add_to_their_nodes():
-    found = model.with_loads(read(array(half("p"), half("n"))), {"bridge_p": 0.4 * UNIT})
+    bare = read(array(half("p"), half("n")))
+    found = model.with_loads(bare, {"bridge_p": 0.4 * UNIT})
     assert found["p"].bridge_ground == pytest.approx(0.4 * UNIT)
     assert found["n"].bridge_ground == 0.0
+    assert bare["p"].bridge_ground == 0.0
+
+
+def test_ideal_halves_are_apart():
+    found = product()
+    found["p"].stray_top[10] = 1e-15
+    assert found["n"].stray_top[10] == 0.0
 
 
 def test_load_on_a_node_the_array_lacks_fails():
