@@ -294,6 +294,66 @@ Wake
   command at each corner). A low-Vt reset switch of 8 um also settled the first sample, but its
   channel charge moved the held sample by 0.11 LSB at the fast corner.
 
+Model
+-----
+
+The real-number model (``model/menkap_model.sv``) runs around the RTL of the logic in Icarus. It
+draws each capacitor of each half with its own seeded normal draw, solves the two nodes of each
+half for the share of every bottom plate, settles the top plates exponentially after every control
+edge, samples kT/C noise on the top plate and bridge node at the fall of reset_top, and adds the
+comparator's noise and offset at each strobe. ``menkap/model.py`` reads the extracted network and
+runs the block benches at the corner, writes the model's parameter file and computes codes, SNDR
+and DNL from what the model writes. The parameters and the run that gave each are printed at the
+head of every sndr, linearity and agree log.
+
+- The first form of the model settled every bottom plate on its own and summed them at each
+  strobe. A record of 4096 conversions took 12.2 s against 2.4 s for the former plate-share
+  model. Every plate settles with the same time constant, so the top plate settles as one
+  exponential from where it stands at each edge, and the model now keeps only its start and its
+  target. Moving the per-plate function calls out of the edge handler brought it to 2.5 s.
+- The settling bench (``benches/dac_settle.sp``, the largest step on the drivers and the
+  extracted array, the reference through 200 ohm) shows a step that is not one exponential. The
+  driven plate slews up for about 9 ns at tt, passes its final level by 1 to 1.8 % because the
+  neighbouring plates are kicked with the top plate, and comes back with a tail of about 13 ns set
+  by the weak pull-down of the 2-unit plate. The model takes the time constant through the last
+  10 % and 1 % crossings (4.93, 5.83 and 5.17 ns at tt, slow and fast) and starts that exponential
+  tau ln 10 before the 10 % point, 3.8 ns ahead of the logic edge at tt. A first pass through the
+  1 % level would give 1.03 ns at tt, so the model is pessimistic, and still leaves under
+  1e-5 of a step at the strobe. A tenfold finer maximum step (5 ps) gave the same figures at tt
+  and slow.
+- The comparator offset bench prints the input at which the decision flips. The former model
+  added its offset to the input, the opposite sense, which went unseen while the offset was fed
+  as zero. The model now subtracts it, and the logic bench checks that a 3 LSB offset reads every
+  input 3 LSB high.
+- The planned known answer for comparator noise, an SNDR with 1 LSB rms added at the comparator,
+  failed: 51.9 dB against 50.3 dB for 1 LSB^2 of added noise. Redundancy corrects the noise of the
+  early decisions, so only the last ones count, about 0.68 LSB^2 in all. The test now holds an
+  input 0.1 LSB above a code edge with 0.1 LSB rms of comparator noise, where only the final
+  decision is near its threshold, and finds the upper code with a probability of 0.841.
+- The known DNL of a 1 LSB step that weighs 1.4 LSB is plus and minus 0.4 LSB, but the wide and
+  narrow codes do not repeat every four codes as a binary array's would, because the redundant
+  steps reach a code by more than one path. The test holds the largest and smallest DNL.
+- The 12-bit array for the ordering test comes from the weight search at a full scale of 2048
+  with 5 and 6 capacitors: with eleven steps for twelve bits the weights must be binary, so the
+  search returns exactly one array, MSB units 16, 8, 4, 2, 1, LSB units 32, 16, 8, 4, 2, 1, a
+  bridge of one unit and no dummy (R = 64). With 1 % deviation on each capacitor of one part and
+  40 draws, the mean ENOB is 8.23 for the MSB side, 11.59 for the bridge and 11.73 for the LSB
+  side (``tests/test_model.py``), the order of the reference thesis (section 3.5: 8.91, 10.96 and
+  11.88). The bridge costs less here than there. A 1 % bridge error scales the LSB side against
+  the MSB side, an error of 1 % of the LSB-side code, about 0.03 LSB^2, much as the LSB side's own
+  32-unit capacitor does, so the two cases lie 0.14 ENOB apart and need the 40 draws to separate.
+- The DNL stretch row read 0.688 LSB at every corner with the former model, one numpy draw of
+  every unit and a ramp of 16 inputs a code. The model now draws each capacitor in SystemVerilog
+  and the ramp has 32 inputs a code. The row's draw gives 0.344, 0.313 and 0.406 LSB at tt, slow
+  and fast (sign-off run at commit 34ed712). The row holds one draw, so its figure says little of
+  the spread. Over the twenty seeds of the sndr bench, on the tt parameter file of the same run,
+  the largest DNL is 0.25 to 0.88 LSB, median 0.42, and 14 of the 20 are within 0.5 LSB. It is
+  set by the MSB-side capacitors: a 12 LSB unit at 0.47 % is 0.056 LSB, and a major transition
+  differs by the errors of up to 39 such units.
+- OpenSTA without ``-exit`` stayed at its prompt after an error in its script and returned 0, so a
+  mistyped constraint could have passed as a power figure. The power benches now run it with
+  ``-exit``, read the same constraint file as the flow, and fail on any warning about that file.
+
 Crossings
 ---------
 

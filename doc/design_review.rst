@@ -63,8 +63,8 @@ First review
    * - No circuit fault moved a model figure, and two long runs were missing from the CPU count.
      - Minor
      - A bridge one unit short, caught by the sndr row.
-     - Open: the sndr command runs (20 draws), but the bridge-short fault is not written yet
-       (``model_fault`` in ``signoff/pending``).
+     - The fault ``bridge_unit_short`` in ``signoff/menkap.toml``, caught by the sndr row at 38.15
+       to 38.19 dB (``signoff run signoff/menkap.toml``, commit 34ed712).
    * - The SNDR budget left out the top-plate attenuation of comparator noise.
      - Minor
      - The budget refers noise through the attenuation and takes mismatch at the second worst
@@ -218,6 +218,40 @@ signoff/cdac.toml`` and ``signoff run signoff/menkap.toml`` of 2026-12-25 at com
        sized from the drawn pin positions (12 fF, 1 fF and 1.5 fF per node at 0.1 fF/um).
      - Reading ``spice/menkap.spice``; every transistor bench and the model take the extraction
        with those estimates.
+
+Review of the model
+-------------------
+
+The model as it stood after the drawn array landed was read against the specification's model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Settling and offset were zero in every model run and kT/C noise was missing. The model
+       wrote a settling error and an offset of zero, took no sampled noise, and read the
+       comparator's noise as its only block figure, so no model row could show what settling or
+       sampling costs.
+     - Serious
+     - The model takes the DAC's settling time constant from ``benches/dac_settle.sp`` (the
+       drivers and the extracted array through the reference's 200 ohm), the comparator's noise
+       from ``benches/comp_noise.sp`` and its offset from ``benches/comp_offset.sp``, each run at
+       the corner by the sndr, linearity and agree commands, and draws kT/C noise on each top
+       plate and bridge node from their capacitance. Each parameter is printed with the run that
+       made it.
+     - ``tests/test_model.py``: settling within the redundancy costs nothing and 59 % left at the
+       strobe costs over 10 dB; one node of 1 pF samples 64.36 uV and 1 LSB rms per top plate
+       gives the SNDR of 2 LSB^2 of noise; a 3 LSB offset moves every code by 3; 0.1 LSB of
+       comparator noise at a code edge. The rows sndr, model_agreement and dnl of
+       ``signoff/menkap.toml`` run with those parameters: 59.01, 59.09 and 58.92 dB, 0.625, 0.75
+       and 0.75 LSB, and 0.344, 0.313 and 0.406 LSB at tt, slow and fast (commit 34ed712).
+   * - The model's physics lived in Python, and no planted circuit fault moved a model figure.
+     - Minor
+     - The SystemVerilog model holds the mismatch draws, the network, settling and noise. The
+       fault ``bridge_unit_short`` draws and netlists the bridge with three units.
+     - The fault, caught by the sndr row at 38.15 to 38.19 dB with R = 15.70 (``signoff run
+       signoff/menkap.toml``, commit 34ed712). In a patched copy the array passes DRC and LVS
+       (``signoff run signoff/cdac.toml --only drc,lvs``).
 
 Recorded runs
 -------------

@@ -77,21 +77,48 @@ input (schematics), and compares it with the integer weight the logic sums after
 | Top-plate capacitance, with its loads | | 3.43 pF | 3.93 pF | 2.98 pF |
 | Bridge-node capacitance, with its loads | | 3.68 pF | 4.22 pF | 3.19 pF |
 
-These are from `signoff run signoff/cdac.toml` on 2026-12-25 at commit d3754d4 (its verdict is
+These are from `signoff run signoff/cdac.toml` on 2026-12-25 at commit 34ed712 (its verdict is
 SIGNOFF OPEN). The row stands in `signoff/pending` because its loads have no layout yet, so
 signoff holds it on their schematics. The planted layout fault, the bridge spine drawn up the
 bridge column over the top plate's metal3, is caught at 0.22 to 0.29 LSB.
 
+## Model
+
+`model/menkap_model.sv` is a real-number model of the DAC, its sampling and the comparator, run
+around the logic's own RTL in Icarus (`model/menkap_run.sv`). It draws each capacitor with the
+kit's larger MIM mismatch figure (one seeded draw per capacitor, sigma over the square root of its
+units), solves each half's top plate and bridge node for the share of every bottom plate, settles
+the top plates exponentially after every control edge, samples kT/C noise on the top plates and
+bridge nodes, and adds the comparator's noise and offset at each strobe. `menkap/model.py` feeds it
+from the corner's own runs and computes codes, SNDR and DNL from what it writes:
+
+| Parameter | From |
+|---|---|
+| Capacitor network | the extracted array at the corner, the kit's unit at the capacitance corner, the top cell's wire estimates |
+| Next stage's loads | `benches/dac_loads.sp` (reset switches and comparator input) |
+| DAC settling | `benches/dac_settle.sp` (drivers and extracted array, reference through 200 ohm) |
+| Comparator noise | `benches/comp_noise.sp` (a .noise estimate) |
+| Comparator offset | `benches/comp_offset.sp` (nominal devices) |
+| kT/C noise | the node capacitances and the corner's temperature |
+
+The sndr, linearity and agree benches of `signoff/menkap.toml` run these blocks themselves through
+signoff's header and netlist, and print each parameter with its run. The tests in
+`tests/test_model.py` hold the model to known answers, and include the reference thesis's 12-bit
+array split 5/6 (section 3.5), which the same weight search and model run with 1 % deviation on the
+capacitors of one part at a time.
+
 ## Results
 
-All figures are from `signoff run signoff/menkap.toml` on 2026-12-25 at commit d3754d4 (its table
+All figures are from `signoff run signoff/menkap.toml` on 2026-12-25 at commit 34ed712 (its table
 is `build/signoff/menkap/spec/table.md` after a run), except where a row names another run. The
+datasheet, `doc/datasheet.md`, is generated from the same run by `make datasheet`, with its plots:
+the model's spectrum, DNL and INL, one conversion and the wake on transistors, the comparator's
+offset histogram and the drawn array. The
 CDAC is the extracted layout; the other analog cells are schematics with estimated wire loads, and
 the runs from the array's pins to them keep estimates sized from the drawn pin positions
 (`spice/menkap.spice`). "Extracted" means transistors from the schematics around the extracted
-array; "model" means the real-number model in `model/`, fed with the extracted array's capacitor
-network at the corner, the next stage's loads from `benches/dac_loads.sp` and the comparator noise
-bench at the same corner.
+array; "model" means the real-number model in `model/`, fed from the extracted array and the block
+runs at the same corner (see Model).
 
 | Row | Limit | tt | slow | fast | From |
 |---|---|---|---|---|---|
@@ -104,15 +131,15 @@ bench at the same corner.
 | Wake, PD release to the first in-spec code | 10 us | 7.81 | 7.81 | 7.81 | extracted |
 | Bias start-up (running current) | 5 us | 0.84 | 1.44 | 0.38 | schematic |
 | Power-down current, analog + logic leakage | 5 uA | | | 2.64 | extracted + Liberty |
-| Active power, analog + logic | 100 uW | 46.9 | | | extracted + OpenSTA |
-| SNDR at 1 kHz, second lowest of 20 draws | 57 dB | 58.95 | 59.02 | 58.82 | model |
-| Model against transistor codes | 1 LSB | 0 | 0.875 | 0 | model and extracted |
-| DNL (stretch) | 0.5 LSB | **0.688** | **0.688** | **0.688** | model, unmet |
+| Active power, analog + logic | 100 uW | 47.0 | | | extracted + OpenSTA |
+| SNDR at 1 kHz, second lowest of 20 draws | 57 dB | 59.01 | 59.09 | 58.92 | model |
+| Model against transistor codes | 1 LSB | 0.625 | 0.75 | 0.75 | model and extracted |
+| DNL (stretch), one fixed-seed draw | 0.5 LSB | 0.344 | 0.313 | 0.406 | model |
 | Ramp codes with settling halved (stretch) | 2 LSB | 0 | | | extracted |
 | Switch settling at the sampling instant | 0.1 LSB | 0.0023 | 0.0027 | 0.026 | extracted |
 | Switch stress margin | 0 V | **-0.139** | **-0.249** | **-0.128** | extracted, unmet |
 | Logic bench: failures, unknown outputs after reset | 0 | 0, 0 | | | Icarus |
-| Logic flow: violations, slack slow / fast (5% derate) | 0 | 0; 0.60 ns / 0.17 ns | | | OpenROAD |
+| Logic flow: violations, slack slow / fast (5% derate) | 0 | 0; 0.61 ns / 0.18 ns | | | OpenROAD |
 
 (1) The sign-off run holds the offset row at tt (-9.68 / +8.38 mV) and the decision row at slow
 (9.74 ns), which is where the rows are set; the other corners of each come from `signoff sim
@@ -120,9 +147,15 @@ signoff/menkap.toml comp_offset --corner tt` and `--corner slow,fast` on 2026-12
 3bca1c7, with the same comparator and bench, which load no DAC.
 
 The verdict of that run is SIGNOFF OPEN: everything above is met except the switch stress margin,
-which is listed with its reason in `signoff/pending`, and the DNL stretch row, which gates nothing
-and is listed there too. The model draws each unit with 0.47 %, the larger of the kit's two
-figures at 6 um; the other, 0.076 %, is printed beside it.
+which is listed with its reason in `signoff/pending`. The model draws each capacitor with 0.47 %
+per unit, the larger of the kit's two figures at 6 um; the other, 0.076 %, is printed beside it.
+The DNL row takes one fixed-seed draw (the first of the sndr bench's). Over the twenty draws of the
+sndr bench at tt the largest DNL ranges from 0.25 to 0.88 LSB, median 0.42 LSB, and 14 of the 20
+are within 0.5 LSB (the same model, parameter file and ramp as the run's linearity bench at tt,
+run by hand over seeds 1000 to 1019).
+Three planted faults are caught: the bias start-up device left out (bias_startup, 20 us), an
+off-by-one weight in the logic (logic_bench, 185 failures) and a bridge one unit short in the
+drawn array and its schematic (sndr, 38.2 dB at every corner).
 
 ### What the runs showed
 
@@ -141,7 +174,14 @@ figures at 6 um; the other, 0.076 %, is printed beside it.
   the same bench prints the run length (see the design review's recorded runs).
 - **The model's weight ratio** on the extracted network with its loads is 12.076, 12.067 and
   12.088 at tt, slow and fast; the reset switches and comparator put 54 fF on each top plate and
-  1.2 to 1.4 fF on each bridge node.
+  1.2 to 1.4 fF on each bridge node. Each top plate carries 3.47, 3.97 and 3.02 pF and samples
+  34.8, 31.2 and 40.9 uV rms of kT/C noise. The DAC settles with a time constant of 4.93, 5.83 and
+  5.17 ns, under 1e-5 of a step left at the strobe, and the nominal comparator's offset is -0.71,
+  -0.71 and +0.54 mV.
+- **The 12-bit test array** (5/6 split, binary weights, a one-unit bridge, 1 % deviation on each
+  capacitor of one part, 40 draws) gives a mean of 8.23 ENOB for the MSB side, 11.59 for the
+  bridge and 11.73 for the LSB side, the order of the reference thesis (section 3.5: 8.91, 10.96
+  and 11.88); `python3 -m pytest tests/test_model.py -k twelve_bit -s` prints them.
 - **The comparator's noise** is mostly the latch's in its integration phase (217 to 236 uV of the
   totals above); the preamplifier gives 139 to 147 uV with a gain of 5.6 to 6.4.
 
@@ -151,8 +191,8 @@ The project needs these on PATH: `signoff`, the sign-off command; only a last li
 from it is signed off, and a run that ends SIGNOFF OPEN still has items in `signoff/pending`.
 Also ngspice 45 (with d_cosim), xschem, Magic and Netgen (the layout, its extraction and LVS),
 KLayout (DRC, and its Python module for the layout picture), Icarus Verilog 13, Yosys, OpenSTA
-(`sta`), the OpenROAD flow scripts (for the logic flow row), GNU make, python3 with numpy and
-pytest, and the sky130A kit under `$PDK_ROOT`.
+(`sta`), the OpenROAD flow scripts (for the logic flow row), GNU make, python3 with numpy,
+matplotlib (the datasheet's plots) and pytest, and the sky130A kit under `$PDK_ROOT`.
 
 ## Commands
 
@@ -165,14 +205,22 @@ calls this):
 
     make check
 
-Other daily targets: `make wake`, `make noise`, `make model`, `make sndr FIN=1000`, each one bench
-at one corner (`CORNER=` where it applies), `make cdac`, which draws the array and runs `signoff run
-signoff/cdac.toml`, and `make convert-fine`, the ramp at a tenfold finer
-maximum step that checks the benches' time step.
+Other daily targets: `make wake`, `make noise`, `make model` (the model's linearity), `make sndr
+FIN=1000` (the model's SNDR at that input frequency, with the median draw's spectrum in
+`spectrum.txt` of its run folder), each one bench at one corner (`CORNER=` where it applies), `make
+cdac`, which draws the array and runs `signoff run signoff/cdac.toml`, `make convert-fine`, the ramp
+at a tenfold finer maximum step that checks the benches' time step, and `make datasheet`, which
+writes the datasheet and its plots from the last sign-off run (after `make signoff`).
 
 ## Documents
 
 - `doc/design_review.rst`: the review of the plan, each finding with its fix and the test or run
   that covers it.
 - `doc/design_notes.rst`: each design failure met, its cause and fix.
+- `doc/datasheet.md`: the datasheet, generated by `scripts/datasheet.py` (`make datasheet`) from
+  the last sign-off run of both configurations.
 - `signoff/pending`: every row not met and every part of the specification not built yet.
+
+The reference thesis that the code and notes cite by section is Hyongmin Lee, "Performance
+Enhancing Technique for the Successive Approximation Analog-to-Digital Converter", Department of
+Electrical Engineering and Computer Science, Seoul National University.
