@@ -556,14 +556,15 @@ def main(argv=None):
 
         if args.kind == "sndr":
             cycles, frequency, inputs = sine(vref, frequency=float(os.environ.get("MENKAP_FIN", "1000")))
-            results = []
+            results, records = [], []
             for draw in range(DRAWS):
                 found_codes, printed = run_model(vvp, folder, parameters, inputs, 1000 + draw, 7 + draw, f"draw{draw}")
                 results.append(spectrum.sndr_db(found_codes, cycles))
+                records.append(found_codes)
                 print(f"draw {draw:2d}: SNDR {results[-1]:.2f} dB, R = {printed['ratio_p']:.4f} and {printed['ratio_n']:.4f}")
             ordered = sorted(results)
             median = sorted(range(DRAWS), key=lambda draw: (results[draw], draw))[(DRAWS - 1) // 2]
-            power = spectrum.dbfs(np.loadtxt(folder / f"model_draw{median}.out"))
+            power = spectrum.dbfs(records[median])
             bins = "\n".join(f"{k * RATE / SAMPLES:.3f} {level:.3f}" for k, level in enumerate(power) if k > 0)
             (folder / "spectrum.txt").write_text(f"# hertz dBFS, model draw {median} (the median)\n{bins}\n")
             print(f"spectrum of draw {median}, the median, in {folder / 'spectrum.txt'}")

@@ -54,6 +54,7 @@ module menkap_model import menkap_weights::*; #(
     // DRAWN NETWORK
     real to_top [2][PLATES], to_bridge [2][PLATES], coupling [2];
     real node_top [2], node_bridge [2];  // total capacitance on each node
+    real determinant [2];                // of each half's capacitance matrix
     real share [2][PLATES];              // top-plate volts for one volt on each bottom plate
     real total_share [2];
 
@@ -100,11 +101,16 @@ module menkap_model import menkap_weights::*; #(
         return units * unit_farads * (1.0 + sigma * drawn_normal());
     endfunction
 
+    // Top-plate volts for a charge on the top plate and one on the bridge node of a half
+    function automatic real top_from_charges(input int side, input real on_top, input real on_bridge);
+        if (node_bridge[side] == 0.0) return on_top / node_top[side];
+        return (node_bridge[side] * on_top + coupling[side] * on_bridge) / determinant[side];
+    endfunction
+
     // MISMATCH DRAW AND NETWORK
-    // Seed 0 is the nominal array. Each half's two nodes are solved for one volt on each bottom plate.
+    // Seed 0 is the nominal array. One volt on a bottom plate puts its capacitance's charge on its node.
     task automatic draw(input int mismatch_seed);
-        bit  drawn;
-        real determinant;
+        bit drawn;
         drawing = mismatch_seed;
         drawn = mismatch_seed != 0;
         for (int side = 0; side < 2; side++) begin
@@ -119,10 +125,9 @@ module menkap_model import menkap_weights::*; #(
             coupling[side] = capacitor(bridge_cap[side], deviation_bridge, drawn) + bridge_stray[side];
             node_top[side] += coupling[side];
             node_bridge[side] += coupling[side];
-            determinant = node_top[side] * node_bridge[side] - coupling[side] * coupling[side];
+            determinant[side] = node_top[side] * node_bridge[side] - coupling[side] * coupling[side];
             for (int plate = 0; plate < PLATES; plate++)
-                share[side][plate] = node_bridge[side] == 0.0 ? to_top[side][plate] / node_top[side]
-                    : (node_bridge[side] * to_top[side][plate] + coupling[side] * to_bridge[side][plate]) / determinant;
+                share[side][plate] = top_from_charges(side, to_top[side][plate], to_bridge[side][plate]);
             total_share[side] = attenuation(side);
         end
     endtask
@@ -253,7 +258,7 @@ module menkap_model import menkap_weights::*; #(
     // Each node keeps the thermal charge of its own switch, kT times its capacitance, and the two
     // charges spread over the half's capacitance matrix.
     always @(negedge reset_top) begin
-        real charge_top, charge_bridge, determinant;
+        real charge_top, charge_bridge;
         for (int side = 0; side < 2; side++) begin
             held_sum[side] = 0.0;
             for (int plate = 0; plate < PLATES; plate++) begin
@@ -264,9 +269,7 @@ module menkap_model import menkap_weights::*; #(
             if (sampled_noise) begin
                 charge_top = $sqrt(BOLTZMANN * temperature * node_top[side]) * noise_normal();
                 charge_bridge = $sqrt(BOLTZMANN * temperature * node_bridge[side]) * noise_normal();
-                determinant = node_top[side] * node_bridge[side] - coupling[side] * coupling[side];
-                sampled[side] = node_bridge[side] == 0.0 ? charge_top / node_top[side]
-                    : (node_bridge[side] * charge_top + coupling[side] * charge_bridge) / determinant;
+                sampled[side] = top_from_charges(side, charge_top, charge_bridge);
             end
             top_start[side] = top_plate(side);
         end
@@ -274,11 +277,10 @@ module menkap_model import menkap_weights::*; #(
 
     // rms of the sampled noise on one top plate
     function automatic real sampled_rms(input int side);
-        real determinant;
-        if (node_bridge[side] == 0.0) return $sqrt(BOLTZMANN * temperature / node_top[side]);
-        determinant = node_top[side] * node_bridge[side] - coupling[side] * coupling[side];
-        return $sqrt(BOLTZMANN * temperature * (node_bridge[side] * node_bridge[side] * node_top[side]
-                     + coupling[side] * coupling[side] * node_bridge[side])) / determinant;
+        real from_top, from_bridge;
+        from_top = top_from_charges(side, 1.0, 0.0);
+        from_bridge = top_from_charges(side, 0.0, 1.0);
+        return $sqrt(BOLTZMANN * temperature * (node_top[side] * from_top * from_top + node_bridge[side] * from_bridge * from_bridge));
     endfunction
 
     // DECISION
