@@ -1,4 +1,4 @@
-Sampling switch on the CDAC and its drivers: settling, switch stress and power
+Sampling switch on the CDAC and its drivers: settling and power
 
 .options reltol=1e-4 method=gear
 .param step_limit=1n
@@ -74,11 +74,12 @@ xdriver levelp levelp levelp levelp levelp levelp levelp levelp levelp levelp le
 
 .control
 save v(srcp) v(srcn) v(vinp) v(vinn) v(smp) v(rst) v(vcm) v(vdd_sw) i(vswitch)
-save v(topp) v(topn) v(brp) v(brn) v(xdut.sample_b)
+save v(topp) v(topn) v(brp) v(brn)
 save v(bpp0) v(bpp1) v(bpp2) v(bpp3) v(bpp4) v(bpp5) v(bpp6) v(bpp7) v(bpp8) v(bpp9) v(bpp10) v(bpp11)
 save v(bpn0) v(bpn1) v(bpn2) v(bpn3) v(bpn4) v(bpn5) v(bpn6) v(bpn7) v(bpn8) v(bpn9) v(bpn10) v(bpn11)
-save v(xdut.gate_p) v(xdut.boost_p) v(xdut.base_p) v(xdut.ctrl_p) v(xdut.casc_p)
-save v(xdut.gate_n) v(xdut.boost_n) v(xdut.base_n) v(xdut.ctrl_n) v(xdut.casc_n)
+* SWITCH PROBES
+* python3 -m menkap.switch saves the terminals and drain current of every device of the cell here.
+
 * A run without the kit's hsa compatibility mode reads the models otherwise (vcm 13 mV higher at tt),
 * so stop rather than print figures of another circuit.
 set mode = none
@@ -91,7 +92,11 @@ if $other ne 0
   quit 1
 end
 
-tran 1n 11.2u 0 $&step_limit
+* The run ends 150 ns after the last fall of sample, so that the kick of every hold edge is complete.
+tran 1n 11.24u 0 $&step_limit
+
+* SWITCH TABLE
+* python3 -m menkap.switch writes what it judges here.
 
 let lsb = 2.4/1024
 let supply = vecmax(v(vdd_sw))
@@ -128,62 +133,13 @@ foreach k 2 4 6
   unlet sampled early late sp sn
 end
 
-* STRESS
-* Every device is judged in the phase in which it conducts: the switches and the pass path while
-* tracking, the charging path and the gate pull-down in hold, the reset switches while reset_top is high.
-let track = v(smp) gt supply/2
-let hold = v(smp) le supply/2
-let reset = v(rst) gt supply/2
-let stress = 0
-foreach side p n
-  let gate = v(xdut.gate_$side)
-  let boost = v(xdut.boost_$side)
-  let base = v(xdut.base_$side)
-  let control = v(xdut.ctrl_$side)
-  let cascode = v(xdut.casc_$side)
-  let input = v(vin$side)
-  let worst = vecmax(track*abs(gate - input))
-  let worst = max(worst, vecmax(track*abs(gate - base)))
-  let worst = max(worst, vecmax(track*abs(base - input)))
-  let worst = max(worst, vecmax(track*abs(gate - control)))
-  let worst = max(worst, vecmax(track*abs(control - base)))
-  let worst = max(worst, vecmax(track*abs(control - boost)))
-  let worst = max(worst, vecmax(track*abs(boost - gate)))
-  let worst = max(worst, vecmax(track*abs(v(smp) - gate)))
-  let worst = max(worst, vecmax(track*abs(v(vdd_sw) - gate)))
-  foreach i 0 1 2 3 4 5 6 7 8 9 10 11
-    let worst = max(worst, vecmax(track*abs(gate - v(bp$side$i))))
-    let worst = max(worst, vecmax(track*abs(input - v(bp$side$i))))
-  end
-  let worst = max(worst, vecmax(hold*abs(gate - boost)))
-  let worst = max(worst, vecmax(hold*abs(gate - v(vdd_sw))))
-  let worst = max(worst, vecmax(hold*abs(boost - v(vdd_sw))))
-  let worst = max(worst, vecmax(hold*abs(v(smp) - control)))
-  let worst = max(worst, vecmax(hold*abs(v(vdd_sw) - control)))
-  let worst = max(worst, vecmax(hold*abs(v(xdut.sample_b) - base)))
-  let worst = max(worst, vecmax(hold*abs(base)))
-  let worst = max(worst, vecmax(hold*abs(gate - cascode)))
-  let worst = max(worst, vecmax(hold*abs(v(vdd_sw) - cascode)))
-  let worst = max(worst, vecmax(hold*abs(v(xdut.sample_b) - cascode)))
-  let stress = max(stress, worst)
-end
-foreach node topp topn brp brn
-  let stress = max(stress, vecmax(reset*abs(v(rst) - v($node))))
-  let stress = max(stress, vecmax(reset*abs(v($node) - v(vcm))))
-end
-let stress = max(stress, vecmax(reset*abs(v(rst) - v(vcm))))
-
 * POWER
 * One conversion period, from the second sample to the third.
 meas tran charge integ i(vswitch) from=5.3u to=10.3u
 
 let settle_error_lsb = settle/lsb
-let stress_v = stress
-let stress_margin_v = supply - stress
 let switch_power_uw = -charge*supply/5e-6*1e6
 echo "settle_error_lsb = $&settle_error_lsb"
-echo "stress_v = $&stress_v"
-echo "stress_margin_v = $&stress_margin_v"
 echo "switch_power_uw = $&switch_power_uw"
 .endc
 .end

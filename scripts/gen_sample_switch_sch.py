@@ -1,4 +1,4 @@
-"""Types out xschem/sample_switch.sch and its symbol: a bootstrapped NMOS switch for every bottom plate."""
+"""Types out xschem/sample_switch.sch and its symbol: the two bootstrap cores of xschem/bootstrap.sch, an NMOS switch for every bottom plate and the resets."""
 
 import sys
 
@@ -12,9 +12,8 @@ PINS = {"nfet": {"d": (20, -30), "g": (-20, 0), "s": (20, 30), "b": (20, 0)},
 SWITCH_PER_AREA = 0.015625  # input switch width per um^2 of MIM on its plate, um
 RESET_PER_AREA = 0.0058  # top-plate reset width per um^2 of MIM on its held node, um
 BRIDGE_RESET_UM = 2  # low-Vt bridge reset; its junction and overlap load the bridge node, which sets the weight ratio
-BOOT_UNITS = 10  # MIM units of each boot capacitor, at the array's unit size
-# The boost route spans the boot cap and the gate route the switch row, and both grow with the unit's side.
-WIRE_PER_SIDE = {"boost": 1.25, "gate": 2.5}  # wire estimate per um of unit side, fF
+WIRE_PER_SIDE = 2.5  # gate route along the switch row, fF per um of unit side
+BOOTSTRAP_PINS = {"vin": (-110, -30), "sample": (-110, -10), "gate": (110, -30), "VDD": (110, 10), "VSS": (110, 30)}
 
 
 class Sheet:
@@ -39,12 +38,11 @@ class Sheet:
             self.label(x + dx, y + dy, net, left=pin == "g")
         self.text(why, x + 45, y - 10)
 
-    def mim(self, x, y, side, capm, metal3):
-        self.capacitors += 1
-        self.lines.append(f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 {{name=C{self.capacitors} model=cap_mim_m3_1 "
-                          f"W={side:g} L={side:g} MF=1 spiceprefix=X}}")
-        self.label(x, y - 30, capm)
-        self.label(x, y + 30, metal3)
+    def bootstrap(self, x, y, name, source, gate):
+        self.lines.append(f"C {{bootstrap.sym}} {x} {y} 0 0 {{name={name}}}")
+        nets = {"vin": source, "sample": "sample", "gate": gate, "VDD": "VDD", "VSS": "VSS"}
+        for pin, (dx, dy) in BOOTSTRAP_PINS.items():
+            self.label(x + dx, y + dy, nets[pin], left=dx < 0)
 
     def wire(self, x, y, net, femtofarads):
         self.capacitors += 1
@@ -74,10 +72,6 @@ def schematic(array):
     gate_width = sum(widths)
     lsb_side = sum(array["lsb_units"]) + array["dummy"]
 
-    sheet.text("SAMPLE INVERTER", -400, 300, 0.4)
-    sheet.fet("pfet_01v8", -400, 400, 0.84, "sample_b", "sample", "VDD", "VDD", "four small gates")
-    sheet.fet("nfet_01v8", -400, 500, 0.42, "sample_b", "sample", "VSS", "VSS", "minimum")
-
     # Top plates and bridge nodes both sit at vcm in reset, so a top plate holds the MSB side and
     # the bridge, and a bridge node the LSB side with its dummy and the bridge.
     sheet.text("TOP-PLATE AND BRIDGE RESET", -400, 700, 0.4)
@@ -92,38 +86,13 @@ def schematic(array):
         sheet.fet("nfet_01v8", -400, 800 + 100 * row, width, node, "reset_top", "vcm", "VSS",
                   f"{units} units of {side_um:g} um held at vcm, width in step with their MIM area")
 
-    pass_width = round(0.1 * gate_width, 1)
-    input_width = round(0.05 * gate_width, 1)
-    control_width = round(0.2 * pass_width, 2)
-    cascode_width = round(0.19 * gate_width, 1)
     for column, side in enumerate("pn"):
         x0 = column * 1400
-        source, gate, boost, base = f"vin{side}", f"gate_{side}", f"boost_{side}", f"base_{side}"
-        control, cascode = f"ctrl_{side}", f"casc_{side}"
+        source, gate = f"vin{side}", f"gate_{side}"
         sheet.text(f"BOOTSTRAP, {side.upper()} SIDE", x0, -300, 0.4)
-        sheet.fet("nfet_01v8", x0, -200, 1, base, "sample_b", "VSS", "VSS", "empties the boot bottom plate in hold")
-        sheet.fet("pfet_01v8", x0, -100, 1, "VDD", gate, boost, boost,
-                  "charges the boot cap over the hold, off once gate is boosted")
-        sheet.fet("pfet_01v8", x0, 0, 0.42, control, "sample", "VDD", "VDD", "holds the pass device off")
-        sheet.fet("pfet_01v8", x0, 100, pass_width, gate, control, boost, boost,
-                  f"pass device, a tenth of the {gate_width:g} um of switch gates, charges them in a few ns")
-        sheet.fet("nfet_01v8", x0, 200, input_width, base, gate, source, "VSS",
-                  "puts vin under the boot cap, a twentieth of the gate width to pull the base back from its dip")
-        sheet.fet("nfet_01v8", x0, 300, control_width, control, gate, base, "VSS",
-                  "keeps the pass gate at vin while tracking; a fifth of the pass device, so that a rising "
-                  "input boosts as early as a falling one and the top plates see both kicks together")
-        sheet.fet("nfet_01v8", x0, 400, 0.42, "VDD", "sample", gate, "VSS", "start-up, lifts gate to about VDD - Vt")
-        sheet.fet("nfet_01v8", x0, 500, cascode_width, gate, "VDD", cascode, "VSS",
-                  "cascode, a fifth of the gate width so that it follows the gate down near VDD - Vt "
-                  "and keeps its own Vds under VDD")
-        sheet.fet("nfet_01v8", x0, 600, 0.42, cascode, "sample_b", "VSS", "VSS",
-                  "gate pull-down in hold, weak so that the cascode node falls no faster than the gate")
-        sheet.text(f"boot cap, {BOOT_UNITS} units of {side_um:g} um: scales with the {gate_width:g} um gate load",
-                   x0 + 400, -300)
-        for unit in range(BOOT_UNITS):
-            sheet.mim(x0 + 400 + 60 * unit, -200, side_um, boost, base)
-        sheet.wire(x0 + 400, 0, boost, WIRE_PER_SIDE["boost"] * side_um)
-        sheet.wire(x0 + 520, 0, gate, WIRE_PER_SIDE["gate"] * side_um)
+        sheet.bootstrap(x0 + 150, -150, f"xboot_{side}", source, gate)
+        sheet.wire(x0 + 400, -150, gate, WIRE_PER_SIDE * side_um)
+        sheet.text(f"the gate route along the row of {gate_width:g} um of switches", x0 + 420, -110)
 
         sheet.text(f"INPUT SWITCHES, {side.upper()} SIDE", x0, 800, 0.4)
         for index, (units, width) in enumerate(zip(counts, widths)):
