@@ -26,6 +26,9 @@ build/xschem/%.spice: xschem/%.sch
 	$(XSCHEM) -o build/xschem -N $*.spice $<
 	@grep -q '^\*\*\.subckt $* ' $@
 
+# the switch netlist carries the bootstrap core below it
+build/xschem/sample_switch.spice: xschem/bootstrap.sch xschem/bootstrap.sym
+
 # LAYOUT
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -109,3 +112,28 @@ check: all
 		signoff run $$config || status=1; \
 	done; \
 	$(PYTHON) scripts/datasheet.py || status=1; exit $$status
+
+# CORNER CROSSINGS
+# Outside CI: each block's shortest bench at the crossings of the specification's ranges. Set
+# CROSSING_BENCHES to run some of them only.
+CROSSINGS := slow_hot fast_cold fast_low sf_low sf_high fs_low fs_high ss_passive_low ff_passive_high
+CROSSING_BENCHES ?= sample_switch comp_noise comp_offset startup dac_settle ends
+CROSSING_LOGS := $(foreach bench,$(CROSSING_BENCHES),$(CROSSINGS:%=build/signoff/crossings/$(bench)/%.log))
+
+.PHONY: crossings FORCE
+
+crossings: all
+	$(MAKE) -j3 $(CROSSING_LOGS)
+	$(PYTHON) scripts/crossings.py $(CROSSING_LOGS)
+
+# --samples 0 leaves the mismatch rows out, so comp_offset runs on nominal devices. A missed row
+# makes sim exit 1 after printing its figures, so the recipe keeps going and the table judges the log.
+build/signoff/crossings/%.log: FORCE
+	@mkdir -p $(@D)
+	@start=$$(date +%s); \
+	signoff sim benches/crossings.toml $(*D) --corner $(*F) --samples 0 --out build/signoff/crossings/$* > $@ 2>&1; \
+	status=$$?; \
+	echo "exit $$status after $$(( $$(date +%s) - start )) s" >> $@; \
+	echo "$*: exit $$status"
+
+FORCE:
