@@ -162,14 +162,26 @@ Comparator
 Sampling switch
 ---------------
 
+Each side's bootstrap core is drawn by hand in ``xschem/bootstrap.sch`` and instantiated twice by
+the generated ``xschem/sample_switch.sch``, beside the 24 input switches and the resets. The pass
+device is a thick-oxide PMOS whose gate is sample_b itself, so no node has to follow the input to
+keep it on. Every device whose gate or channel can see the boosted gate against a rail, and the
+sample inverter whose input takes the kit buffer's edges, is thick oxide; the thin devices are the
+input device, which sees at most the boot voltage, and the input switches. At the hold edge the
+gate discharge (thick, L = 1 um) pulls the gates down at 12 to 28 uA, the pass device stays on only
+while boost is more than a thick-oxide threshold above VDD, and en, a thick inverter on the gate,
+lets the base pull-down empty the boot cap's bottom plate only once the gates are below about
+0.8 V. The boot cap is recharged from en. The notes below are in the order the failures were met;
+those before the rebuild concern the former core (control node, start-up device and cascoded
+discharge, all thin oxide).
+
 - The switch bench printed a stress of 2.18 V at tt: at the start of hold the gate pull-down's
   cascode saw the boosted gate (about 2.9 V) on its drain while a strong pull-down had already
   taken its source to ground. A wide cascode (4 um) and a weak pull-down (0.42 um) keep the
-  cascode node near VDD - Vt as the gate falls (1.83 V across it). The stress still printed is
-  at the edges: the bootstrap's base node dips to -0.19 V as the boost capacitor shares its charge
-  with the switch gates at the start of tracking, and the input 10% beyond full scale lies 60 mV
+  cascode node near VDD - Vt as the gate falls (1.83 V across it). The stress still printed was
+  put down to the base node's dip to -0.19 V at the start of tracking and to the input 60 mV
   below VSS (``signoff sim signoff/menkap.toml sample_switch --corner tt``: stress_v = 1.99 V,
-  schematic). It is listed as unmet.
+  schematic). That reading was wrong, see the note on the stress figure below.
 - The switch bench let the top plates float while the drivers moved the plates to the opposite
   level, so each sample only undid that move and the reset switches never saw a real kick; and an
   ideal 0.75 V source behind 300 ohm stood in for vcm. The bench now holds the top plates at vcm
@@ -187,9 +199,9 @@ Sampling switch
   of 10, against the base node's dip at the start of tracking: the margin fell to -0.33 V at
   slow, as the gates rose higher. What is left is the topology: at the start of hold the gate
   discharge cascode holds the boosted gate, vin + VDD, above its own source at VDD - Vt, so it
-  sees vin + Vt, 1.9 V with the input at 1.26 V; and with the input 60 mV below VSS, each device
-  from VDD to an input-side node sees VDD + 60 mV at the edges. The row stays unmet with its
-  best figure, -0.27 V at slow.
+  sees vin + Vt, 1.9 V with the input at 1.26 V. The input 60 mV below VSS was also blamed, but
+  the bench's figure at tt and fast came from another device (next note). The row stayed unmet
+  at -0.27 V at slow until the core was rebuilt.
 - Resized for the 6 um unit, with only the switches, boot cap and pass device scaled, the slow
   corner printed a settling error of 21.25 LSB (``signoff sim signoff/menkap.toml sample_switch
   --corner slow``, schematic). The side whose input rose boosted about 80 ns after the other, so
@@ -216,6 +228,53 @@ Sampling switch
   no difference to the lowest DAC node (0.0680 V at tt and 0.0398 V at fast either way) and cost
   stress margin (-0.305 V against -0.231 V at slow), so the 1 um pull-down stays (``signoff sim
   signoff/menkap.toml ends`` and ``sample_switch``, schematic).
+
+- The stress figure looked at the wrong devices. The bench judged a fixed list of node pairs,
+  most only while a mask taken from sample at the cell input said the switch tracked. At every
+  hold edge the thin start-up device (gate on sample, source on the boosted gate) had 2.85, 2.71
+  and 2.96 V across its oxide at tt, slow and fast for 1 to 4 ns, which no pair covered, and the
+  printed -0.139 V at tt and -0.128 V at fast came from the control device's drain-source in the
+  first nanosecond of tracking, while it was still off and the control node was lifted to about
+  2 V as its pull-up let go. The bench is now a command, ``python3 -m menkap.switch``: it reads
+  every MOS device of the cell from the netlist that was simulated, saves its terminals and drain
+  current, and judges gate-source and gate-drain at every instant and drain-source while the
+  device carries more than 100 nA W/L, each against its own rating (the corner's VDD for thin
+  oxide, 5 V for thick). On the former core it printed -1.048 V at tt, the start-up device at
+  2.848 V, and a hold-edge kick of 0.63 pC into the pin held at 1.26 V, where the base pull-down
+  drew 0.37 mA through the still-conducting input device and pulled the pin to 0.89 V
+  (``signoff sim signoff/menkap.toml sample_switch --corner tt``, 2026-12-25, on the core of
+  commit 1c07878, schematic with the extracted array).
+- The rebuild kept the control node at first, with its path to the base broken by a device on
+  sample. At slow an NMOS on sample passes only about VDD - Vt, so the control node stayed near
+  0.8 V under a boost of 2.64 V, 1.87 V across the thin pass device's oxide; a transmission gate
+  mends that. Every thin device gated by sample or sample_b then read 10 to 60 mV over its rating
+  from the edges themselves (the sample inverter's Miller kick lifted sample_b to 1.84 V at tt),
+  and the control node, floating for the first 100 ps of tracking, was kicked to 1.84 V over a
+  gate at ground. With the pass device thick and gated by sample_b, the control node, its keeper
+  and the start-up device are gone. A thick start-up device alone had lifted the gate to only
+  0.83 V at tt, and tracking settled 309 LSB off (standalone runs of the switch deck under
+  ``/tmp``, not kept).
+- As the pass device moves the boot charge into the gates at the start of tracking, the base was
+  pulled to -0.30 V at tt against a weak base pull-down. A slower fall of sample_b (inverter
+  NMOS L = 1 um) and a 4 um pull-down keep it at the input's own level. With L = 2 um the base
+  was fine, but the inverter's channel charge pulled sample_b to -0.21 V at every hold edge.
+- Charged from VDD, the boost well sat 0.25 V below the charging device's VDD terminal for the
+  whole 625 ns whenever a low input left boost below VDD. The charging device now takes its
+  charge from en, which is low while tracking and high in hold.
+- The rebuilt switch (``signoff sim signoff/menkap.toml sample_switch --corner C``, 2026-12-25,
+  commit 0894cc5, schematic with the extracted array) has a stress margin of +0.175, +0.136 and
+  +0.226 V at tt, slow and fast, the worst device an input switch at the hold edge. Each hold edge
+  returns 0.073, 0.061 and 0.119 pC to a pin, the gates are within 5 uV of ground at the end of
+  every hold with the boot caps at VDD, and settling is 0.0017, 0.0025 and 0.0031 LSB. A run at a
+  tenfold finer maximum step (0.1 ns) at tt gave a margin of 0.1754 against 0.1753 V, a kick of
+  0.0729 against 0.0734 pC and settling of 0.0019 against 0.0017 LSB (the same command on a copy
+  with step_limit = 0.1n).
+- Junctions are not all met. At the edges, nodes of the core go up to 0.14 V beyond the rails for
+  about 100 ps (sample_b below ground at the hold edge from the inverter's own edge, en above the
+  boost well as the base falls), against the input's own excursion of 0.07 to 0.08 V; and the
+  1-unit bottom plates dip to -0.14 to -0.19 V when drive falls and the drivers release them,
+  which forward-biases the input switches' drains. The bench prints ``junction_forward_v``,
+  ``lowest_inner_v`` and ``input_lowest_v``, and the case is listed in ``signoff/pending``.
 
 CDAC layout
 -----------
@@ -378,3 +437,40 @@ Crossings
   from -0.231 to -0.249 V at slow with the same change (sign-off run at d3754d4); which of the
   array and the smaller bridge reset moved it was not separated.
 
+- All nine crossings were then run for every block's shortest bench with the rebuilt switch:
+  slow at 85 C (slow_hot), fast at 0 C (fast_cold), fast at 1.62 V (fast_low), sf and fs at
+  1.62 V and 1.98 V (25 C, typical passives), ss with res and cap low at 0 C (ss_passive_low) and
+  ff with res and cap high at 85 C (ff_passive_high). They are the corners of
+  ``benches/crossings.toml``, a scratch configuration that CI does not run, and ``make crossings``
+  runs each bench at each of them and prints a table (2026-12-25, on the tree of commit bb606e3;
+  comp_offset on nominal devices, schematic with the extracted array). Every block worked at every
+  crossing and every row held, except one:
+
+  =============== ======= ======= ====== ======= ====== ====== ======= ======== =======
+  crossing        noise   offset  start  dac tau settle stress kick    DAC node ends
+                  uV      mV      us     ns      LSB    V      pC      min V    LSB
+  =============== ======= ======= ====== ======= ====== ====== ======= ======== =======
+  slow_hot        281.5   -0.71   1.22   12.47   0.0028 0.134  0.089   +0.075   0
+  fast_cold       243.7   -0.09   0.51   0.91    0.0028 0.227  0.079   +0.062   0
+  fast_low        269.9   +0.54   0.92   7.25    0.0023 0.183  0.090   +0.036   0
+  sf_low          282.1   +1.16   1.20   4.57    0.0020 0.165  0.064   +0.027   0
+  sf_high         285.7   -0.09   0.64   1.92    0.0023 0.200  0.081   -0.002   0
+  fs_low          228.8   -0.09   1.09   7.70    0.0022 0.151  0.092   +0.096   0
+  fs_high         234.7   +0.54   0.37   5.02    0.0019 0.185  0.101   +0.111   0
+  ss_passive_low  243.0   +0.54   1.32   4.08    0.0024 0.181  0.058   +0.106   0
+  ff_passive_high 292.7   -0.09   0.56   6.99    0.0027 0.169  0.152   +0.003   0
+  =============== ======= ======= ====== ======= ====== ====== ======= ======== =======
+
+  The gates were within 7 uV of ground at the end of every hold at every crossing, and the
+  comparator decided within 3.2 ns of the strobe on the offset ramp. At sf_high a bridge node
+  went 1.95 mV below ground in the end-of-scale conversions, so dac_nodes_above_ground misses
+  there; every end code was still exact. The same run with the former switch (commit 1c07878)
+  gave -14.1 mV, so the case is older than the rebuild. It is listed in ``signoff/pending`` with
+  its figure. At ff_passive_high the same node stayed 3.2 mV above ground.
+- The DAC settling time constant that the model takes from ``benches/dac_settle.sp`` runs from
+  0.91 to 12.47 ns over the crossings against 4.93 to 5.83 ns at the corners. The bench fits the
+  last crossings of 10 % and 1 % of the step, and a plate kicked by its neighbour returns through
+  its weak pull-down with a tail of 17 to 23 ns: with more than 1 % of overshoot the 1 % point
+  lands on that tail, with less on the edge. What the strobe sees is small either way (at
+  slow_hot 9e-5 of the step, about 0.02 LSB, at 146 ns), but the parameter jumps with the
+  overshoot, so it is listed in ``signoff/pending``.

@@ -253,6 +253,74 @@ The model as it stood after the drawn array landed was read against the specific
        signoff/menkap.toml``, commit 34ed712). In a patched copy the array passes DRC and LVS
        (``signoff run signoff/cdac.toml --only drc,lvs``).
 
+Review of the sampling switch
+-----------------------------
+
+The switch as it landed with the drawn array was read and run again in every phase, and a trial
+on a copy of its deck tried the landed devices in other orders. Figures are from ``signoff sim
+signoff/menkap.toml sample_switch --corner C`` of 2026-12-25: the former core at commit 1c07878,
+the rebuilt one at commit 0894cc5 (schematic with the extracted array); the crossings are from
+``make crossings`` at commit bb606e3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The stress figure judged a fixed list of node pairs, mostly while tracking. It never saw
+       the start-up device take 2.85, 2.71 and 2.96 V across its thin oxide at every hold edge
+       at tt, slow and fast, and its -0.139 V at tt came from a control device that was still
+       off.
+     - Serious
+     - The bench reads every MOS device of the cell from the simulated netlist and judges
+       gate-source and gate-drain at every instant and drain-source while the device conducts
+       (over 100 nA W/L), each against its own rating, and names the worst device and instant.
+       The core was rebuilt: every device that sees the boosted gate against a rail is thick
+       oxide, and the pass device is gated by sample_b, so no control node floats or follows the
+       input.
+     - ``tests/test_switch.py`` (exact margins, drain-source only while conducting, thick oxide at
+       5 V, the worst of two devices in both orders, missing or garbled data). The row
+       switch_stress: -1.048 V on the former core at tt, +0.175, +0.136 and +0.226 V on the new
+       one at tt, slow and fast, +0.134 V or more at the nine crossings.
+   * - The hold edge pulled the input down: the base fell while the boosted gate still held the
+       input device on, and at slow the pin fell from 1.26 to 0.97 V for 3 to 5 ns; the base
+       went to -0.15 V.
+     - Serious
+     - Break before make. The gate discharge is limited to 12 to 28 uA, the pass device lets go of
+       the gates once boost is within a thick-oxide threshold of VDD, and a thick inverter on the
+       gate enables the base pull-down only once the gates are below about 0.8 V.
+     - The rows switch_kick and switch_gates_off: 0.073, 0.061 and 0.119 pC returned to a pin at
+       tt, slow and fast against 0.5 pC (0.63 pC on the former core at tt), and the gates within
+       5 uV of ground at the end of every hold. The bench prints the gate and boot voltages at
+       every hold end and the lowest nets against the input's own excursion; the junctions that
+       still go beyond it at the edges are listed in ``signoff/pending`` (switch_junctions).
+   * - No order of the landed devices kept the pins within 50 mV, and a voltage at the pins
+       mostly measures the bench's source.
+     - Serious
+     - The figure is the charge that each hold edge returns to each pin, the pin current
+       integrated from 2 ns before sample falls to 150 ns after, at both input extremes, with a
+       limit of 0.5 pC.
+     - ``tests/test_switch.py`` (a known pulse gives its charge and sign, a window past the run
+       fails). The row switch_kick at every corner.
+   * - Three sizing comments gave the wrong reason (the discharge cascode, its pull-down and the
+       input device), and the design notes blamed the input's excursion below VSS for the
+       stress figure.
+     - Minor
+     - The former devices are gone. Every device of the new core carries its reason beside it in
+       ``xschem/bootstrap.sch``, and the design notes say which device the old figure came from.
+     - Reading the schematic and the design notes (Sampling switch).
+   * - The crossings that the specification asks for before the corners close had been run
+       only in part (slow at 85 C, fast at 0 C and fast at 1.62 V).
+     - Minor
+     - ``benches/crossings.toml`` holds all nine crossings and ``make crossings`` runs every
+       block's shortest bench at each of them, outside CI.
+     - The recorded runs (design notes, Crossings). One case misses a row: a bridge node at
+       -1.95 mV at sf_high in the end-of-scale conversions, listed in ``signoff/pending``
+       (crossings_open).
+
 Recorded runs
 -------------
 
