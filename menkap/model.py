@@ -15,7 +15,7 @@ import numpy as np
 
 from . import codes as code_tools
 from . import spectrum
-from .power import NUMBER, RunError, run_ngspice, write_deck
+from .power import NUMBER, RunError, printed_figures, run_ngspice, write_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT = "combined/continuous"
@@ -400,13 +400,7 @@ def block_figures(folder, bench, header, netlist, names):
     run_ngspice(deck)
     log = (deck.parent / "ngspice.log").read_text()
     (deck.parent / f"{bench}.log").write_text(log)
-    figures = {}
-    for name in names:
-        found = re.findall(rf"(?m)^{name} = ({NUMBER})\s*$", log)
-        if len(found) != 1:
-            raise RunError(f"benches/{bench}.sp printed {len(found)} values of {name}")
-        figures[name] = float(found[0])
-    return figures
+    return printed_figures(log, names, f"benches/{bench}.sp")
 
 
 def dac_loads(folder, header, netlist):

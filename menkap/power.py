@@ -55,10 +55,18 @@ def run_ngspice(deck, figure=None):
         raise RunError(f"ngspice failed on {deck}, see ngspice.log")
     if figure is None:
         return None
-    found = re.findall(rf"(?m)^{figure} = ({NUMBER})\s*$", run.stdout)
-    if len(found) != 1:
-        raise RunError(f"ngspice printed {len(found)} values of {figure}")
-    return float(found[0])
+    return printed_figures(run.stdout, [figure])[figure]
+
+
+def printed_figures(text, names, source="ngspice"):
+    """{name: value} of the lines 'name = number' in a run's output, each printed exactly once."""
+    figures = {}
+    for name in names:
+        found = re.findall(rf"(?m)^{name} = ({NUMBER})\s*$", text)
+        if len(found) != 1:
+            raise RunError(f"{source} printed {len(found)} values of {name}")
+        figures[name] = float(found[0])
+    return figures
 
 
 def sta_power(folder, corner, netlist, vcd=None, scope="sar_logic_activity/dut", sdc=None):

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from .codes import RunError, crossings, read_wrdata
-from .power import NUMBER, run_ngspice
+from .power import printed_figures, run_ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches/sample_switch.sp"
@@ -251,16 +251,6 @@ def write_deck(folder, header, netlist, bench_text, names):
     return path
 
 
-def deck_figures(log):
-    figures = {}
-    for name in DECK_FIGURES:
-        found = re.findall(rf"(?m)^{name} = ({NUMBER})\s*$", log)
-        if len(found) != 1:
-            raise RunError(f"ngspice printed {len(found)} values of {name}")
-        figures[name] = float(found[0])
-    return figures
-
-
 # MEASUREMENTS
 def column(data, name):
     if name == "0":
@@ -435,7 +425,7 @@ def main():
         # run_ngspice passes an aborted transient, whose table then ends early
         if re.search(r"(?i)simulation\(s\) aborted|timestep too small", log):
             raise RunError(f"the transient of {deck} was aborted, see ngspice.log")
-        figures = deck_figures(log)
+        figures = printed_figures(log, DECK_FIGURES)
         data = read_wrdata(folder / TABLE)
         missing = [name for name in names if name not in data]
         if missing:
