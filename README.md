@@ -44,7 +44,9 @@ schematics with estimated wire loads. What is not met or not built stands in `si
 The five analog cells are xschem schematics in `xschem/`; `spice/menkap.spice` is the hand-written
 top cell above them; `rtl/sar_logic.sv` is the logic. The CDAC, dac_driver and sample_switch
 schematics are typed out by the scripts beside them in `scripts/`, from the weights that
-`menkap/weights.py` finds and writes to `menkap/weights.json` and `rtl/menkap_weights.svh`.
+`menkap/weights.py` finds and writes to `menkap/weights.json` and `rtl/menkap_weights.svh`. The
+switch's bootstrap core, `xschem/bootstrap.sch`, is drawn by hand; the generated switch schematic
+places it twice beside the input switches.
 
 The array: MSB units 17, 10, 6, 4, 2; LSB units 20, 11, 6, 3, 2, 1; dummy 1; bridge 4 units; 87
 units a half, weight ratio 12. The unit is a 6 um x 6 um cap_mim_m3_1 (75.6 fF at typical, 65.3 and
@@ -109,8 +111,9 @@ capacitors of one part at a time.
 
 ## Results
 
-All figures are from `signoff run signoff/menkap.toml` on 2026-12-25 at commit 34ed712 (its table
-is `build/signoff/menkap/spec/table.md` after a run), except where a row names another run. The
+All figures are from `signoff run signoff/menkap.toml` on 2026-12-25 at commit 7ac8352, as `.ci/run`
+ran it in a clean clone with an empty HOME (its table is `build/signoff/menkap/spec/table.md` after
+a run), except where a row names another run. The
 datasheet, `doc/datasheet.md`, is generated from the same run by `make datasheet`, with its plots:
 the model's spectrum, DNL and INL, one conversion and the wake on transistors, the comparator's
 offset histogram and the drawn array. The
@@ -124,20 +127,22 @@ runs at the same corner (see Model).
 |---|---|---|---|---|---|
 | Eight ramp codes, worst error after the mean offset | 2 LSB | 0 | 0.875 | 0 | extracted |
 | Codes at 98% of full scale, 0.6 and 0.7 V common mode | 2 LSB | 0 | 0 | 0 | extracted |
-| Lowest top-plate or bridge-node voltage, same runs | at least 0 V | 0.069 | 0.097 | 0.041 | extracted |
+| Lowest top-plate or bridge-node voltage, same runs | at least 0 V | 0.069 | 0.095 | 0.041 | extracted |
 | Comparator noise, input-referred (.noise estimate) | 500 uV | 258 | 254 | 278 | schematic |
 | Comparator offset, 3 sigma bounds of 30 samples | 12 mV | -9.7 / +8.4 | -10.2 / +8.4 | -9.9 / +7.8 | schematic (1) |
 | Comparator decision, strobe to output, 30 samples | 20 ns | 11.4 | 9.7 | 11.9 | schematic (1) |
 | Wake, PD release to the first in-spec code | 10 us | 7.81 | 7.81 | 7.81 | extracted |
 | Bias start-up (running current) | 5 us | 0.84 | 1.44 | 0.38 | schematic |
-| Power-down current, analog + logic leakage | 5 uA | | | 2.64 | extracted + Liberty |
+| Power-down current, analog + logic leakage | 5 uA | | | 2.33 | extracted + Liberty |
 | Active power, analog + logic | 100 uW | 47.0 | | | extracted + OpenSTA |
 | SNDR at 1 kHz, second lowest of 20 draws | 57 dB | 59.01 | 59.09 | 58.92 | model |
 | Model against transistor codes | 1 LSB | 0.625 | 0.75 | 0.75 | model and extracted |
 | DNL (stretch), one fixed-seed draw | 0.5 LSB | 0.344 | 0.313 | 0.406 | model |
 | Ramp codes with settling halved (stretch) | 2 LSB | 0 | | | extracted |
-| Switch settling at the sampling instant | 0.1 LSB | 0.0023 | 0.0027 | 0.026 | extracted |
-| Switch stress margin | 0 V | **-0.139** | **-0.249** | **-0.128** | extracted, unmet |
+| Switch settling at the sampling instant | 0.1 LSB | 0.0017 | 0.0025 | 0.0031 | extracted |
+| Switch stress margin, every device against its own rating | 0 V | 0.175 | 0.136 | 0.226 | extracted |
+| Charge a hold edge returns to an input pin | 0.5 pC | 0.073 | 0.061 | 0.119 | extracted |
+| Switch gates at the end of every hold | within 0.1 V of ground | 0.000 | 0.000 | 0.000 | extracted |
 | Logic bench: failures, unknown outputs after reset | 0 | 0, 0 | | | Icarus |
 | Logic flow: violations, slack slow / fast (5% derate) | 0 | 0; 0.61 ns / 0.18 ns | | | OpenROAD |
 
@@ -146,16 +151,21 @@ runs at the same corner (see Model).
 signoff/menkap.toml comp_offset --corner tt` and `--corner slow,fast` on 2026-12-25 at commit
 3bca1c7, with the same comparator and bench, which load no DAC.
 
-The verdict of that run is SIGNOFF OPEN: everything above is met except the switch stress margin,
-which is listed with its reason in `signoff/pending`. The model draws each capacitor with 0.47 %
+The verdict of that run is SIGNOFF PASS, and `signoff run signoff/cdac.toml` in the same CI run
+ends SIGNOFF OPEN on its one row, listed with its reason in `signoff/pending` beside the project's
+own open items (the junctions of the switch at its edges, one crossing, the model's settling fit
+and the blocks not drawn yet). The model draws each capacitor with 0.47 %
 per unit, the larger of the kit's two figures at 6 um; the other, 0.076 %, is printed beside it.
 The DNL row takes one fixed-seed draw (the first of the sndr bench's). Over the twenty draws of the
 sndr bench at tt the largest DNL ranges from 0.25 to 0.88 LSB, median 0.42 LSB, and 14 of the 20
 are within 0.5 LSB (the same model, parameter file and ramp as the run's linearity bench at tt,
 run by hand over seeds 1000 to 1019).
-Three planted faults are caught: the bias start-up device left out (bias_startup, 20 us), an
-off-by-one weight in the logic (logic_bench, 185 failures) and a bridge one unit short in the
-drawn array and its schematic (sndr, 38.2 dB at every corner).
+Three planted faults are caught in that run: the bias start-up device left out (bias_startup,
+20 us), an off-by-one weight in the logic (logic_bench, 185 failures) and a bridge one unit short
+in the drawn array and its schematic (sndr, 38.2 dB at every corner). A fourth, the switch's pass
+device drawn in thin oxide, was added after it: on a patched copy the sample_switch bench prints
+stress margins of -1.016, -1.068 and -0.944 V at tt, slow and fast (`signoff sim
+signoff/menkap.toml sample_switch --corner tt,slow,fast`, 2026-12-25), which switch_stress fails.
 
 ### What the runs showed
 
@@ -184,6 +194,14 @@ drawn array and its schematic (sndr, 38.2 dB at every corner).
   and 11.88); `python3 -m pytest tests/test_model.py -k twelve_bit -s` prints them.
 - **The comparator's noise** is mostly the latch's in its integration phase (217 to 236 uV of the
   totals above); the preamplifier gives 139 to 147 uV with a gain of 5.6 to 6.4.
+- **The sampling switch** keeps every device within its own rating: the least margin is an input
+  switch's gate-drain at the hold edge, 1.625 V against 1.8 V at tt, and the thick-oxide devices of
+  the bootstrap core see at most 2.9 V against 5 V. Each hold edge returns 0.061 to 0.119 pC to a
+  pin, where the former core returned 0.63 pC at tt and pulled the pin 0.37 V down. The lowest
+  inner node is sample_b at -0.10 to -0.12 V for about 100 ps at the hold edge, against the
+  input's own -0.07 to -0.08 V, which stays open in `signoff/pending` (switch_junctions). At the
+  nine crossings of the specification's ranges (`make crossings`, design notes, Crossings) every
+  block worked and every row held except the lowest DAC node at sf_high, -1.95 mV.
 
 ## Tools
 
@@ -211,6 +229,11 @@ FIN=1000` (the model's SNDR at that input frequency, with the median draw's spec
 cdac`, which draws the array and runs `signoff run signoff/cdac.toml`, `make convert-fine`, the ramp
 at a tenfold finer maximum step that checks the benches' time step, and `make datasheet`, which
 writes the datasheet and its plots from the last sign-off run (after `make signoff`).
+
+`make crossings` runs each block's shortest bench (sample_switch, comp_noise, comp_offset on
+nominal devices, startup, dac_settle and ends) at the nine crossings of the specification's ranges
+in `benches/crossings.toml`, outside CI, and prints a table of their figures; `CROSSING_BENCHES=`
+picks some benches.
 
 ## Documents
 

@@ -8,8 +8,8 @@ Each half of the array holds MSB units 17, 10, 6, 4, 2, LSB units 20, 11, 6, 3, 
 
 Every figure in this note comes from these runs:
 
-- `signoff run signoff/menkap.toml`, report of 2026-12-25 06:59 UTC, verdict OPEN. The project files among its inputs (13) are those of commit 34ed712, and the built files (7) match those in build/.
-- `signoff run signoff/cdac.toml`, report of 2026-12-25 06:46 UTC, verdict OPEN. The project files among its inputs (2) are those of commit 34ed712, and the built files (5) match those in build/.
+- `signoff run signoff/menkap.toml`, report of 2026-12-25 10:39 UTC, verdict PASS. The project files among its inputs (12) are those of commit 7ac8352, and the built files (7) match those in build/.
+- `signoff run signoff/cdac.toml`, report of 2026-12-25 10:25 UTC, verdict OPEN. The project files among its inputs (2) are those of commit 7ac8352, and the built files (5) match those in build/.
 
 A run records the hashes of its benches, netlists, layout and compiled logic, and the generator checks them against the working tree. The configurations and the model's own sources are not among those inputs.
 
@@ -70,17 +70,17 @@ A conversion takes 16 clock cycles. Edges are named by cycle k (0 to 15) and r (
 
 ![One conversion on transistors](conversion.png)
 
-The plot is drawn from the waveforms of the convert bench at tt in the sign-off run of signoff/menkap.toml of 2026-12-25 06:59 UTC (transistors, extracted CDAC, with the logic as RTL through d_cosim). It shows conversion 2 of the ramp. The latch outputs la and lb are the StrongARM nodes inside the comparator. That bench does not save sample and drive.
+The plot is drawn from the waveforms of the convert bench at tt in the sign-off run of signoff/menkap.toml of 2026-12-25 10:39 UTC (transistors, extracted CDAC, with the logic as RTL through d_cosim). It shows conversion 2 of the ramp. The latch outputs la and lb are the StrongARM nodes inside the comparator. That bench does not save sample and drive.
 
 ## Power-down and wake
 
 While pd is high the bias draws no current and pulls vcm to VSS, drive stays high with every bottom plate at GND, sample is low and reset_top is high, so every node of the DAC is held. The clock may keep running. After release the synchroniser takes two clock cycles, and a wake counter holds reset_top for 8 cycles while the bias and vcm settle. Its last cycle acts as a cycle 15, so drive falls half a cycle before the first sample rises, and the first conversion then starts at cycle 0.
 
-The first code is valid and in specification 7.812 us after release at tt (wake_time row). The power-down current is 2.636 uA at the fast corner.
+The first code is valid and in specification 7.812 us after release at tt (wake_time row). The power-down current is 2.33 uA at the fast corner.
 
 ![Wake on transistors](wake.png)
 
-The plot is drawn from the wake bench at tt in the sign-off run of signoff/menkap.toml of 2026-12-25 06:59 UTC (transistors, extracted CDAC), from the release at 940.5 ns, the worse of the bench's 2 releases. The input steps to a new level for every conversion, and each code is printed at its valid edge. The dashed line is the valid edge of the first code within 2 LSB of its ideal code, after which every code stays so.
+The plot is drawn from the wake bench at tt in the sign-off run of signoff/menkap.toml of 2026-12-25 10:39 UTC (transistors, extracted CDAC), from the release at 940.5 ns, the worse of the bench's 2 releases. The input steps to a new level for every conversion, and each code is printed at its valid edge. The dashed line is the valid edge of the first code within 2 LSB of its ideal code, after which every code stays so.
 
 ## Results
 
@@ -113,8 +113,8 @@ The run's own table calls every row "on the schematic". The netlist that each ru
 | `bias_startup` | tt | at most 5 | 0.8395 us | 4.16 | met | transistors, no CDAC |
 |  | slow |  | 1.443 us | 3.557 | met | transistors, no CDAC |
 |  | fast |  | 0.376 us | 4.624 | met | transistors, no CDAC |
-| `power_down_current` | fast | at most 5 | 2.636 uA | 2.364 | met | transistors, extracted CDAC, logic leakage from Liberty |
-| `active_power` | tt | at most 100 | 47.03 uW | 52.97 | met | transistors, extracted CDAC, logic power from OpenSTA (gate level) |
+| `power_down_current` | fast | at most 5 | 2.33 uA | 2.67 | met | transistors, extracted CDAC, logic leakage from Liberty |
+| `active_power` | tt | at most 100 | 46.98 uW | 53.02 | met | transistors, extracted CDAC, logic power from OpenSTA (gate level) |
 | `sndr` | tt | at least 57 | 59.01 dB | 2.01 | met | model, extracted CDAC |
 |  | slow |  | 59.09 dB | 2.09 | met | model, extracted CDAC |
 |  | fast |  | 58.92 dB | 1.92 | met | model, extracted CDAC |
@@ -130,18 +130,24 @@ The run's own table calls every row "on the schematic". The netlist that each ru
 |  | slow |  | 0.3125 LSB | 0.1875 | met (stretch) | model, extracted CDAC |
 |  | fast |  | 0.4064 LSB | 0.0936 | met (stretch) | model, extracted CDAC |
 | `settling_halved` | tt | at most 2 | 0 LSB | 2 | met (stretch) | transistors, extracted CDAC |
-| `switch_settling` | tt | at most 0.1 | 0.002304 LSB | 0.0977 | met | transistors, extracted CDAC |
-|  | slow |  | 0.002688 LSB | 0.09731 | met | transistors, extracted CDAC |
-|  | fast |  | 0.0256 LSB | 0.0744 | met | transistors, extracted CDAC |
-| `switch_stress` | tt | at least 0 | -0.1394 V | -0.1394 | **unmet**, open item | transistors, extracted CDAC |
-|  | slow |  | -0.2485 V | -0.2485 | **unmet**, open item | transistors, extracted CDAC |
-|  | fast |  | -0.1275 V | -0.1275 | **unmet**, open item | transistors, extracted CDAC |
+| `switch_settling` | tt | at most 0.1 | 0.001707 LSB | 0.09829 | met | transistors, extracted CDAC |
+|  | slow |  | 0.002475 LSB | 0.09753 | met | transistors, extracted CDAC |
+|  | fast |  | 0.003115 LSB | 0.09688 | met | transistors, extracted CDAC |
+| `switch_stress` | tt | at least 0 | 0.1753 V | 0.1753 | met | transistors, extracted CDAC |
+|  | slow |  | 0.1357 V | 0.1357 | met | transistors, extracted CDAC |
+|  | fast |  | 0.2256 V | 0.2256 | met | transistors, extracted CDAC |
+| `switch_kick` | tt | at most 0.5 | 0.07341 pC | 0.4266 | met | transistors, extracted CDAC |
+|  | slow |  | 0.06139 pC | 0.4386 | met | transistors, extracted CDAC |
+|  | fast |  | 0.1191 pC | 0.3809 | met | transistors, extracted CDAC |
+| `switch_gates_off` | tt | at least -0.1, at most 0.1 | -1.589e-07 V | 0.1 | met | transistors, extracted CDAC |
+|  | slow |  | -1.91e-07 V | 0.1 | met | transistors, extracted CDAC |
+|  | fast |  | 3.367e-06 V | 0.1 | met | transistors, extracted CDAC |
 | `end_codes` | tt | at most 2 | 0 LSB | 2 | met | transistors, extracted CDAC |
 |  | slow |  | 0 LSB | 2 | met | transistors, extracted CDAC |
 |  | fast |  | 0 LSB | 2 | met | transistors, extracted CDAC |
-| `dac_nodes_above_ground` | tt | at least 0 | 0.06915 V | 0.06915 | met | transistors, extracted CDAC |
-|  | slow |  | 0.09682 V | 0.09682 | met | transistors, extracted CDAC |
-|  | fast |  | 0.04126 V | 0.04126 | met | transistors, extracted CDAC |
+| `dac_nodes_above_ground` | tt | at least 0 | 0.06913 V | 0.06913 | met | transistors, extracted CDAC |
+|  | slow |  | 0.09469 V | 0.09469 | met | transistors, extracted CDAC |
+|  | fast |  | 0.04124 V | 0.04124 | met | transistors, extracted CDAC |
 | `comparator_decision` | slow, worst of 30 samples | at most 20 | 9.736 ns | 10.26 | met | transistors, no CDAC |
 
 ### signoff/cdac.toml
@@ -172,7 +178,9 @@ What each row measures:
 - `dnl`: Largest DNL magnitude on the model.
 - `settling_halved`: Ramp codes on transistors at typical with the DAC settling time halved.
 - `switch_settling`: Held differential sample against the source at the end of tracking through 1 kohm, on the CDAC and its drivers (architecture, Blocks: sample_switch).
-- `switch_stress`: VDD less the largest gate-source, gate-drain or drain-source voltage of a switch device while it conducts, input 10% beyond full scale; the fast corner runs at 1.98 V (architecture, Blocks: sample_switch).
+- `switch_stress`: Smallest margin of any device of the cell below its own rating (the corner VDD for thin oxide, 5 V for thick oxide), with gate-source and gate-drain voltages judged at every instant and drain-source while the device conducts over 100 nA x W/L. The input is 10% beyond full scale, and the fast corner runs at 1.98 V (architecture, Blocks: sample_switch).
+- `switch_kick`: Charge that each hold edge returns to an input pin, the pin current integrated from 2 ns before sample falls to 150 ns after, both inputs at both extremes; 0.5 pC is an eighth of what the source delivers for a full-scale sample (architecture, Blocks: sample_switch).
+- `switch_gates_off`: Highest switch gate 1 ns before every rise of sample: the gates rest within 0.1 V of ground at the end of every hold, well below the threshold of an input switch whose source is 60 mV below VSS (architecture, Blocks: sample_switch).
 - `end_codes`: Conversions at 98% of full scale, both signs, at 0.6 V and 0.7 V input common mode, largest error after removing the mean (architecture, Conversion: the neutral mask).
 - `dac_nodes_above_ground`: Lowest voltage of the top plates and bridge nodes in the same conversions: below ground the reset switches' junctions conduct and leak charge off the array (architecture, Conversion: the neutral mask).
 - `comparator_decision`: Strobe to output at the decision nearest the threshold, under 0.625 mV of input, every mismatch sample (architecture, Blocks: comparator).
@@ -182,19 +190,19 @@ What each row measures:
 
 ![Model output spectrum](spectrum.png)
 
-The spectrum is that of draw 4 of the sndr bench at fast, the corner where the sndr row is lowest, in the sign-off run of signoff/menkap.toml of 2026-12-25 06:59 UTC. Its SNDR (59.74 dB) is the lower median of the 20 draws, and the row takes the second lowest (58.92 dB). The input is 1025.4 Hz at -0.5 dBFS, 4096 samples at 200 kS/s, sampled coherently and shown with no window. It is a model figure, on the extracted array's network with the next stage's loads, with each capacitor drawn at the kit's larger mismatch figure, the DAC settling, offset and comparator noise of the corner's block runs (the noise a .noise estimate), and kT/C noise on the sampled nodes.
+The spectrum is that of draw 4 of the sndr bench at fast, the corner where the sndr row is lowest, in the sign-off run of signoff/menkap.toml of 2026-12-25 10:39 UTC. Its SNDR (59.74 dB) is the lower median of the 20 draws, and the row takes the second lowest (58.92 dB). The input is 1025.4 Hz at -0.5 dBFS, 4096 samples at 200 kS/s, sampled coherently and shown with no window. It is a model figure, on the extracted array's network with the next stage's loads, with each capacitor drawn at the kit's larger mismatch figure, the DAC settling, offset and comparator noise of the corner's block runs (the noise a .noise estimate), and kT/C noise on the sampled nodes.
 
 ### Linearity
 
 ![Model DNL and INL](linearity.png)
 
-DNL and INL come from the code density of the linearity bench at fast in the sign-off run of signoff/menkap.toml of 2026-12-25 06:59 UTC: a uniform ramp of 33408 points from -1.02 to +1.02 times vref through the model, with one fixed-seed capacitor draw. The DNL of a code is its count over the mean count of the inner codes, less one. The INL is end point: the distance of each code transition from the straight line through the first and last transitions, in LSB of that line, which is the running sum of the DNL. The largest magnitudes are 0.406 LSB of DNL and 0.555 LSB of INL.
+DNL and INL come from the code density of the linearity bench at fast in the sign-off run of signoff/menkap.toml of 2026-12-25 10:39 UTC: a uniform ramp of 33408 points from -1.02 to +1.02 times vref through the model, with one fixed-seed capacitor draw. The DNL of a code is its count over the mean count of the inner codes, less one. The INL is end point: the distance of each code transition from the straight line through the first and last transitions, in LSB of that line, which is the running sum of the DNL. The largest magnitudes are 0.406 LSB of DNL and 0.555 LSB of INL.
 
 ### Comparator offset
 
 ![Comparator offset histogram](comparator_offset.png)
 
-The histogram holds the 30 mismatch samples of the comp_offset bench at tt in the sign-off run of signoff/menkap.toml of 2026-12-25 06:59 UTC (transistors, no CDAC). The sigma is the sample standard deviation, and the dashed lines are the mean plus and minus 3 sigma (-9.68 and +8.38 mV), which the comparator_offset row holds.
+The histogram holds the 30 mismatch samples of the comp_offset bench at tt in the sign-off run of signoff/menkap.toml of 2026-12-25 10:39 UTC (transistors, no CDAC). The sigma is the sample standard deviation, and the dashed lines are the mean plus and minus 3 sigma (-9.68 and +8.38 mV), which the comparator_offset row holds.
 
 ### Drawn array
 
@@ -206,10 +214,8 @@ The picture is rendered from the drawn layout by `make doc/cdac_layout.png`, not
 
 | Configuration | Check | Status | Items |
 |---|---|---|---|
-| menkap | lock | pass | 0 of 2 locked files are missing or changed; 0 locked limits files of this name are not included |
-| menkap | spec | open | 20 rows judged, as tabled under Results |
+| menkap | spec | pass | 22 rows judged, as tabled under Results |
 | menkap | faults | pass | caught by spec:logic_bench: 185 failures (at most 0) at tt; caught by spec:bias_startup: 20 us (at most 5) at tt; 3 values from 20 to 20, 3 outside; caught by spec:sndr: 38.15 dB (at least 57) at fast; 3 values from 38.15 to 38.19, 3 outside |
-| cdac | lock | pass | 0 of 2 locked files are missing or changed; 0 locked limits files of this name are not included |
 | cdac | drc | pass | no violation |
 | cdac | lvs | pass | 176 devices and 29 ports match |
 | cdac | pex | pass | 1029 fF and 0 resistors of wiring in build/signoff/cdac/netlists/cdac.spice |
@@ -220,6 +226,11 @@ The picture is rendered from the drawn layout by `make doc/cdac_layout.png`, not
 
 These items stand open in the project's pending list, and no release is cut while one does:
 
-- `menkap:spec:switch_stress`: unmet: stress margin -0.249 V at slow, -0.139 V at tt, -0.128 V at fast with the extracted CDAC (signoff run signoff/menkap.toml, 2026-12-25, commit 34ed712); after three attempts (design notes, Sampling switch) the gate-discharge cascode still sees vin + Vt at the start of hold, and input-side nodes see VDD + 60 mV with the input 60 mV below VSS; the best figure of the 4 um design was -0.27 V at slow
 - `cdac:spec:cdac_weights`: not met as drawn: the reset switches and the comparator input that load the extracted array in its bench have no layout yet, so the row holds on their schematics only: 0.121, 0.106 and 0.139 LSB at tt, slow and fast against 0.15, R = 12.073, 12.064 and 12.084 (signoff run signoff/cdac.toml, 2026-12-25, commit 34ed712)
-- `crossings_open`: not run: the process crossings sf and fs, and res and cap corners against the transistor corner, have not been run; slow at 85 C, fast at 0 C and fast at 1.62 V were (design notes, Crossings)
+- `crossings_open`: one crossing misses a row: at sf_high (sf, 1.98 V, 25 C) a bridge node goes to -1.95 mV in the end-of-scale conversions, so dac_nodes_above_ground misses there while every end code is exact; -14.1 mV with the former switch (make crossings, 2026-12-25, commit bb606e3; design notes, Crossings). Every other block, row and crossing held
+- `switch_junctions`: the plan asks that no junction of the sampling switch be forward biased beyond the input's own excursion (0.07 to 0.08 V): core nodes go up to 0.14 V beyond the rails for about 100 ps at the sample edges (sample_b, en against the boost well), and the 1-unit bottom plates dip to -0.14 to -0.19 V when the drivers release them (sample_switch bench, junction_forward_v and lowest_inner_v, 2026-12-25, commit 0894cc5; design notes, Sampling switch)
+- `dac_settle_tau`: the DAC settling time constant fitted by benches/dac_settle.sp for the model jumps with the overshoot of a kicked plate, 0.91 to 12.47 ns over the crossings against 4.93 to 5.83 ns at the corners, while the residual at the strobe stays under 1e-4 of the step (make crossings, commit bb606e3; design notes, Crossings)
+- `comparator_drawn`: not built: the comparator has no layout, and signoff/comparator.limits.toml (comparator_offset on the extracted comparator) has no configuration yet
+- `bias_drawn`: not built: the bias cell has no layout, and signoff/bias.limits.toml (bias_startup on the extracted cell) has no configuration yet
+- `dac_driver_drawn`: not built: the DAC drivers have no layout, and signoff/dac_driver.limits.toml has no configuration yet
+- `sample_switch_drawn`: not built: the sampling switch has no layout, and signoff/sample_switch.limits.toml has no configuration yet; its bench reads devices and nets from the schematic netlist
