@@ -269,11 +269,12 @@ discharge, all thin oxide).
   tenfold finer maximum step (0.1 ns) at tt gave a margin of 0.1754 against 0.1753 V, a kick of
   0.0729 against 0.0734 pC and settling of 0.0019 against 0.0017 LSB (the same command on a copy
   with step_limit = 0.1n).
-- Junctions are not all met. At the edges, nodes of the core go up to 0.14 V beyond the rails for
-  about 100 ps (sample_b below ground at the hold edge from the inverter's own edge, en above the
-  boost well as the base falls), against the input's own excursion of 0.07 to 0.08 V; and the
-  1-unit bottom plates dip to -0.14 to -0.19 V when drive falls and the drivers release them,
-  which forward-biases the input switches' drains. The bench prints ``junction_forward_v``,
+- Junctions are not all met. At the hold edge sample_b goes 0.10 to 0.12 V below ground for about
+  120 ps, from the inverter's own edge, and en stands 0.14 to 0.18 V above the boost well for up to
+  5 ns, because the base falls faster than en can refill boost through the charging device, against the
+  input's own excursion of 0.07 to 0.08 V; and the 1-unit bottom plates dip to -0.14 to -0.19 V
+  when drive falls and the drivers release them, which forward-biases the input switches' drains
+  (sign-off run at commit 7ac8352, and the crossings). The bench prints ``junction_forward_v``,
   ``lowest_inner_v`` and ``input_lowest_v``, and the case is listed in ``signoff/pending``.
 
 CDAC layout

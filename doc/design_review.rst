@@ -284,7 +284,8 @@ the rebuilt one at commit 0894cc5 (schematic with the extracted array); the cros
      - ``tests/test_switch.py`` (exact margins, drain-source only while conducting, thick oxide at
        5 V, the worst of two devices in both orders, missing or garbled data). The row
        switch_stress: -1.048 V on the former core at tt, +0.175, +0.136 and +0.226 V on the new
-       one at tt, slow and fast, +0.134 V or more at the nine crossings.
+       one at tt, slow and fast, +0.134 V or more at the nine crossings. The planted fault
+       ``pass_device_thin_oxide`` (the pass device in thin oxide) fails it at -1.068 V.
    * - The hold edge pulled the input down: the base fell while the boosted gate still held the
        input device on, and at slow the pin fell from 1.26 to 0.97 V for 3 to 5 ns; the base
        went to -0.15 V.

@@ -112,8 +112,9 @@ capacitors of one part at a time.
 ## Results
 
 All figures are from `signoff run signoff/menkap.toml` on 2026-12-25 at commit 7ac8352, as `.ci/run`
-ran it in a clean clone with an empty HOME (its table is `build/signoff/menkap/spec/table.md` after
-a run), except where a row names another run. The
+ran it in a clean clone with an empty HOME, and the run at commit e54abf9 gave every figure again to
+the digit (its table is `build/signoff/menkap/spec/table.md` after a run), except where a row names
+another run. The
 datasheet, `doc/datasheet.md`, is generated from the same run by `make datasheet`, with its plots:
 the model's spectrum, DNL and INL, one conversion and the wake on transistors, the comparator's
 offset histogram and the drawn array. The
@@ -160,12 +161,10 @@ The DNL row takes one fixed-seed draw (the first of the sndr bench's). Over the 
 sndr bench at tt the largest DNL ranges from 0.25 to 0.88 LSB, median 0.42 LSB, and 14 of the 20
 are within 0.5 LSB (the same model, parameter file and ramp as the run's linearity bench at tt,
 run by hand over seeds 1000 to 1019).
-Three planted faults are caught in that run: the bias start-up device left out (bias_startup,
-20 us), an off-by-one weight in the logic (logic_bench, 185 failures) and a bridge one unit short
-in the drawn array and its schematic (sndr, 38.2 dB at every corner). A fourth, the switch's pass
-device drawn in thin oxide, was added after it: on a patched copy the sample_switch bench prints
-stress margins of -1.016, -1.068 and -0.944 V at tt, slow and fast (`signoff sim
-signoff/menkap.toml sample_switch --corner tt,slow,fast`, 2026-12-25), which switch_stress fails.
+Four planted faults are caught: the bias start-up device left out (bias_startup, 20 us), an
+off-by-one weight in the logic (logic_bench, 185 failures), a bridge one unit short in the drawn
+array and its schematic (sndr, 38.2 dB at every corner) and, in the run at e54abf9, the switch's
+pass device drawn in thin oxide (switch_stress, -1.068 V at slow).
 
 ### What the runs showed
 
@@ -196,12 +195,13 @@ signoff/menkap.toml sample_switch --corner tt,slow,fast`, 2026-12-25), which swi
   totals above); the preamplifier gives 139 to 147 uV with a gain of 5.6 to 6.4.
 - **The sampling switch** keeps every device within its own rating: the least margin is an input
   switch's gate-drain at the hold edge, 1.625 V against 1.8 V at tt, and the thick-oxide devices of
-  the bootstrap core see at most 2.9 V against 5 V. Each hold edge returns 0.061 to 0.119 pC to a
-  pin, where the former core returned 0.63 pC at tt and pulled the pin 0.37 V down. The lowest
-  inner node is sample_b at -0.10 to -0.12 V for about 100 ps at the hold edge, against the
-  input's own -0.07 to -0.08 V, which stays open in `signoff/pending` (switch_junctions). At the
-  nine crossings of the specification's ranges (`make crossings`, design notes, Crossings) every
-  block worked and every row held except the lowest DAC node at sf_high, -1.95 mV.
+  the bootstrap core see at most 3.01 V against 5 V (fast). Each hold edge returns 0.061 to 0.119 pC
+  to a pin, where the former core returned 0.63 pC at tt and pulled the pin 0.37 V down (design
+  notes, Sampling switch). The lowest inner node is sample_b at -0.10 to -0.12 V for about 120 ps at
+  the hold edge, against the input's own -0.07 to -0.08 V; it and en, which stands up to 0.18 V
+  above the boost well for a few ns, stay open in `signoff/pending` (switch_junctions). At the nine crossings of the specification's ranges (`make crossings`, design
+  notes, Crossings) every block worked and every row held except the lowest DAC node at sf_high,
+  -1.95 mV.
 
 ## Tools
 

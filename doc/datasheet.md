@@ -8,8 +8,8 @@ Each half of the array holds MSB units 17, 10, 6, 4, 2, LSB units 20, 11, 6, 3, 
 
 Every figure in this note comes from these runs:
 
-- `signoff run signoff/menkap.toml`, report of 2026-12-25 10:39 UTC, verdict PASS. The project files among its inputs (12) are those of commit 7ac8352, and the built files (7) match those in build/.
-- `signoff run signoff/cdac.toml`, report of 2026-12-25 10:25 UTC, verdict OPEN. The project files among its inputs (2) are those of commit 7ac8352, and the built files (5) match those in build/.
+- `signoff run signoff/menkap.toml`, report of 2026-12-25 11:18 UTC, verdict PASS. The project files among its inputs (13) are those of commit e54abf9, and the built files (7) match those in build/.
+- `signoff run signoff/cdac.toml`, report of 2026-12-25 11:04 UTC, verdict OPEN. The project files among its inputs (2) are those of commit e54abf9, and the built files (5) match those in build/.
 
 A run records the hashes of its benches, netlists, layout and compiled logic, and the generator checks them against the working tree. The configurations and the model's own sources are not among those inputs.
 
@@ -70,7 +70,7 @@ A conversion takes 16 clock cycles. Edges are named by cycle k (0 to 15) and r (
 
 ![One conversion on transistors](conversion.png)
 
-The plot is drawn from the waveforms of the convert bench at tt in the sign-off run of signoff/menkap.toml of 2026-12-25 10:39 UTC (transistors, extracted CDAC, with the logic as RTL through d_cosim). It shows conversion 2 of the ramp. The latch outputs la and lb are the StrongARM nodes inside the comparator. That bench does not save sample and drive.
+The plot is drawn from the waveforms of the convert bench at tt in the sign-off run of signoff/menkap.toml of 2026-12-25 11:18 UTC (transistors, extracted CDAC, with the logic as RTL through d_cosim). It shows conversion 2 of the ramp. The latch outputs la and lb are the StrongARM nodes inside the comparator. That bench does not save sample and drive.
 
 ## Power-down and wake
 
@@ -80,7 +80,7 @@ The first code is valid and in specification 7.812 us after release at tt (wake_
 
 ![Wake on transistors](wake.png)
 
-The plot is drawn from the wake bench at tt in the sign-off run of signoff/menkap.toml of 2026-12-25 10:39 UTC (transistors, extracted CDAC), from the release at 940.5 ns, the worse of the bench's 2 releases. The input steps to a new level for every conversion, and each code is printed at its valid edge. The dashed line is the valid edge of the first code within 2 LSB of its ideal code, after which every code stays so.
+The plot is drawn from the wake bench at tt in the sign-off run of signoff/menkap.toml of 2026-12-25 11:18 UTC (transistors, extracted CDAC), from the release at 940.5 ns, the worse of the bench's 2 releases. The input steps to a new level for every conversion, and each code is printed at its valid edge. The dashed line is the valid edge of the first code within 2 LSB of its ideal code, after which every code stays so.
 
 ## Results
 
@@ -190,19 +190,19 @@ What each row measures:
 
 ![Model output spectrum](spectrum.png)
 
-The spectrum is that of draw 4 of the sndr bench at fast, the corner where the sndr row is lowest, in the sign-off run of signoff/menkap.toml of 2026-12-25 10:39 UTC. Its SNDR (59.74 dB) is the lower median of the 20 draws, and the row takes the second lowest (58.92 dB). The input is 1025.4 Hz at -0.5 dBFS, 4096 samples at 200 kS/s, sampled coherently and shown with no window. It is a model figure, on the extracted array's network with the next stage's loads, with each capacitor drawn at the kit's larger mismatch figure, the DAC settling, offset and comparator noise of the corner's block runs (the noise a .noise estimate), and kT/C noise on the sampled nodes.
+The spectrum is that of draw 4 of the sndr bench at fast, the corner where the sndr row is lowest, in the sign-off run of signoff/menkap.toml of 2026-12-25 11:18 UTC. Its SNDR (59.74 dB) is the lower median of the 20 draws, and the row takes the second lowest (58.92 dB). The input is 1025.4 Hz at -0.5 dBFS, 4096 samples at 200 kS/s, sampled coherently and shown with no window. It is a model figure, on the extracted array's network with the next stage's loads, with each capacitor drawn at the kit's larger mismatch figure, the DAC settling, offset and comparator noise of the corner's block runs (the noise a .noise estimate), and kT/C noise on the sampled nodes.
 
 ### Linearity
 
 ![Model DNL and INL](linearity.png)
 
-DNL and INL come from the code density of the linearity bench at fast in the sign-off run of signoff/menkap.toml of 2026-12-25 10:39 UTC: a uniform ramp of 33408 points from -1.02 to +1.02 times vref through the model, with one fixed-seed capacitor draw. The DNL of a code is its count over the mean count of the inner codes, less one. The INL is end point: the distance of each code transition from the straight line through the first and last transitions, in LSB of that line, which is the running sum of the DNL. The largest magnitudes are 0.406 LSB of DNL and 0.555 LSB of INL.
+DNL and INL come from the code density of the linearity bench at fast in the sign-off run of signoff/menkap.toml of 2026-12-25 11:18 UTC: a uniform ramp of 33408 points from -1.02 to +1.02 times vref through the model, with one fixed-seed capacitor draw. The DNL of a code is its count over the mean count of the inner codes, less one. The INL is end point: the distance of each code transition from the straight line through the first and last transitions, in LSB of that line, which is the running sum of the DNL. The largest magnitudes are 0.406 LSB of DNL and 0.555 LSB of INL.
 
 ### Comparator offset
 
 ![Comparator offset histogram](comparator_offset.png)
 
-The histogram holds the 30 mismatch samples of the comp_offset bench at tt in the sign-off run of signoff/menkap.toml of 2026-12-25 10:39 UTC (transistors, no CDAC). The sigma is the sample standard deviation, and the dashed lines are the mean plus and minus 3 sigma (-9.68 and +8.38 mV), which the comparator_offset row holds.
+The histogram holds the 30 mismatch samples of the comp_offset bench at tt in the sign-off run of signoff/menkap.toml of 2026-12-25 11:18 UTC (transistors, no CDAC). The sigma is the sample standard deviation, and the dashed lines are the mean plus and minus 3 sigma (-9.68 and +8.38 mV), which the comparator_offset row holds.
 
 ### Drawn array
 
@@ -214,8 +214,10 @@ The picture is rendered from the drawn layout by `make doc/cdac_layout.png`, not
 
 | Configuration | Check | Status | Items |
 |---|---|---|---|
+| menkap | lock | pass | 0 of 6 locked files are missing or changed; 0 locked limits files of this name are not included |
 | menkap | spec | pass | 22 rows judged, as tabled under Results |
-| menkap | faults | pass | caught by spec:logic_bench: 185 failures (at most 0) at tt; caught by spec:bias_startup: 20 us (at most 5) at tt; 3 values from 20 to 20, 3 outside; caught by spec:sndr: 38.15 dB (at least 57) at fast; 3 values from 38.15 to 38.19, 3 outside |
+| menkap | faults | pass | caught by spec:logic_bench: 185 failures (at most 0) at tt; caught by spec:bias_startup: 20 us (at most 5) at tt; 3 values from 20 to 20, 3 outside; caught by spec:switch_stress: -1.068 V (at least 0) at slow; 3 values from -1.068 to -0.9442, 3 outside; caught by spec:sndr: 38.15 dB (at least 57) at fast; 3 values from 38.15 to 38.19, 3 outside |
+| cdac | lock | pass | 0 of 6 locked files are missing or changed; 0 locked limits files of this name are not included |
 | cdac | drc | pass | no violation |
 | cdac | lvs | pass | 176 devices and 29 ports match |
 | cdac | pex | pass | 1029 fF and 0 resistors of wiring in build/signoff/cdac/netlists/cdac.spice |
@@ -228,7 +230,7 @@ These items stand open in the project's pending list, and no release is cut whil
 
 - `cdac:spec:cdac_weights`: not met as drawn: the reset switches and the comparator input that load the extracted array in its bench have no layout yet, so the row holds on their schematics only: 0.121, 0.106 and 0.139 LSB at tt, slow and fast against 0.15, R = 12.073, 12.064 and 12.084 (signoff run signoff/cdac.toml, 2026-12-25, commit 34ed712)
 - `crossings_open`: one crossing misses a row: at sf_high (sf, 1.98 V, 25 C) a bridge node goes to -1.95 mV in the end-of-scale conversions, so dac_nodes_above_ground misses there while every end code is exact; -14.1 mV with the former switch (make crossings, 2026-12-25, commit bb606e3; design notes, Crossings). Every other block, row and crossing held
-- `switch_junctions`: the plan asks that no junction of the sampling switch be forward biased beyond the input's own excursion (0.07 to 0.08 V): core nodes go up to 0.14 V beyond the rails for about 100 ps at the sample edges (sample_b, en against the boost well), and the 1-unit bottom plates dip to -0.14 to -0.19 V when the drivers release them (sample_switch bench, junction_forward_v and lowest_inner_v, 2026-12-25, commit 0894cc5; design notes, Sampling switch)
+- `switch_junctions`: the plan asks that no junction of the sampling switch be forward biased beyond the input's own excursion (0.07 to 0.08 V): sample_b goes 0.10 to 0.12 V below ground for about 120 ps at the hold edge, en stands 0.14 to 0.18 V above the boost well for up to 5 ns as the base falls, and the 1-unit bottom plates dip to -0.14 to -0.19 V when the drivers release them (junction_forward_v 0.166, 0.153 and 0.193 V and lowest_inner_v -0.103, -0.122 and -0.117 V against input_lowest_v -0.075, -0.069 and -0.080 V at tt, slow and fast in the sample_switch bench of signoff run signoff/menkap.toml, 2026-12-25, commit 7ac8352, and -0.10 to -0.14 V at the nine crossings of make crossings, commit bb606e3; design notes, Sampling switch)
 - `dac_settle_tau`: the DAC settling time constant fitted by benches/dac_settle.sp for the model jumps with the overshoot of a kicked plate, 0.91 to 12.47 ns over the crossings against 4.93 to 5.83 ns at the corners, while the residual at the strobe stays under 1e-4 of the step (make crossings, commit bb606e3; design notes, Crossings)
 - `comparator_drawn`: not built: the comparator has no layout, and signoff/comparator.limits.toml (comparator_offset on the extracted comparator) has no configuration yet
 - `bias_drawn`: not built: the bias cell has no layout, and signoff/bias.limits.toml (bias_startup on the extracted cell) has no configuration yet
