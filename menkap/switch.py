@@ -229,7 +229,7 @@ def needed_vectors(cell, gates):
     names = [SAMPLE, *[name for pair in PINS.values() for name in pair]]
     names += sorted(cell.nets - {"0"}) + [device.current for device in cell.devices]
     names += list(gates.values()) + [net for capacitor in cell.capacitors for net in (capacitor.top, capacitor.bottom)]
-    return [name for index, name in enumerate(names) if name != "0" and name not in names[:index]]
+    return list(dict.fromkeys(name for name in names if name != "0"))
 
 
 def insert_once(text, mark, lines):
@@ -302,14 +302,9 @@ def kicks(data, vdd):
     edges = crossings(time, column(data, SAMPLE), vdd / 2, rising=False)
     if not len(edges):
         raise RunError("sample never falls")
-    found = []
-    for edge in edges:
-        charges = {}
-        for pin, (source, node) in PINS.items():
-            current = (column(data, source) - column(data, node)) / SOURCE_OHMS
-            charges[pin] = window_charge(time, current, edge - KICK_BEFORE, edge + KICK_AFTER)
-        found.append((float(edge), charges))
-    return found
+    currents = {pin: (column(data, source) - column(data, node)) / SOURCE_OHMS for pin, (source, node) in PINS.items()}
+    return [(float(edge), {pin: window_charge(time, current, edge - KICK_BEFORE, edge + KICK_AFTER)
+                           for pin, current in currents.items()}) for edge in edges]
 
 
 def hold_ends(data, vdd):
@@ -382,9 +377,10 @@ def report(cell, gates, data, vdd, figures):
     print(f"Switch gates and boot capacitors {HOLD_END * 1e9:g} ns before each rise of sample:")
     highest = -np.inf
     for instant in instants:
-        values = [f"side {side} gate {at(data, net, instant):.4g} V" for side, net in gates.items()]
+        levels = {side: at(data, net, instant) for side, net in gates.items()}
+        values = [f"side {side} gate {level:.4g} V" for side, level in levels.items()]
         values += [f"{top} - {bottom} {at(data, top, instant) - at(data, bottom, instant):.4g} V" for top, bottom in pairs]
-        highest = max([highest] + [at(data, net, instant) for net in gates.values()])
+        highest = max(highest, *levels.values())
         print(f"  {instant * 1e6:.5g} us: " + ", ".join(values))
     print(f"gate_hold_v = {highest:.4g}")
 
