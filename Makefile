@@ -93,6 +93,7 @@ clean:
 
 # LOGIC BENCH
 logic-bench: rtl
+	$(PYTHON) -m menkap.power sources
 	iverilog -g2012 -I rtl -o build/rtl/sar_logic_tb.vvp rtl/sar_logic.sv model/menkap_model.sv tests/sar_logic_tb.sv
 	vvp -n build/rtl/sar_logic_tb.vvp
 

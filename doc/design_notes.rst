@@ -358,7 +358,8 @@ Model
 -----
 
 The real-number model (``model/menkap_model.sv``) runs around the RTL of the logic in Icarus. It
-draws each capacitor of each half with its own seeded normal draw, solves the two nodes of each
+draws each capacitor of each half from a unit normal that ``menkap/model.py`` writes for it, with a
+relative sigma of the part's unit sigma over the square root of its units, solves the two nodes of each
 half for the share of every bottom plate, settles the top plates exponentially after every control
 edge, samples kT/C noise on the top plate and bridge node at the fall of reset_top, and adds the
 comparator's noise and offset at each strobe. ``menkap/model.py`` reads the extracted network and
@@ -396,20 +397,43 @@ head of every sndr, linearity and agree log.
 - The 12-bit array for the ordering test comes from the weight search at a full scale of 2048
   with 5 and 6 capacitors: with eleven steps for twelve bits the weights must be binary, so the
   search returns exactly one array, MSB units 16, 8, 4, 2, 1, LSB units 32, 16, 8, 4, 2, 1, a
-  bridge of one unit and no dummy (R = 64). With 1 % deviation on each capacitor of one part and
-  40 draws, the mean ENOB is 8.23 for the MSB side, 11.59 for the bridge and 11.73 for the LSB
-  side (``tests/test_model.py``), the order of the reference thesis (section 3.5: 8.91, 10.96 and
-  11.88). The bridge costs less here than there. A 1 % bridge error scales the LSB side against
-  the MSB side, an error of 1 % of the LSB-side code, about 0.03 LSB^2, much as the LSB side's own
-  32-unit capacitor does, so the two cases lie 0.14 ENOB apart and need the 40 draws to separate.
-- The DNL stretch row read 0.688 LSB at every corner with the former model, one numpy draw of
-  every unit and a ramp of 16 inputs a code. The model now draws each capacitor in SystemVerilog
-  and the ramp has 32 inputs a code. The row's draw gives 0.344, 0.313 and 0.406 LSB at tt, slow
-  and fast (sign-off run at commit 34ed712). The row holds one draw, so its figure says little of
-  the spread. Over the twenty seeds of the sndr bench, on the tt parameter file of the same run,
-  the largest DNL is 0.25 to 0.88 LSB, median 0.42, and 14 of the 20 are within 0.5 LSB. It is
-  set by the MSB-side capacitors: a 12 LSB unit at 0.47 % is 0.056 LSB, and a major transition
-  differs by the errors of up to 39 such units.
+  bridge of one unit and no dummy (R = 64). The reference thesis (section 3.5) puts a deviation of
+  0.01 on each capacitor. Read literally, 1 % on each capacitor whatever its size, the model gives
+  8.47, 11.51 and 11.80 ENOB for the MSB side, the bridge and the LSB side over 40 independent
+  draws (thesis 8.91, 10.96 and 11.88), and a conventional 12-bit binary array gives 8.46 ENOB
+  against the thesis's 11.46 (a hand run of the same model and draws, not kept as a test). With
+  1 % on each unit, the product's own law, the binary array gives 11.64 ENOB, within 0.2 of the
+  thesis, and the split 9.61, 11.51 and 11.94 (``python3 -m pytest tests/test_model.py -k
+  twelve_bit -s``, 2026-12-25). The thesis's binary figure is thus met by the per-unit law; its
+  split figures sit 0.1 to 0.7 ENOB from the model's under either law, so the tests bound them
+  loosely and put the weight on known answers that no noise
+  blurs: with a unit sigma on one part only, each capacitor of that part spreads by the unit
+  sigma times the square root of its units over 200 draws, and no capacitor of the other parts
+  moves. A model that dropped the LSB side's mismatch passed the former ordering test, because
+  that side then sits at the ideal 11.92 ENOB, near the thesis's 11.88.
+- The capacitor draws of the sndr bench were not independent. The model drew them in
+  SystemVerilog with Icarus's ``$dist_normal``, seeding draw k with 1000 + k. That is the IEEE
+  1364 generator: the first uniform of seeds s and s + 1 differs by 69069 / 2^32, so the first
+  normal of every seed starts from nearly the same value, -0.97, and keeps its sign whenever the
+  polar method accepts that first pair. The P half's 17-unit capacitor, the largest contributor,
+  came out negative 27 times in the 40 seeds from 1000 (``tests/cases/consecutive_seeds.sv``), and
+  over 400 consecutive seeds the imbalance is 5 standard deviations. The draws are now made in
+  numpy: each draw has its own generator, seeded through numpy's SeedSequence from the fixed seed
+  and the draw's number, which gives every capacitor a unit normal and the draw's seed for the
+  model's noise stream, and ``menkap/model.py`` writes them to a draw file that the model reads. On
+  these draws the sndr row at fast is 58.74 dB (lowest 58.55, median 59.33), against 58.92 dB on
+  the consecutive seeds (``signoff sim signoff/menkap.toml sndr --corner fast``, 2026-12-25,
+  extracted array; sources of the commit that brought the numpy draws).
+- The DNL stretch row read 0.688 LSB at every corner with the first model, one numpy draw of
+  every unit and a ramp of 16 inputs a code; then one SystemVerilog draw, 0.344, 0.313 and 0.406
+  LSB at tt, slow and fast (sign-off run at commit 34ed712), a figure that said little of the
+  spread. The linearity bench now runs its ramp of 32 inputs a code on each of the sndr bench's
+  twenty draws, and the row takes the second worst, as the sndr row does. At tt that is 0.656 LSB
+  (draw 3; best 0.375, median 0.516, worst 0.781, 9 of 20 within 0.5 LSB; ``signoff sim
+  signoff/menkap.toml linearity --corner tt``, 2026-12-25, extracted array), so the stretch row is
+  unmet and listed in ``signoff/pending``. The DNL is set by the MSB-side capacitors: a 12 LSB unit
+  at 0.47 % is 0.056 LSB, and a major transition differs by the errors of up to 39 such units,
+  about 0.35 LSB rms. Halving it takes four times the unit area.
 - OpenSTA without ``-exit`` stayed at its prompt after an error in its script and returned 0, so a
   mistyped constraint could have passed as a power figure. The power benches now run it with
   ``-exit``, read the same constraint file as the flow, and fail on any warning about that file.

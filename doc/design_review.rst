@@ -322,6 +322,87 @@ the rebuilt one at commit 0894cc5 (schematic with the extracted array); the cros
        -1.95 mV at sf_high in the end-of-scale conversions, listed in ``signoff/pending``
        (crossings_open).
 
+Review of the model's statistics
+--------------------------------
+
+The model, its statistics, the datasheet and the logic flow were read again after the switch was
+rebuilt, and the model was run on independent sets of draws. Figures name their runs; "hand run"
+is ``signoff sim signoff/menkap.toml BENCH --corner C`` of 2026-12-25 on the sources of the commit
+that brought these fixes, with the extracted array.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The twenty draws of the sndr row were not independent: draw k seeded Icarus's
+       ``$dist_normal`` with 1000 + k, and for consecutive seeds that generator's first uniforms
+       differ by 69069 / 2^32, so the first normal (the P half's 17-unit capacitor, the largest
+       contributor) is negative 27 times in the 40 seeds from 1000. Independent sets of 20 draws
+       at fast gave a second lowest of 58.15 to 58.79 dB against the bench's 58.92 dB.
+     - Serious
+     - Every capacitor of every draw is a unit normal of its own, drawn in numpy from a generator
+       seeded for that draw alone through numpy's SeedSequence, which also gives the draw's noise
+       seed; the draws are written to a file that the model reads, line by line with its name.
+     - ``tests/test_model.py``: over the bench's twenty draws each capacitor's spread, the
+       correlation of a capacitor with itself in the next draw, the correlation between draws and
+       each capacitor's sign balance are within a factor of two of what independent normal draws
+       give; the former generator's first capacitor is 5 standard deviations off balance over 400
+       consecutive seeds (``tests/cases/consecutive_seeds.sv``) while none of the new draws is 4
+       off; a normal of +1 on one capacitor moves that capacitor and R by their known amounts and
+       nothing else; a draw file out of order, short, garbled or long fails. The sndr row on the
+       new draws at fast: 58.74 dB, lowest 58.55, median 59.33 (hand run).
+   * - The 12-bit ordering test could not tell a model that ignores one side: with 1 % on each
+       capacitor whatever its size the LSB side sits near ideal, and dropping its mismatch gives
+       11.92 ENOB, nearer the reference thesis's 11.88 than the model's own figure.
+     - Serious
+     - The test keeps the literal case for the order and bounds each of its figures loosely
+       (0.7 ENOB) about the thesis's; it adds the per-unit law, the product's, with the binary
+       12-bit array as a known answer, and per-part known answers that no noise blurs. The model
+       takes a unit sigma for each part and prints the MIM capacitance that its network holds for
+       every capacitor.
+     - ``tests/test_model.py``: binary, 1 % a unit, 11.64 ENOB against the thesis's 11.46 (bound
+       0.3); split, 1 % a unit on one part, 9.61, 11.51 and 11.94 ENOB, each within 0.3 of the
+       figures of independent draws that this review quoted (9.55, 11.59, 11.93); literal, 8.47,
+       11.51 and 11.80 (thesis 8.91, 10.96, 11.88); with a unit sigma on one part, each capacitor
+       of that part spreads by the unit sigma times the square root of its units within 15 % over
+       200 draws, and every other capacitor stays at its units exactly. The test prints every
+       figure beside the thesis's.
+   * - The DNL row came from one draw (0.406 LSB at fast), while over the twenty draws at tt the
+       largest DNL ran from 0.25 to 0.88 LSB; the datasheet's spectrum was the median draw, not
+       the one that sets the row.
+     - Minor
+     - The linearity bench runs its ramp on each of the sndr bench's twenty draws, takes the
+       second worst for the row and prints the best, median and worst; each bench names the draw
+       that sets its row, and the datasheet plots that draw and checks the name against the
+       figures.
+     - ``tests/test_datasheet.py`` (the second worst of a log, ties to the lower draw, a log that
+       names another draw fails). The dnl stretch row at tt: 0.656 LSB, best 0.375, median 0.516,
+       worst 0.781 (hand run), unmet and listed in ``signoff/pending``.
+   * - The datasheet checked the hashes of the benches, netlists, layout and compiled logic, but
+       not the model's sources, the Python benches or the configurations, so a run made before a
+       model change could be documented as current.
+     - Minor
+     - Every command bench prints the hash of each source it runs from (``menkap/``, ``model/``,
+       ``rtl/``, the benches, the top cell, the flow's settings and ``signoff/*.toml``), and the
+       datasheet refuses a run whose printed sources differ from the working tree, or lack one
+       or have one more.
+     - ``tests/test_datasheet.py`` (a changed model source, a source added or removed, a bench
+       that prints none or has no run).
+   * - The flow's slack came from ``estimate_parasitics -global_routing`` on the final database,
+       not from the routed design's extraction.
+     - Minor
+     - ``scripts/flow.sh`` times the routed design with the flow's own OpenRCX extraction
+       (``6_final.spef``), prints which parasitics it used, and stops if a net is only partly
+       annotated. Eleven drivers have no extracted parasitics: six unused adder sums with no
+       load, the clock tree's four load cells and a tie cell, with no net.
+     - The flow bench (hand run): 0.596 and 0.173 ns of slack at slow and fast on the
+       extraction, against 0.61 and 0.18 ns on the estimates (sign-off run at commit 7ac8352),
+       with the annotation report in ``slack_slow.log`` and ``slack_fast.log``.
+
 Recorded runs
 -------------
 

@@ -8,6 +8,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -15,7 +16,7 @@ import numpy as np
 
 from . import codes as code_tools
 from . import spectrum
-from .power import NUMBER, RunError, printed_figures, run_ngspice, write_deck
+from .power import NUMBER, RunError, print_sources, printed_figures, run_ngspice, write_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT = "combined/continuous"
@@ -23,6 +24,8 @@ UNIT_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 RATE = 200e3
 SAMPLES = 4096
 DRAWS = 20
+MISMATCH_SEED = 1000  # fixed: the draws of every run are the same
+WORKERS = 2  # model runs at once in one bench
 
 
 # KIT CAPACITOR
@@ -426,7 +429,9 @@ class Figures:
     noise_v: float = 0.0
     sampled_noise: bool = True
     unit_farads: float = 1e-15
-    unit_sigma: float = 0.0
+    unit_sigma_msb: float = 0.0
+    unit_sigma_lsb: float = 0.0
+    unit_sigma_bridge: float = 0.0
     deviation_msb: float = 0.0
     deviation_lsb: float = 0.0
     deviation_bridge: float = 0.0
@@ -444,7 +449,8 @@ def corner_figures(folder, header, netlist, corner, vref, temperature, mim, widt
     start = settle["dac_delay_ns"] - settle["dac_tau_ns"] * math.log(10)
     figures = Figures(vref=vref, temperature=temperature, tau_ns=settle["dac_tau_ns"], delay_ns=start,
                       offset_v=offset["offset_mv"] * 1e-3, noise_v=noise["noise_uv"] * 1e-6,
-                      unit_farads=unit["farads"], unit_sigma=unit["sigma"])
+                      unit_farads=unit["farads"], unit_sigma_msb=unit["sigma"], unit_sigma_lsb=unit["sigma"],
+                      unit_sigma_bridge=unit["sigma"])
     other = "standard" if unit["source"] == "combined" else "combined"
     print(f"MIM unit {width:g} x {length:g} um at cap {mim.cap_corner}: {unit['farads'] * 1e15:.2f} fF, "
           f"mismatch sigma {unit['sigma'] * 100:.3f} % from the {MIM_SOURCES[unit['source']]} (drawn), "
@@ -477,7 +483,7 @@ def compile_model(folder, include=None):
 def write_parameters(path, figures, found):
     lines = [f"{name} {float(getattr(figures, name)):.9e}" for name in
              ("vref", "tau_ns", "delay_ns", "temperature", "sampled_noise", "offset_v", "noise_v", "unit_farads",
-              "unit_sigma", "deviation_msb", "deviation_lsb", "deviation_bridge")]
+              "unit_sigma_msb", "unit_sigma_lsb", "unit_sigma_bridge", "deviation_msb", "deviation_lsb", "deviation_bridge")]
     for side in ("p", "n"):
         half = found[side]
         lines.append(f"half {side}")
@@ -489,14 +495,47 @@ def write_parameters(path, figures, found):
     return Path(path)
 
 
-def run_model(vvp, folder, parameters, inputs, mismatch, noise, tag):
-    """(codes, {figure: value} that the model printed) of one run over the inputs, in volts."""
+# CAPACITOR DRAWS
+# Every capacitor of every draw is its own unit normal from numpy. Each draw has a generator of its own,
+# seeded through numpy's SeedSequence from the fixed seed and the draw's number, which hashes the two; so
+# draws k and k + 1 share nothing, and no capacitor's value follows from another's. The same generator gives
+# the draw's seed for the model's noise stream.
+
+CAPACITORS = [(side, part, plate) for side in ("p", "n") for part in ("top", "bridge", "coupling")
+              for plate in range(1 if part == "coupling" else PLATES)]
+
+
+@dataclass
+class Draw:
+    number: int
+    normals: np.ndarray  # one unit normal per capacitor, in the order of CAPACITORS
+    noise_seed: int
+
+
+def capacitor_draw(number, seed=MISMATCH_SEED):
+    generator = np.random.default_rng(np.random.SeedSequence([seed, number]))
+    normals = generator.standard_normal(len(CAPACITORS))
+    return Draw(number, normals, int(generator.integers(1, 2 ** 31 - 1)))
+
+
+def write_draw(path, draw):
+    """The draw file that the model reads: "side part plate normal", one line per capacitor."""
+    lines = [f"{side} {part} {plate} {normal:.12e}" for (side, part, plate), normal in zip(CAPACITORS, draw.normals)]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return Path(path)
+
+
+def run_model(vvp, folder, parameters, inputs, draws, noise, tag):
+    """(codes, {figure: value} that the model printed) of one run over the inputs, in volts.
+
+    draws is a draw file, or None for the nominal array.
+    """
     folder = Path(folder)
     given, taken = folder / f"model_{tag}.in", folder / f"model_{tag}.out"
     given.write_text("\n".join([str(len(inputs)), *(f"{x:.9e}" for x in inputs)]) + "\n")
     taken.unlink(missing_ok=True)
     run = subprocess.run(["vvp", "-n", str(vvp), f"+parameters={parameters}", f"+inputs={given}", f"+out={taken}",
-                          f"+mismatch={mismatch}", f"+noise={noise}"], capture_output=True, text=True, timeout=1200)
+                          f"+draws={draws or 'nominal'}", f"+noise={noise}"], capture_output=True, text=True, timeout=1200)
     if run.returncode != 0 or "FATAL" in run.stdout + run.stderr or not taken.exists():
         raise RunError(f"the model run {tag} failed: {run.stdout[-300:]}{run.stderr[-300:]}")
     printed = {name: float(number) for name, number in re.findall(rf"(?m)^(\w+) = ({NUMBER})\s*$", run.stdout)}
@@ -504,6 +543,22 @@ def run_model(vvp, folder, parameters, inputs, mismatch, noise, tag):
     if len(found) != len(inputs):
         raise RunError(f"the model run {tag} gave {len(found)} codes for {len(inputs)} inputs")
     return np.array(found), printed
+
+
+def run_draws(vvp, folder, parameters, inputs, tag, workers=1):
+    """[(Draw, codes, printed)] of the model over the inputs for each of the DRAWS capacitor draws."""
+    def one(number):
+        draw = capacitor_draw(number)
+        path = write_draw(Path(folder) / f"draw{number}.txt", draw)
+        return (draw, *run_model(vvp, folder, parameters, inputs, path, draw.noise_seed, f"{tag}{number}"))
+    with ThreadPoolExecutor(workers) as pool:
+        return list(pool.map(one, range(DRAWS)))
+
+
+def second(values, worst):
+    """(index, value) of the second worst of the values: the second lowest, or the second highest."""
+    ordered = sorted(range(len(values)), key=lambda k: (values[k] if worst == "lowest" else -values[k], k))
+    return ordered[1], values[ordered[1]]
 
 
 def sine(vref, amplitude_dbfs=-0.5, frequency=1e3, samples=SAMPLES):
@@ -537,6 +592,7 @@ def main(argv=None):
         print(f"error: {missing} is not set; run this as a signoff command bench", file=sys.stderr)
         return 2
     try:
+        print_sources()
         mim = kit_mim(cap_corner, res_corner)
         check_header(header, mim)
         print(f"corner {corner}: SIGNOFF_CAP={cap_corner}, SIGNOFF_RES={res_corner}, header loads {mim.parameter_file}")
@@ -545,33 +601,41 @@ def main(argv=None):
         network = with_loads(halves(found, figures.unit_farads), loads)
         parameters = write_parameters(folder / "model_parameters.txt", figures, network)
         vvp = compile_model(folder)
-        _, printed = run_model(vvp, folder, parameters, [0.0], 0, 1, "nominal")
+        _, printed = run_model(vvp, folder, parameters, [0.0], None, 1, "nominal")
         print_network(printed, "nominal array with the extracted parasitics and the loads")
+        if args.kind != "agree":
+            print(f"{DRAWS} capacitor draws, each capacitor a unit normal of its own from numpy, seeded per draw "
+                  f"through numpy's SeedSequence from ({MISMATCH_SEED}, draw)")
 
         if args.kind == "sndr":
             cycles, frequency, inputs = sine(vref, frequency=float(os.environ.get("MENKAP_FIN", "1000")))
-            results, records = [], []
-            for draw in range(DRAWS):
-                found_codes, printed = run_model(vvp, folder, parameters, inputs, 1000 + draw, 7 + draw, f"draw{draw}")
-                results.append(spectrum.sndr_db(found_codes, cycles))
-                records.append(found_codes)
-                print(f"draw {draw:2d}: SNDR {results[-1]:.2f} dB, R = {printed['ratio_p']:.4f} and {printed['ratio_n']:.4f}")
-            ordered = sorted(results)
-            median = sorted(range(DRAWS), key=lambda draw: (results[draw], draw))[(DRAWS - 1) // 2]
-            power = spectrum.dbfs(records[median])
+            runs = run_draws(vvp, folder, parameters, inputs, "draw", WORKERS)
+            results = [spectrum.sndr_db(found_codes, cycles) for _, found_codes, _ in runs]
+            for (draw, _, printed), result in zip(runs, results):
+                print(f"draw {draw.number:2d}: SNDR {result:.2f} dB, R = {printed['ratio_p']:.4f} and {printed['ratio_n']:.4f}")
+            setting, value = second(results, "lowest")
+            power = spectrum.dbfs(runs[setting][1])
             bins = "\n".join(f"{k * RATE / SAMPLES:.3f} {level:.3f}" for k, level in enumerate(power) if k > 0)
-            (folder / "spectrum.txt").write_text(f"# hertz dBFS, model draw {median} (the median)\n{bins}\n")
-            print(f"spectrum of draw {median}, the median, in {folder / 'spectrum.txt'}")
+            (folder / "spectrum.txt").write_text(f"# hertz dBFS, model draw {setting} (the second lowest, which sets the row)\n{bins}\n")
+            print(f"draw {setting} sets the row (the second lowest); its spectrum is in {folder / 'spectrum.txt'}")
             print(f"input {frequency:.1f} Hz at -0.5 dBFS, {SAMPLES} samples at {RATE / 1e3:.0f} kS/s")
-            print(f"sndr_min_db = {ordered[0]:.4g}")
-            print(f"sndr_median_db = {float(np.median(ordered)):.4g}")
-            print(f"sndr_db = {ordered[1]:.4g}")
+            print(f"sndr_min_db = {min(results):.4g}")
+            print(f"sndr_median_db = {float(np.median(results)):.4g}")
+            print(f"sndr_db = {value:.4g}")
         elif args.kind == "linearity":
             inputs = ramp(vref)
-            found_codes, _ = run_model(vvp, folder, parameters, inputs, 1000, 7, "ramp")
-            steps = spectrum.dnl(found_codes)
-            print(f"ramp of {len(inputs)} inputs from {inputs[0]:+.4f} to {inputs[-1]:+.4f} V, mismatch draw 0 of the sndr bench")
-            print(f"dnl_lsb = {float(np.max(np.abs(steps))):.4g}")
+            runs = run_draws(vvp, folder, parameters, inputs, "ramp", WORKERS)
+            largest = [float(np.max(np.abs(spectrum.dnl(found_codes)))) for _, found_codes, _ in runs]
+            print(f"ramp of {len(inputs)} inputs from {inputs[0]:+.4f} to {inputs[-1]:+.4f} V on each of the sndr bench's draws")
+            for (draw, _, _), result in zip(runs, largest):
+                print(f"draw {draw.number:2d}: largest DNL {result:.4f} LSB")
+            setting, value = second(largest, "highest")
+            print(f"draw {setting} sets the row (the second worst); its codes are in {folder / f'model_ramp{setting}.out'}")
+            print(f"dnl_best_lsb = {min(largest):.4g}")
+            print(f"dnl_median_lsb = {float(np.median(largest)):.4g}")
+            print(f"dnl_worst_lsb = {max(largest):.4g}")
+            print(f"dnl_within_half_lsb = {sum(result <= 0.5 for result in largest)}")
+            print(f"dnl_lsb = {value:.4g}")
         else:
             # The convert deck's own duty and time step
             settings = [line for line in (ROOT / "benches/convert.sp").read_text().split("\n") if line.startswith(".param")]
@@ -581,7 +645,7 @@ def main(argv=None):
             if len(transistor) != 8:
                 raise RunError(f"the transistor run gave {len(transistor)} codes after the first, not 8")
             inputs = np.array([differential for _, _, differential, _ in transistor])
-            found_codes, _ = run_model(vvp, folder, parameters, inputs, 0, 7, "agree")
+            found_codes, _ = run_model(vvp, folder, parameters, inputs, None, 7, "agree")
             difference = np.array([code for *_, code in transistor]) - found_codes
             difference = difference - difference.mean()
             for (_, _, differential, code), model_code in zip(transistor, found_codes):

@@ -1,6 +1,7 @@
 """Power-down current and active power of the macro: the analog part from a transient, the logic from OpenSTA."""
 
 import argparse
+import hashlib
 import os
 import re
 import subprocess
@@ -15,6 +16,17 @@ KIT_LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{}.lib"
 LIBERTY_CORNER = {"tt": "tt_025C_1v80", "slow": "ss_n40C_1v60", "fast": "ff_100C_1v95"}
 SDC = ROOT / "flow/constraint.sdc"
 NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
+
+# The files that make the figures of the command benches besides the netlists and compiled logic, which
+# signoff records itself. Each command bench prints their hashes, and the datasheet refuses a run whose
+# printed hashes are not those of its working tree.
+SOURCES = ["menkap/*.py", "model/*.sv", "rtl/*.sv", "rtl/*.svh", "benches/*.sp", "benches/*.spice", "benches/*.sv",
+           "spice/*.spice", "signoff/*.toml", "tests/sar_logic_tb.sv", "flow/*", "scripts/flow.sh", "scripts/synth.tcl"]
+
+
+def print_sources():
+    for path in sorted({path for pattern in SOURCES for path in ROOT.glob(pattern)}):
+        print(f"source {path.relative_to(ROOT)} sha256 {hashlib.sha256(path.read_bytes()).hexdigest()}")
 
 
 def liberty(corner):
@@ -114,8 +126,11 @@ def parse_report(text, returncode=0, sdc_name=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("kind", choices=["pd_current", "power"])
+    parser.add_argument("kind", choices=["pd_current", "power", "sources"])
     args = parser.parse_args(argv)
+    if args.kind == "sources":
+        print_sources()
+        return 0
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         corner, vdd = os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"])
@@ -124,6 +139,7 @@ def main(argv=None):
         print(f"error: {missing} is not set; run this as a signoff command bench", file=sys.stderr)
         return 2
     try:
+        print_sources()
         gates = ROOT / "build/rtl/sar_logic.v"
         if args.kind == "pd_current":
             deck = write_deck(folder, "pd_current", header, netlist, ROOT / "build/rtl/sar_logic.vvp")

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from .codes import RunError, crossings, read_wrdata
-from .power import printed_figures, run_ngspice
+from .power import print_sources, printed_figures, run_ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches/sample_switch.sp"
@@ -408,6 +408,7 @@ def main():
         print(f"error: {missing} is not set; run this as a signoff command bench", file=sys.stderr)
         return 2
     try:
+        print_sources()
         try:
             netlist_text, bench_text = Path(netlist).read_text(), BENCH.read_text()
         except OSError as error:

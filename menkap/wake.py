@@ -7,7 +7,7 @@ from pathlib import Path
 
 from . import codes
 from .codes import RunError
-from .power import run_ngspice, write_deck
+from .power import print_sources, run_ngspice, write_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 # PD released 62.5 ns after a rising clock edge, and 3 ns after one, which the synchroniser just
@@ -36,6 +36,7 @@ def main(argv=None):
         print(f"error: {missing} is not set; run this as a signoff command bench", file=sys.stderr)
         return 2
     try:
+        print_sources()
         worst = 0.0
         for name, release in RELEASES.items():
             wake, found = wake_run(folder / name, header, netlist, release, vdd, vref)

@@ -32,11 +32,16 @@ module menkap_model import menkap_weights::*; #(
     real bridge_ground [2];          // farads, bridge node to every node held still
 
     // MISMATCH
-    // n units that draw apart give a capacitor a relative sigma of unit_sigma / sqrt(n). A deviation adds
-    // a relative sigma to every capacitor of one part, whatever its size.
+    // A capacitor of n units on one part (the MSB side, the LSB side or the bridge) has a relative sigma of
+    // sqrt(unit_sigma^2 / n + deviation^2): its units draw apart with the part's unit sigma, and a deviation
+    // adds a relative sigma to every capacitor of the part, whatever its size. The unit normal of each
+    // capacitor comes from a draw file (load_draws); all zero is the nominal array.
     real unit_farads = 1e-15;
-    real unit_sigma = 0.0;
+    real unit_sigma_msb = 0.0, unit_sigma_lsb = 0.0, unit_sigma_bridge = 0.0;
     real deviation_msb = 0.0, deviation_lsb = 0.0, deviation_bridge = 0.0;
+    real normal_top [2][PLATES];     // of each plate's capacitor to the top plate
+    real normal_bridge [2][PLATES];  // of each plate's capacitor to the bridge node
+    real normal_coupling [2];        // of the bridge capacitor
 
     // DRIVERS, SAMPLING AND COMPARATOR
     real vref = 1.2;
@@ -73,7 +78,8 @@ module menkap_model import menkap_weights::*; #(
             top_ground[side] = 0.0;
             bridge_ground[side] = 0.0;
         end
-        draw(0);
+        nominal();
+        network();
     end
 
     function automatic real weight_sum();
@@ -82,23 +88,15 @@ module menkap_model import menkap_weights::*; #(
         return sum;
     endfunction
 
-    // Unit normal draws: one stream for the capacitors, one for the noise
-    int drawing;
-
-    function automatic real drawn_normal();
-        return real'($dist_normal(drawing, 0, 1000000)) / 1.0e6;
-    endfunction
-
+    // Noise: unit normal draws from the noise seed
     function automatic real noise_normal();
         return real'($dist_normal(seed, 0, 1000000)) / 1.0e6;
     endfunction
 
-    function automatic real capacitor(input real units, input real deviation, input bit drawn);
-        real sigma;
+    // A capacitor of units on one part, drawn by its unit normal
+    function automatic real capacitor(input real units, input real part_sigma, input real deviation, input real normal);
         if (units == 0.0) return 0.0;
-        if (!drawn) return units * unit_farads;
-        sigma = $sqrt(unit_sigma * unit_sigma / units + deviation * deviation);
-        return units * unit_farads * (1.0 + sigma * drawn_normal());
+        return units * unit_farads * (1.0 + $sqrt(part_sigma * part_sigma / units + deviation * deviation) * normal);
     endfunction
 
     // Top-plate volts for a charge on the top plate and one on the bridge node of a half
@@ -108,21 +106,30 @@ module menkap_model import menkap_weights::*; #(
     endfunction
 
     // MISMATCH DRAW AND NETWORK
-    // Seed 0 is the nominal array. One volt on a bottom plate puts its capacitance's charge on its node.
-    task automatic draw(input int mismatch_seed);
-        bit drawn;
-        drawing = mismatch_seed;
-        drawn = mismatch_seed != 0;
+    task automatic nominal();
+        for (int side = 0; side < 2; side++) begin
+            for (int plate = 0; plate < PLATES; plate++) begin
+                normal_top[side][plate] = 0.0;
+                normal_bridge[side][plate] = 0.0;
+            end
+            normal_coupling[side] = 0.0;
+        end
+    endtask
+
+    // One volt on a bottom plate puts its capacitance's charge on its node.
+    task automatic network();
         for (int side = 0; side < 2; side++) begin
             node_top[side] = top_ground[side];
             node_bridge[side] = bridge_ground[side];
             for (int plate = 0; plate < PLATES; plate++) begin
-                to_top[side][plate] = capacitor(top_units[side][plate], deviation_msb, drawn) + stray_top[side][plate];
-                to_bridge[side][plate] = capacitor(bridge_units[side][plate], deviation_lsb, drawn) + stray_bridge[side][plate];
+                to_top[side][plate] = capacitor(top_units[side][plate], unit_sigma_msb, deviation_msb, normal_top[side][plate])
+                                      + stray_top[side][plate];
+                to_bridge[side][plate] = capacitor(bridge_units[side][plate], unit_sigma_lsb, deviation_lsb, normal_bridge[side][plate])
+                                         + stray_bridge[side][plate];
                 node_top[side] += to_top[side][plate];
                 node_bridge[side] += to_bridge[side][plate];
             end
-            coupling[side] = capacitor(bridge_cap[side], deviation_bridge, drawn) + bridge_stray[side];
+            coupling[side] = capacitor(bridge_cap[side], unit_sigma_bridge, deviation_bridge, normal_coupling[side]) + bridge_stray[side];
             node_top[side] += coupling[side];
             node_bridge[side] += coupling[side];
             determinant[side] = node_top[side] * node_bridge[side] - coupling[side] * coupling[side];
@@ -131,6 +138,16 @@ module menkap_model import menkap_weights::*; #(
             total_share[side] = attenuation(side);
         end
     endtask
+
+    // The MIM capacitance, in units, that the network holds for each plate's capacitor and for the bridge
+    // (its strays taken off again)
+    function automatic real drawn_units(input int side, input int part, input int plate);
+        case (part)
+            0: return (to_top[side][plate] - stray_top[side][plate]) / unit_farads;
+            1: return (to_bridge[side][plate] - stray_bridge[side][plate]) / unit_farads;
+            default: return (coupling[side] - bridge_stray[side]) / unit_farads;
+        endcase
+    endfunction
 
     // Weight of an MSB-side unit over an LSB-side unit, from the first plate of each side
     function automatic real ratio(input int side);
@@ -173,7 +190,9 @@ module menkap_model import menkap_weights::*; #(
         offset_v = value_of(file, "offset_v");
         noise_v = value_of(file, "noise_v");
         unit_farads = value_of(file, "unit_farads");
-        unit_sigma = value_of(file, "unit_sigma");
+        unit_sigma_msb = value_of(file, "unit_sigma_msb");
+        unit_sigma_lsb = value_of(file, "unit_sigma_lsb");
+        unit_sigma_bridge = value_of(file, "unit_sigma_bridge");
         deviation_msb = value_of(file, "deviation_msb");
         deviation_lsb = value_of(file, "deviation_lsb");
         deviation_bridge = value_of(file, "deviation_bridge");
@@ -195,7 +214,40 @@ module menkap_model import menkap_weights::*; #(
         end
         if ($fscanf(file, "%s", word) == 1) $fatal(1, "%s has more than the model reads: %s", path, word);
         $fclose(file);
-        draw(0);
+        network();
+    endtask
+
+    // DRAW FILE
+    // The unit normal of every capacitor, one "side part plate normal" line each: for each half (p, then n)
+    // its plates' capacitors to the top plate ("top"), then to the bridge node ("bridge"), then the bridge
+    // capacitor ("coupling", plate 0). The draws are made outside the model, independent of each other.
+    task automatic load_draws(input string path);
+        int file, index;
+        string side_name, part, word, wanted_side, wanted_part;
+        real normal;
+        file = $fopen(path, "r");
+        if (file == 0) $fatal(1, "can't read %s", path);
+        for (int side = 0; side < 2; side++)
+            for (int kind = 0; kind < 3; kind++)
+                for (int plate = 0; plate < (kind == 2 ? 1 : PLATES); plate++) begin
+                    wanted_side = side == 0 ? "p" : "n";
+                    case (kind)
+                        0: wanted_part = "top";
+                        1: wanted_part = "bridge";
+                        default: wanted_part = "coupling";
+                    endcase
+                    if ($fscanf(file, "%s %s %d %f", side_name, part, index, normal) != 4
+                        || side_name != wanted_side || part != wanted_part || index != plate)
+                        $fatal(1, "%s lacks the draw of %s %s %0d", path, wanted_side, wanted_part, plate);
+                    case (kind)
+                        0: normal_top[side][plate] = normal;
+                        1: normal_bridge[side][plate] = normal;
+                        default: normal_coupling[side] = normal;
+                    endcase
+                end
+        if ($fscanf(file, "%s", word) == 1) $fatal(1, "%s has more than the model reads: %s", path, word);
+        $fclose(file);
+        network();
     endtask
 
     // BOTTOM PLATES AND TOP PLATES

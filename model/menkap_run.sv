@@ -18,19 +18,20 @@ module menkap_run;
     always #(PERIOD / 2) clk = ~clk;
 
     // +parameters= the model's figures, +inputs= a count and the differential inputs in volts,
-    // +out= one code a line, +mismatch= the capacitor draw (0 is nominal), +noise= the noise seed.
-    // The drawn network's figures and weights, in LSB of full scale, go to the standard output.
-    string parameter_file, input_file, output_file;
-    int in, out, count, mismatch, noise;
+    // +out= one code a line, +draws= a file of the capacitors' unit normals or "nominal", +noise= the noise seed.
+    // The drawn network's figures, its weights in LSB of full scale and its drawn capacitors in units go to
+    // the standard output.
+    string parameter_file, input_file, output_file, draw_file;
+    int in, out, count, noise;
     real value;
 
     initial begin
         if (!$value$plusargs("parameters=%s", parameter_file) || !$value$plusargs("inputs=%s", input_file)
-            || !$value$plusargs("out=%s", output_file) || !$value$plusargs("mismatch=%d", mismatch)
+            || !$value$plusargs("out=%s", output_file) || !$value$plusargs("draws=%s", draw_file)
             || !$value$plusargs("noise=%d", noise))
-            $fatal(1, "give +parameters= +inputs= +out= +mismatch= +noise=");
+            $fatal(1, "give +parameters= +inputs= +out= +draws= +noise=");
         model.load(parameter_file);
-        model.draw(mismatch);
+        if (draw_file != "nominal") model.load_draws(draw_file);
         model.seed = noise;
         $display("ratio_p = %.6f", model.ratio(0));
         $display("ratio_n = %.6f", model.ratio(1));
@@ -43,6 +44,13 @@ module menkap_run;
         for (int plate = 0; plate <= STEPS; plate++) begin
             $display("weight_p_%0d = %.6f", plate, model.share[0][plate] / model.total_share[0] * real'(1 << (CODE_BITS - 1)));
             $display("weight_n_%0d = %.6f", plate, model.share[1][plate] / model.total_share[1] * real'(1 << (CODE_BITS - 1)));
+        end
+        for (int side = 0; side < 2; side++) begin
+            for (int plate = 0; plate <= STEPS; plate++) begin
+                $display("units_%s_top_%0d = %.6f", side == 0 ? "p" : "n", plate, model.drawn_units(side, 0, plate));
+                $display("units_%s_bridge_%0d = %.6f", side == 0 ? "p" : "n", plate, model.drawn_units(side, 1, plate));
+            end
+            $display("units_%s_coupling = %.6f", side == 0 ? "p" : "n", model.drawn_units(side, 2, 0));
         end
 
         in = $fopen(input_file, "r");

@@ -20,7 +20,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from menkap import codes, model, spectrum  # noqa: E402
+from menkap import codes, model, power, spectrum  # noqa: E402
 
 CONFIGS = ["menkap", "cdac"]
 BITS = 10
@@ -158,6 +158,44 @@ def check_inputs(report, root):
     return paths
 
 
+def printed_sources(text, where):
+    """{path: sha256} that a command bench printed of the sources it ran from."""
+    found = {}
+    for path, digest in re.findall(r"^source (\S+) sha256 ([0-9a-f]{64})\s*$", text, re.MULTILINE):
+        if path in found:
+            raise DatasheetError(f"{where}: source {path} is printed twice")
+        found[path] = digest
+    if not found:
+        raise DatasheetError(f"{where} prints no sources, so the run can't be tied to the model and configurations")
+    return found
+
+
+def current_sources(root):
+    return sorted(str(path.relative_to(root)) for pattern in power.SOURCES for path in Path(root).glob(pattern))
+
+
+def check_sources(spec, commands, root):
+    """The sources that every command bench of the run printed (the model, the benches' scripts and the
+    configurations) must be those of the working tree, with none added or removed since."""
+    problems, wanted = [], set(current_sources(root))
+    for bench in commands:
+        logs = sorted((Path(spec) / bench).glob("*/command.log"))
+        if not logs:
+            problems.append(f"{bench} has no run")
+        for log in logs:
+            where = f"{bench}/{log.parent.name}/command.log"
+            found = printed_sources(read_text(log), where)
+            for path in sorted(set(found) | wanted):
+                if path not in found:
+                    problems.append(f"{path} is not among the sources of {where}")
+                elif path not in wanted:
+                    problems.append(f"{path}, a source of {where}, is not in the working tree")
+                elif sha256(Path(root) / path) != found[path]:
+                    problems.append(f"{path} differs from the source of {where}")
+    if problems:
+        raise DatasheetError("the run's command benches ran from other sources: " + "; ".join(sorted(set(problems))[:12]))
+
+
 def git(root, *arguments):
     run = subprocess.run(["git", *arguments], cwd=root, capture_output=True, text=True)
     if run.returncode != 0:
@@ -204,7 +242,8 @@ def load_config(path):
     if not corners or not rows:
         raise DatasheetError(f"{path} gives no corners or no rows")
     settings = {corner["name"]: corner for corner in included.get("corner", []) + main.get("corner", [])}
-    return {"corners": corners, "corner": settings, "rows": rows}
+    commands = [bench["name"] for bench in included.get("bench", []) + main.get("bench", []) if "command" in bench]
+    return {"corners": corners, "corner": settings, "rows": rows, "commands": commands}
 
 
 def row_corners(row, config):
@@ -370,23 +409,40 @@ def read_codes(path, count):
     return found
 
 
-def parse_sndr_log(text, where="sndr command.log"):
-    """({draw: SNDR in dB}, input frequency, samples, sample rate) of one sndr run."""
+def draw_lines(text, pattern, where):
+    """{draw: value} of the per-draw lines of a model bench's log."""
     draws = {}
-    for draw, value in re.findall(r"^draw\s+(\d+): SNDR (\S+) dB\b", text, re.MULTILINE):
+    for draw, value in re.findall(pattern, text, re.MULTILINE):
         if int(draw) in draws:
             raise DatasheetError(f"{where}: draw {draw} is printed twice")
         draws[int(draw)] = number(value, where)
     if not draws or sorted(draws) != list(range(len(draws))):
         raise DatasheetError(f"{where}: the draws printed are {sorted(draws)}")
+    return draws
+
+
+def setting_draw(draws, worst, text, where):
+    """The draw that sets a row (the second worst, the lower draw number on a tie), which the log must name too."""
+    if len(draws) < 2:
+        raise DatasheetError(f"{where}: {len(draws)} draw, the row takes the second worst")
+    found, _ = model.second([draws[draw] for draw in range(len(draws))], worst)
+    named = int(one_match(r"^draw (\d+) sets the row\b.*$", text, where))
+    if named != found:
+        raise DatasheetError(f"{where} names draw {named} as the one that sets the row, its figures give draw {found}")
+    return found
+
+
+def parse_sndr_log(text, where="sndr command.log"):
+    """({draw: SNDR in dB}, the draw that sets the row, input frequency, samples, sample rate) of one sndr run."""
+    draws = draw_lines(text, r"^draw\s+(\d+): SNDR (\S+) dB\b", where)
     frequency, samples, rate = one_match(r"^input (\S+) Hz at -0\.5 dBFS, (\d+) samples at (\S+) kS/s\s*$", text, where)
-    return draws, number(frequency, where), int(samples), number(rate, where) * 1e3
+    return draws, setting_draw(draws, "lowest", text, where), number(frequency, where), int(samples), number(rate, where) * 1e3
 
 
-def median_draw(draws):
-    """The draw at the lower median of the SNDRs (the 10th lowest of 20), the lower draw number on a tie."""
-    ordered = sorted(draws, key=lambda draw: (draws[draw], draw))
-    return ordered[(len(ordered) - 1) // 2]
+def parse_linearity_log(text, where="linearity command.log"):
+    """({draw: largest DNL in LSB}, the draw that sets the row) of one linearity run."""
+    draws = draw_lines(text, r"^draw\s+(\d+): largest DNL (\S+) LSB\s*$", where)
+    return draws, setting_draw(draws, "highest", text, where)
 
 
 def spectrum_dbfs(found):
@@ -647,6 +703,7 @@ def gather(build, root):
         raise DatasheetError("\n".join(problems))
     for name in CONFIGS:
         configs[name] = load_config(root / f"signoff/{name}.toml")
+        check_sources(runs[name]["folder"] / "spec", configs[name]["commands"], root)
         check_limits(configs[name], read_text(runs[name]["folder"] / "spec/table.md"))
         values[name] = read_values(runs[name]["folder"] / "spec/values.csv", configs[name])
     return runs, configs, values
@@ -656,8 +713,7 @@ def gather(build, root):
 def spectrum_figure(spec, values, config, doc):
     corner = worst_corner(values, config["rows"]["sndr"], config["corners"])
     where = f"sndr/{corner}/command.log"
-    draws, frequency, samples, rate = parse_sndr_log(read_text(spec / where), where)
-    draw = median_draw(draws)
+    draws, draw, frequency, samples, rate = parse_sndr_log(read_text(spec / where), where)
     found = read_codes(spec / f"sndr/{corner}/model_draw{draw}.out", samples)
     cycles = round(frequency * samples / rate)
     if abs(cycles * rate / samples - frequency) > 0.1:
@@ -667,23 +723,30 @@ def spectrum_figure(spec, values, config, doc):
     computed = spectrum.sndr_db(found, cycles)
     if abs(computed - draws[draw]) > 0.006:
         raise DatasheetError(f"sndr/{corner}/model_draw{draw}.out gives {computed:.2f} dB, its log {draws[draw]:.2f} dB")
-    title = f"Model at {corner}, draw {draw} (median of {len(draws)}): SNDR {draws[draw]:.2f} dB"
+    title = f"Model at {corner}, draw {draw}, second lowest of {len(draws)}: SNDR {draws[draw]:.2f} dB"
     plot_spectrum(doc / "spectrum.png", found, title, frequency, rate)
     return {"corner": corner, "draw": draw, "draws": draws, "frequency": frequency, "samples": samples, "rate": rate}
 
 
 def linearity_figure(spec, values, config, doc):
     corner = worst_corner(values, config["rows"]["dnl"], config["corners"])
-    found = read_codes(spec / f"linearity/{corner}/model_ramp.out", RAMP_POINTS)
-    steps, inl = spectrum.dnl(found, BITS), inl_end_point(found)
     where = f"linearity/{corner}/command.log"
-    printed = one_match(r"^dnl_lsb = (\S+)\s*$", read_text(spec / where), where)
-    if f"{np.max(np.abs(steps)):.4g}" != printed:
-        raise DatasheetError(f"linearity/{corner}/model_ramp.out gives a DNL of {np.max(np.abs(steps)):.4g} LSB, "
-                             f"its log {printed}")
-    dnl, worst = float(np.max(np.abs(steps))), float(np.max(np.abs(inl)))
-    plot_linearity(doc / "linearity.png", steps, inl, f"Model ramp at {corner}: DNL {dnl:.3f} LSB, INL {worst:.3f} LSB")
-    return {"corner": corner, "dnl": dnl, "inl": worst}
+    text = read_text(spec / where)
+    draws, draw = parse_linearity_log(text, where)
+    found = read_codes(spec / f"linearity/{corner}/model_ramp{draw}.out", RAMP_POINTS)
+    steps, inl = spectrum.dnl(found, BITS), inl_end_point(found)
+    largest = float(np.max(np.abs(steps)))
+    printed = one_match(r"^dnl_lsb = (\S+)\s*$", text, where)
+    if f"{largest:.4g}" != printed or abs(largest - draws[draw]) > 6e-5:
+        raise DatasheetError(f"linearity/{corner}/model_ramp{draw}.out gives a DNL of {largest:.4g} LSB, "
+                             f"its log {printed} and {draws[draw]:.4f}")
+    worst = float(np.max(np.abs(inl)))
+    plot_linearity(doc / "linearity.png", steps, inl,
+                   f"Model ramp at {corner}, draw {draw}, second worst of {len(draws)}: DNL {largest:.3f} LSB, INL {worst:.3f} LSB")
+    ordered = sorted(draws.values())
+    return {"corner": corner, "draw": draw, "draws": draws, "dnl": largest, "inl": worst,
+            "best": ordered[0], "median": float(np.median(ordered)), "worst": ordered[-1],
+            "within": sum(value <= config["rows"]["dnl"]["max"] for value in ordered), "limit": config["rows"]["dnl"]["max"]}
 
 
 def offset_figure(spec, config, doc):
@@ -810,8 +873,10 @@ def document(root, runs, configs, values, shown):
         "",
         *[f"- {describe_run(runs[name])}" for name in CONFIGS],
         "",
-        "A run records the hashes of its benches, netlists, layout and compiled logic, and the generator checks them "
-        "against the working tree. The configurations and the model's own sources are not among those inputs.",
+        "A run records the hashes of its benches, netlists, layout and compiled logic, and each of its command benches "
+        "prints the hashes of the sources it ran from: the model, the Python benches, the logic, the flow's settings and "
+        "the configurations. The generator checks all of them against the working tree and refuses a run made from "
+        "other sources.",
         "",
         "## Pins",
         "",
@@ -906,23 +971,30 @@ def document(root, runs, configs, values, shown):
         "![Model output spectrum](spectrum.png)",
         "",
         f"The spectrum is that of draw {sndr['draw']} of the sndr bench at {sndr['corner']}, the corner where the sndr "
-        f"row is lowest, in {run}. Its SNDR ({sndr['draws'][sndr['draw']]:.2f} dB) is the lower median of the "
-        f"{len(sndr['draws'])} draws, and the row takes the second lowest ({value_at('sndr', sndr['corner'])} dB). The "
+        f"row is lowest, in {run}: the draw that sets the row, the second lowest of {len(sndr['draws'])} "
+        f"({sndr['draws'][sndr['draw']]:.2f} dB; the lowest is {min(sndr['draws'].values()):.2f} dB and the median "
+        f"{float(np.median(list(sndr['draws'].values()))):.2f} dB). The "
         f"input is {sndr['frequency']:.1f} Hz at -0.5 dBFS, {sndr['samples']} samples at {sndr['rate'] / 1e3:.0f} kS/s, "
         "sampled coherently and shown with no window. It is a model figure, on the extracted array's network with the "
         "next stage's loads, with each capacitor drawn at the kit's larger mismatch figure, the DAC settling, offset and "
-        "comparator noise of the corner's block runs (the noise a .noise estimate), and kT/C noise on the sampled nodes.",
+        "comparator noise of the corner's block runs (the noise a .noise estimate), and kT/C noise on the sampled nodes. "
+        "Every capacitor of every draw is an independent normal draw, made in numpy from a generator seeded for that "
+        "draw alone.",
         "",
         "### Linearity",
         "",
         "![Model DNL and INL](linearity.png)",
         "",
         f"DNL and INL come from the code density of the linearity bench at {linearity['corner']} in {run}: a uniform "
-        f"ramp of {RAMP_POINTS} points from -{RAMP_SPAN:.4g} to +{RAMP_SPAN:.4g} times vref through the model, with one "
-        "fixed-seed capacitor draw. The DNL of a code is its count over the mean count of the inner codes, less one. The "
-        "INL is end point: the distance of each code transition from the straight line through the first and last "
-        "transitions, in LSB of that line, which is the running sum of the DNL. The largest magnitudes are "
-        f"{linearity['dnl']:.3f} LSB of DNL and {linearity['inl']:.3f} LSB of INL.",
+        f"ramp of {RAMP_POINTS} points from -{RAMP_SPAN:.4g} to +{RAMP_SPAN:.4g} times vref through the model, once for "
+        f"each of the sndr bench's {len(linearity['draws'])} capacitor draws. The plot is draw {linearity['draw']}, the "
+        "second worst, which sets the dnl row. The DNL of a code is its count over the mean count of the inner codes, "
+        "less one. The INL is end point: the distance of each code transition from the straight line through the first "
+        "and last transitions, in LSB of that line, which is the running sum of the DNL. Draw "
+        f"{linearity['draw']} has {linearity['dnl']:.3f} LSB of DNL and {linearity['inl']:.3f} LSB of INL at most. Over "
+        f"the draws at that corner the largest DNL runs from {linearity['best']:.3f} to {linearity['worst']:.3f} LSB, "
+        f"median {linearity['median']:.3f} LSB, and {linearity['within']} of {len(linearity['draws'])} are within "
+        f"{format_value(linearity['limit'])} LSB.",
         "",
         "### Comparator offset",
         "",

@@ -95,14 +95,16 @@ draw  1: SNDR 58.36 dB
 draw  2: SNDR 60.16 dB
 draw  3: SNDR 59.10 dB
 a line the model may add
+draw 3 sets the row (the second lowest); its spectrum is in spectrum.txt
 input 1025.4 Hz at -0.5 dBFS, 4096 samples at 200 kS/s
 sndr_db = 59.10
 """
 
 
 def test_sndr_log_is_read():
-    draws, frequency, samples, rate = datasheet.parse_sndr_log(SNDR_LOG)
+    draws, draw, frequency, samples, rate = datasheet.parse_sndr_log(SNDR_LOG)
     assert draws == {0: 59.73, 1: 58.36, 2: 60.16, 3: 59.10}
+    assert draw == 3
     assert (frequency, samples, rate) == (1025.4, 4096, 200e3)
 
 
@@ -112,18 +114,39 @@ def test_sndr_log_is_read():
     SNDR_LOG.replace("60.16", "nan"),
     SNDR_LOG.replace("input 1025.4 Hz", "input at"),
     SNDR_LOG + "input 1025.4 Hz at -0.5 dBFS, 4096 samples at 200 kS/s\n",
+    SNDR_LOG.replace("draw 3 sets", "draw 0 sets"),
+    SNDR_LOG.replace("draw 3 sets the row", "draw 3 is the median"),
 ])
 def test_garbled_sndr_log_fails(broken):
     with pytest.raises(datasheet.DatasheetError):
         datasheet.parse_sndr_log(broken)
 
 
+LINEARITY_LOG = """draw  0: largest DNL 0.4100 LSB
+draw  1: largest DNL 0.8800 LSB
+draw  2: largest DNL 0.2500 LSB
+draw  3: largest DNL 0.8800 LSB
+draw 3 sets the row (the second worst); its codes are in model_ramp3.out
+dnl_lsb = 0.88
+"""
+
+
+def test_linearity_log_gives_the_second_worst_draw():
+    # a tie goes to the lower draw number, so draw 1 is the worst and draw 3 the second worst
+    draws, draw = datasheet.parse_linearity_log(LINEARITY_LOG)
+    assert draws == {0: 0.41, 1: 0.88, 2: 0.25, 3: 0.88} and draw == 3
+    with pytest.raises(datasheet.DatasheetError, match="give draw 3"):
+        datasheet.parse_linearity_log(LINEARITY_LOG.replace("draw 3 sets", "draw 1 sets"))
+
+
 @pytest.mark.parametrize("order", [1, -1])
-def test_median_draw_either_order(order):
+def test_setting_draw_either_order(order):
     values = [59.0, 58.0, 60.0, 61.0][::order]
     draws = dict(enumerate(values))
-    chosen = datasheet.median_draw(draws)
-    assert draws[chosen] == 59.0
+    chosen = values.index(59.0)
+    assert datasheet.setting_draw(draws, "lowest", f"draw {chosen} sets the row\n", "log") == chosen
+    chosen = values.index(60.0)
+    assert datasheet.setting_draw(draws, "highest", f"draw {chosen} sets the row\n", "log") == chosen
 
 
 def test_codes_file_must_hold_every_code(tmp_path):
@@ -213,6 +236,61 @@ def test_partial_run_fails_and_writes_nothing(tmp_path):
 def test_missing_report_fails(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="report.json is missing"):
         datasheet.load_report(tmp_path)
+
+
+# SOURCES OF THE COMMAND BENCHES
+def source_tree(tmp_path):
+    for path in ("menkap/model.py", "model/menkap_model.sv", "signoff/menkap.toml"):
+        (tmp_path / path).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / path).write_text(f"* {path}\n")
+    return "".join(f"source {path} sha256 {hashlib.sha256((tmp_path / path).read_bytes()).hexdigest()}\n"
+                   for path in datasheet.current_sources(tmp_path))
+
+
+def bench_log(tmp_path, text):
+    log = tmp_path / "spec/sndr/tt/command.log"
+    log.parent.mkdir(parents=True, exist_ok=True)
+    log.write_text(text + "sndr_db = 59\n")
+    return tmp_path / "spec"
+
+
+def test_sources_of_the_tree_pass(tmp_path):
+    printed = source_tree(tmp_path)
+    assert printed.count("source ") == 3
+    datasheet.check_sources(bench_log(tmp_path, printed), ["sndr"], tmp_path)
+
+
+def test_a_model_changed_since_the_run_fails(tmp_path):
+    spec = bench_log(tmp_path, source_tree(tmp_path))
+    (tmp_path / "model/menkap_model.sv").write_text("* changed\n")
+    with pytest.raises(datasheet.DatasheetError, match="model/menkap_model.sv differs"):
+        datasheet.check_sources(spec, ["sndr"], tmp_path)
+
+
+def test_a_source_added_or_removed_since_the_run_fails(tmp_path):
+    spec = bench_log(tmp_path, source_tree(tmp_path))
+    (tmp_path / "menkap/extra.py").write_text("* new\n")
+    with pytest.raises(datasheet.DatasheetError, match="menkap/extra.py is not among"):
+        datasheet.check_sources(spec, ["sndr"], tmp_path)
+    (tmp_path / "menkap/extra.py").unlink()
+    (tmp_path / "signoff/menkap.toml").unlink()
+    with pytest.raises(datasheet.DatasheetError, match="signoff/menkap.toml, a source"):
+        datasheet.check_sources(spec, ["sndr"], tmp_path)
+
+
+def test_a_command_bench_without_sources_or_runs_fails(tmp_path):
+    source_tree(tmp_path)
+    spec = bench_log(tmp_path, "no sources here\n")
+    with pytest.raises(datasheet.DatasheetError, match="prints no sources"):
+        datasheet.check_sources(spec, ["sndr"], tmp_path)
+    with pytest.raises(datasheet.DatasheetError, match="linearity has no run"):
+        datasheet.check_sources(spec, ["linearity"], tmp_path)
+
+
+def test_the_configuration_lists_its_command_benches():
+    commands = datasheet.load_config(ROOT / "signoff/menkap.toml")["commands"]
+    assert {"sndr", "linearity", "agree", "flow", "logic", "sample_switch"} <= set(commands)
+    assert "convert" not in commands
 
 
 # LIMITS

@@ -4,6 +4,7 @@ import math
 import os
 import re
 import shutil
+import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -146,9 +147,15 @@ def vvp(tmp_path_factory):
     return model.compile_model(tmp_path_factory.mktemp("model"))
 
 
-def nominal(vvp, folder, found, figures=QUIET, mismatch=0):
+def drawn(folder, draw):
+    """The draw file of a Draw, or None for the nominal array."""
+    return None if draw is None else model.write_draw(Path(folder) / f"draw{draw.number}.txt", draw)
+
+
+def nominal(vvp, folder, found, figures=QUIET, draw=None):
     parameters = model.write_parameters(folder / "parameters.txt", figures, found)
-    return model.run_model(vvp, folder, parameters, [0.0], mismatch, 1, f"nominal{mismatch}")[1]
+    tag = "nominal" if draw is None else f"draw{draw.number}"
+    return model.run_model(vvp, folder, parameters, [0.0], drawn(folder, draw), 1, tag)[1]
 
 
 def product():
@@ -184,10 +191,10 @@ def test_top_plate_parasitic_only_attenuates(vvp, tmp_path):
     assert printed["attenuation_p"] == pytest.approx(2048 / 4112, rel=1e-6)
     assert printed["ratio_p"] == pytest.approx(12.0, abs=1e-6)
     assert printed["weight_p_0"] == pytest.approx(204, abs=1e-4)
-def sndr_of(vvp, folder, figures, found, samples=4096, mismatch=0, noise=1, tag="sine"):
+def sndr_of(vvp, folder, figures, found, samples=4096, noise=1, tag="sine"):
     cycles, _, inputs = model.sine(figures.vref, samples=samples)
     parameters = model.write_parameters(folder / f"{tag}.txt", figures, found)
-    codes, _ = model.run_model(vvp, folder, parameters, inputs, mismatch, noise, tag)
+    codes, _ = model.run_model(vvp, folder, parameters, inputs, None, noise, tag)
     return spectrum.sndr_db(codes, cycles)
 
 
@@ -209,7 +216,7 @@ def test_known_weight_error_gives_its_dnl(vvp, tmp_path):
     found = product()
     found["p"].stray_top[10] = found["n"].stray_top[10] = 0.4 / 12 * UNIT
     parameters = model.write_parameters(tmp_path / "dnl.txt", QUIET, found)
-    codes, printed = model.run_model(vvp, tmp_path, parameters, model.ramp(1.2, hits=16), 0, 1, "dnl")
+    codes, printed = model.run_model(vvp, tmp_path, parameters, model.ramp(1.2, hits=16), None, 1, "dnl")
     assert printed["weight_p_10"] == pytest.approx(1.4, abs=2e-3)
     steps = spectrum.dnl(codes)
     assert float(np.max(steps)) == pytest.approx(0.4, abs=0.08)
@@ -221,11 +228,11 @@ def test_comparator_noise_at_a_code_edge(vvp, tmp_path):
     # final decision is that close to its threshold, so 612 comes up with a probability of 0.841
     noisy = dataclasses.replace(QUIET, noise_v=0.1 * LSB)
     parameters = model.write_parameters(tmp_path / "noisy.txt", noisy, product())
-    codes, _ = model.run_model(vvp, tmp_path, parameters, [100.1 * LSB] * 2000, 0, 1, "edge")
+    codes, _ = model.run_model(vvp, tmp_path, parameters, [100.1 * LSB] * 2000, None, 1, "edge")
     assert set(codes) == {611, 612}
     assert float(np.mean(codes == 612)) == pytest.approx(0.841, abs=0.03)
     quiet, _ = model.run_model(vvp, tmp_path, model.write_parameters(tmp_path / "quiet.txt", QUIET, product()),
-                               [100.1 * LSB] * 20, 0, 1, "quiet")
+                               [100.1 * LSB] * 20, None, 1, "quiet")
     assert set(quiet) == {612}
 
 
@@ -255,28 +262,133 @@ def test_settling_within_the_redundancy_costs_nothing(vvp, tmp_path):
 def test_offset_moves_every_code(vvp, tmp_path):
     inputs = np.linspace(-1.0, 1.0, 200)
     shifted = dataclasses.replace(QUIET, offset_v=3 * LSB)
-    plain, _ = model.run_model(vvp, tmp_path, model.write_parameters(tmp_path / "a.txt", QUIET, product()), inputs, 0, 1, "plain")
-    moved, _ = model.run_model(vvp, tmp_path, model.write_parameters(tmp_path / "b.txt", shifted, product()), inputs, 0, 1, "moved")
+    plain, _ = model.run_model(vvp, tmp_path, model.write_parameters(tmp_path / "a.txt", QUIET, product()), inputs, None, 1, "plain")
+    moved, _ = model.run_model(vvp, tmp_path, model.write_parameters(tmp_path / "b.txt", shifted, product()), inputs, None, 1, "moved")
     assert np.all(moved - plain == 3)
+
+
+EVERY_PART = {"unit_sigma_msb": 0.02, "unit_sigma_lsb": 0.02, "unit_sigma_bridge": 0.02}
 
 
 def test_mismatch_draws_are_seeded_and_at_their_sigma(vvp, tmp_path):
     # R = 1 + L / Cb with L of 44 units and Cb of 4, every unit 2 %: sigma(R) = 11 x 2 % x sqrt(1/44 + 1/4) = 0.115
-    drawn = dataclasses.replace(QUIET, unit_sigma=0.02)
-    ratios = [nominal(vvp, tmp_path, product(), drawn, mismatch=1000 + k)["ratio_p"] for k in range(40)]
-    assert nominal(vvp, tmp_path, product(), drawn, mismatch=1003)["ratio_p"] == ratios[3]
+    every = dataclasses.replace(QUIET, **EVERY_PART)
+    ratios = [nominal(vvp, tmp_path, product(), every, model.capacitor_draw(k))["ratio_p"] for k in range(40)]
+    assert nominal(vvp, tmp_path, product(), every, model.capacitor_draw(3))["ratio_p"] == ratios[3]
     assert len(set(ratios)) == 40
     assert float(np.std(ratios)) == pytest.approx(0.115, rel=0.3)
 
     # 1 % on the bridge alone: sigma(R) = 11 x 1 % = 0.11
     bridge = dataclasses.replace(QUIET, deviation_bridge=0.01)
-    ratios = [nominal(vvp, tmp_path, product(), bridge, mismatch=2000 + k)["ratio_p"] for k in range(40)]
+    ratios = [nominal(vvp, tmp_path, product(), bridge, model.capacitor_draw(k, seed=2000))["ratio_p"] for k in range(40)]
     assert float(np.std(ratios)) == pytest.approx(0.11, rel=0.3)
 
 
 def test_nominal_draw_without_mismatch(vvp, tmp_path):
-    printed = nominal(vvp, tmp_path, product(), dataclasses.replace(QUIET, unit_sigma=0.02), mismatch=0)
+    printed = nominal(vvp, tmp_path, product(), dataclasses.replace(QUIET, **EVERY_PART))
     assert printed["ratio_p"] == pytest.approx(12.0, abs=1e-9)
+    zero = model.Draw(0, np.zeros(len(model.CAPACITORS)), 1)
+    assert nominal(vvp, tmp_path, product(), dataclasses.replace(QUIET, **EVERY_PART), zero)["ratio_p"] == pytest.approx(12.0, abs=1e-9)
+
+
+def test_model_takes_each_capacitor_from_its_line(vvp, tmp_path):
+    # A normal of +1 on the P half's 11-unit LSB-side plate alone, 1 % a unit on that side: 11 + 0.01 sqrt(11)
+    # units, and nothing else moves
+    normals = np.zeros(len(model.CAPACITORS))
+    normals[model.CAPACITORS.index(("p", "bridge", 6))] = 1.0
+    printed = nominal(vvp, tmp_path, product(), dataclasses.replace(QUIET, unit_sigma_lsb=0.01), model.Draw(0, normals, 1))
+    assert printed["units_p_bridge_6"] == pytest.approx(11 + 0.01 * math.sqrt(11), abs=2e-6)
+    moved = [name for name, value in printed.items() if name.startswith("units_") and name != "units_p_bridge_6"
+             and value != pytest.approx(round(value), abs=1e-9)]
+    assert moved == []
+    # R = 1 + L / Cb moves by 0.01 sqrt(11) / 4
+    assert printed["ratio_p"] == pytest.approx(12 + 0.01 * math.sqrt(11) / 4, abs=2e-6)
+    assert printed["ratio_n"] == pytest.approx(12.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("damage", ["drop", "swap", "garble", "extra"])
+def test_garbled_draw_file_fails(vvp, tmp_path, damage):
+    path = model.write_draw(tmp_path / "draw.txt", model.capacitor_draw(0))
+    lines = path.read_text().splitlines()
+    if damage == "drop":
+        del lines[7]
+    elif damage == "swap":
+        lines[0], lines[1] = lines[1], lines[0]
+    elif damage == "garble":
+        lines[3] = "p top 3 high"
+    else:
+        lines.append("p top 12 0.5")
+    path.write_text("\n".join(lines) + "\n")
+    parameters = model.write_parameters(tmp_path / "parameters.txt", QUIET, product())
+    with pytest.raises(RunError, match="failed"):
+        model.run_model(vvp, tmp_path, parameters, [0.0], path, 1, "garbled")
+
+
+# INDEPENDENT DRAWS
+# The sndr and linearity benches take DRAWS capacitor draws. Each capacitor's normals over the draws, and the
+# draws against each other, must look like independent unit normals: each statistic's spread over the
+# capacitors within a factor of two of what independent draws give.
+
+def draw_matrix(count, seed=model.MISMATCH_SEED):
+    return np.array([model.capacitor_draw(k, seed).normals for k in range(count)])
+
+
+def independence(normals):
+    """{statistic: (observed spread, expected spread)} of a draws x capacitors matrix of unit normals."""
+    draws, capacitors = normals.shape
+    lag = [np.corrcoef(normals[:-1, k], normals[1:, k])[0, 1] for k in range(capacitors)]
+    between = np.corrcoef(normals)[np.triu_indices(draws, 1)]
+    negative = (normals < 0).sum(axis=0)
+    return {
+        "spread of each capacitor": (float(np.max(np.abs(np.log(normals.std(axis=0, ddof=1))))), math.log(2)),
+        "correlation of a capacitor with itself in the next draw": (float(np.sqrt(np.mean(np.square(lag)))), 1 / math.sqrt(draws - 1)),
+        "correlation between two draws": (float(np.sqrt(np.mean(np.square(between)))), 1 / math.sqrt(capacitors - 1)),
+        "sign balance of each capacitor": (float(np.sqrt(np.mean(np.square(negative - draws / 2)))), math.sqrt(draws) / 2),
+    }
+
+
+def test_the_benches_draws_are_independent():
+    found = independence(draw_matrix(model.DRAWS))
+    for name, (observed, expected) in found.items():
+        print(f"{name}: {observed:.3f} against {expected:.3f}")
+        if name == "spread of each capacitor":
+            # every capacitor's standard deviation over the draws within a factor of two of one
+            assert observed <= expected, name
+        else:
+            assert expected / 2 <= observed <= 2 * expected, name
+
+
+def test_draws_differ_and_repeat():
+    first = model.capacitor_draw(4)
+    assert np.array_equal(first.normals, model.capacitor_draw(4).normals) and first.noise_seed == model.capacitor_draw(4).noise_seed
+    assert len({model.capacitor_draw(k).noise_seed for k in range(model.DRAWS)}) == model.DRAWS
+    assert len(model.CAPACITORS) == len(set(model.CAPACITORS)) == 2 * (2 * model.PLATES + 1)
+
+
+@pytest.fixture(scope="module")
+def consecutive_seeds(tmp_path_factory):
+    """The former model's draws: Icarus's $dist_normal from seeds 1000, 1001 and on, 26 capacitors each."""
+    folder = tmp_path_factory.mktemp("seeds")
+    run = subprocess.run(["iverilog", "-g2012", "-o", str(folder / "seeds.vvp"), str(ROOT / "tests/cases/consecutive_seeds.sv")],
+                         capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+
+    def normals(count):
+        run = subprocess.run(["vvp", "-n", str(folder / "seeds.vvp"), "+first=1000", f"+count={count}", "+per_seed=26"],
+                             capture_output=True, text=True, check=True)
+        return np.array([[float(word) for word in line.split()] for line in run.stdout.splitlines()[:count]])
+    return normals
+
+
+def test_consecutive_seeds_are_not_independent(consecutive_seeds):
+    # The first uniform of seeds s and s + 1 differ by 69069 / 2^32, so the first normal of every seed starts
+    # from nearly the same v1 = -0.97, and keeps its sign whenever the polar method accepts that first pair:
+    # negative with a probability of 0.62, not 0.5. Over 400 seeds that is 5 standard deviations.
+    normals = consecutive_seeds(400)
+    balance = (normals < 0).sum(axis=0) - 200
+    assert balance[0] > 4 * 10
+    # independent draws of the same number keep every capacitor within 4 standard deviations
+    assert np.max(np.abs((draw_matrix(400) < 0).sum(axis=0) - 200)) < 4 * 10
 
 
 @pytest.mark.parametrize("damage", ["drop", "rename", "garble", "extra"])
@@ -293,22 +405,32 @@ def test_garbled_parameters_fail(vvp, tmp_path, damage):
         lines.append("spare 1")
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(RunError, match="failed"):
-        model.run_model(vvp, tmp_path, path, [0.0], 0, 1, "garbled")
+        model.run_model(vvp, tmp_path, path, [0.0], None, 1, "garbled")
 
 
 def test_missing_parameters_fail(vvp, tmp_path):
     with pytest.raises(RunError, match="failed"):
-        model.run_model(vvp, tmp_path, tmp_path / "none.txt", [0.0], 0, 1, "missing")
+        model.run_model(vvp, tmp_path, tmp_path / "none.txt", [0.0], None, 1, "missing")
 
 
-# TWELVE-BIT ARRAY SPLIT 5/6
-# The reference thesis (section 3.5) puts 1 % deviation on each capacitor of one part of a 12-bit split array,
-# 5 MSB-side and 6 LSB-side stages, and finds about 8.9 ENOB for the MSB side, 11.0 for the bridge and 11.9
-# for the LSB side. The weight search gives the whole-unit form of that array: binary weights, a bridge of one
-# unit and no dummy.
+# TWELVE-BIT ARRAYS
+# The reference thesis (section 3.5) draws each capacitor with a deviation of 0.01 and finds 11.46 ENOB for a
+# conventional 12-bit binary array; for a 12-bit split array of 5 MSB-side and 6 LSB-side stages, with the
+# deviation on one part only, 8.91 ENOB for the MSB side, 10.96 for the bridge and 11.88 for the LSB side.
+# The weight search gives the whole-unit form of that split: binary weights, a bridge of one unit and no
+# dummy. The model is run with two laws: 1 % on each capacitor of the part whatever its size (the literal
+# reading, a deviation), and 1 % on each unit, so sigma / sqrt(units) on each capacitor (the product's own
+# law). Figures are means over 40 independent draws of a -0.5 dBFS sine, ENOB = (SNDR - 1.76) / 6.02.
 
 TWELVE_BIT_DRAWS = 40
 TWELVE_BIT_SAMPLES = 1024
+THESIS = {"msb": 8.91, "bridge": 10.96, "lsb": 11.88, "binary": 11.46}
+BINARY_UNITS = [1024, 512, 256, 128, 64, 32, 16, 8, 4, 2, 1]
+
+
+def twelve_bit_build(folder, array):
+    weights.write_outputs(array, folder / "menkap_weights.svh", None)
+    return model.compile_model(folder, include=folder)
 
 
 @pytest.fixture(scope="module")
@@ -318,37 +440,112 @@ def twelve_bit(tmp_path_factory):
     assert len(found) == 1
     array = found[0]
     assert (array.msb, array.lsb, array.bridge, array.dummy) == ([16, 8, 4, 2, 1], [32, 16, 8, 4, 2, 1], 1, 0)
-    weights.write_outputs(array, folder / "menkap_weights.svh", None)
-    return folder, model.compile_model(folder, include=folder), array
+    return folder, twelve_bit_build(folder, array), model.ideal_halves(array)
 
 
-def twelve_bit_enob(folder, vvp, array, part):
-    figures = dataclasses.replace(QUIET, **{f"deviation_{part}": 0.01})
-    parameters = model.write_parameters(folder / f"{part}.txt", figures, model.ideal_halves(array))
+@pytest.fixture(scope="module")
+def binary_twelve_bit(tmp_path_factory):
+    # Eleven binary steps on the top plate and a unit that completes 2048, no bridge
+    folder = tmp_path_factory.mktemp("binary")
+    vvp = twelve_bit_build(folder, weights.Array(BINARY_UNITS, [], 1, dummy=0, full_scale=2048))
+    found = {side: model.Half(top_units=BINARY_UNITS + [1], bridge_units=[0] * 12) for side in "pn"}
+    return folder, vvp, found
+
+
+def twelve_bit_enob(folder, vvp, found, figures, tag):
+    parameters = model.write_parameters(folder / f"{tag}.txt", figures, found)
     cycles, _, inputs = model.sine(1.2, samples=TWELVE_BIT_SAMPLES, frequency=13e3)
-    found = []
-    for draw in range(TWELVE_BIT_DRAWS):
-        codes, _ = model.run_model(vvp, folder, parameters, inputs, 3000 + draw, 1, f"{part}{draw}")
-        found.append((spectrum.sndr_db(codes, cycles) - 1.76) / 6.02)
-    return float(np.mean(found))
+    results = []
+    for number in range(TWELVE_BIT_DRAWS):
+        draw = model.capacitor_draw(number, seed=3000)
+        path = model.write_draw(folder / f"{tag}_draw{number}.txt", draw)
+        codes, _ = model.run_model(vvp, folder, parameters, inputs, path, 1, f"{tag}{number}")
+        results.append((spectrum.sndr_db(codes, cycles) - 1.76) / 6.02)
+    return float(np.mean(results))
 
 
-def test_twelve_bit_ideal_array(twelve_bit):
-    folder, vvp, array = twelve_bit
+def split_enob(twelve_bit, law, extra=None):
+    """{part: mean ENOB} with 1 % on one part of the split, by the law named, and of an extra (folder, vvp,
+    found, figures, tag) run beside them."""
+    folder, vvp, found = twelve_bit
+    name = "unit_sigma" if law == "per unit" else "deviation"
+    jobs = {part: (folder, vvp, found, dataclasses.replace(QUIET, **{f"{name}_{part}": 0.01}), f"{law[:3]}{part}")
+            for part in ("msb", "bridge", "lsb")}
+    if extra:
+        jobs["extra"] = extra
+    with ThreadPoolExecutor(len(jobs)) as pool:
+        return dict(zip(jobs, pool.map(lambda job: twelve_bit_enob(*job), jobs.values())))
+
+
+def print_beside_thesis(what, enob):
+    for part, value in enob.items():
+        print(f"12-bit {what}, {part}: {value:.2f} ENOB, thesis {THESIS[part]:.2f}")
+
+
+def test_twelve_bit_ideal_arrays(twelve_bit, binary_twelve_bit):
     cycles, _, inputs = model.sine(1.2, samples=TWELVE_BIT_SAMPLES, frequency=13e3)
-    parameters = model.write_parameters(folder / "ideal.txt", QUIET, model.ideal_halves(array))
-    codes, printed = model.run_model(vvp, folder, parameters, inputs, 0, 1, "ideal")
-    assert printed["ratio_p"] == pytest.approx(64.0, abs=1e-6)
-    assert (spectrum.sndr_db(codes, cycles) - 1.76) / 6.02 == pytest.approx(11.92, abs=0.08)
+    for (folder, vvp, found), ratio in ((twelve_bit, 64.0), (binary_twelve_bit, 0.0)):
+        parameters = model.write_parameters(folder / "ideal.txt", QUIET, found)
+        codes, printed = model.run_model(vvp, folder, parameters, inputs, None, 1, "ideal")
+        assert printed["ratio_p"] == pytest.approx(ratio, abs=1e-6)
+        assert (spectrum.sndr_db(codes, cycles) - 1.76) / 6.02 == pytest.approx(11.92, abs=0.08)
 
 
-def test_twelve_bit_enob_ordering(twelve_bit):
-    folder, vvp, array = twelve_bit
-    with ThreadPoolExecutor(3) as pool:
-        enob = dict(zip(("msb", "bridge", "lsb"), pool.map(lambda part: twelve_bit_enob(folder, vvp, array, part), ("msb", "bridge", "lsb"))))
-    print(f"12-bit 5/6 split, 1 % on each capacitor of one part, mean of {TWELVE_BIT_DRAWS} draws: "
-          f"MSB side {enob['msb']:.2f}, bridge {enob['bridge']:.2f}, LSB side {enob['lsb']:.2f} ENOB")
+def test_twelve_bit_split_literal_law(twelve_bit):
+    # 1 % on each capacitor of one part: the thesis's order. Its figures sit 0.1 to 0.6 ENOB from the model's
+    # (design review, third round, finding 27), so their bound is loose; the per-side known answers below are tight.
+    enob = split_enob(twelve_bit, "literal")
+    print_beside_thesis("5/6 split, 1 % on each capacitor of one part", enob)
     assert enob["msb"] < enob["bridge"] < enob["lsb"]
+    for part, value in enob.items():
+        assert value == pytest.approx(THESIS[part], abs=0.7), part
+
+
+def test_twelve_bit_per_unit_law(twelve_bit, binary_twelve_bit):
+    # 1 % on each unit. The binary array is the known answer, within 0.3 ENOB of the thesis's 11.46; the
+    # split's figures are bounded within 0.3 ENOB of those of independent draws in the design review's third
+    # round (9.55, 11.59 and 11.93), with the thesis's beside them.
+    folder, vvp, found = binary_twelve_bit
+    enob = split_enob(twelve_bit, "per unit", (folder, vvp, found, dataclasses.replace(QUIET, unit_sigma_msb=0.01), "binary"))
+    binary = enob.pop("extra")
+    print_beside_thesis("binary, 1 % on each unit", {"binary": binary})
+    print_beside_thesis("5/6 split, 1 % on each unit of one part", enob)
+    assert binary == pytest.approx(THESIS["binary"], abs=0.3)
+    assert enob["msb"] < enob["bridge"] < enob["lsb"]
+    for part, value in zip(("msb", "bridge", "lsb"), (9.55, 11.59, 11.93)):
+        assert enob[part] == pytest.approx(value, abs=0.3), part
+
+
+# PER-SIDE KNOWN ANSWERS
+# With a unit sigma on one part only, each capacitor of that part spreads by the unit sigma times the square
+# root of its units over the draws, and the capacitors of the other parts stay at their units: no noise blurs
+# this. The model prints the MIM capacitance that its network holds for each capacitor.
+
+SIDE_DRAWS = 200
+
+
+@pytest.mark.parametrize("part", ["msb", "lsb", "bridge"])
+def test_one_side_mismatch_spreads_that_side_only(vvp, tmp_path, part):
+    figures = dataclasses.replace(QUIET, **{f"unit_sigma_{part}": 0.01})
+    parameters = model.write_parameters(tmp_path / "parameters.txt", figures, product())
+
+    def one(number):
+        path = model.write_draw(tmp_path / f"draw{number}.txt", model.capacitor_draw(number, seed=4000))
+        return model.run_model(vvp, tmp_path, parameters, [0.0], path, 1, f"side{number}")[1]
+    with ThreadPoolExecutor(3) as pool:
+        printed = list(pool.map(one, range(SIDE_DRAWS)))
+    found = product()["p"]
+    names = {"msb": [(f"units_{side}_top_{k}", n) for side in "pn" for k, n in enumerate(found.top_units) if n],
+             "lsb": [(f"units_{side}_bridge_{k}", n) for side in "pn" for k, n in enumerate(found.bridge_units) if n],
+             "bridge": [(f"units_{side}_coupling", found.bridge_cap) for side in "pn"]}
+    for side, capacitors in names.items():
+        for name, units in capacitors:
+            values = np.array([run[name] for run in printed])
+            if side == part:
+                assert float(np.std(values, ddof=1)) == pytest.approx(0.01 * math.sqrt(units), rel=0.15), name
+                assert float(np.mean(values)) == pytest.approx(units, abs=4 * 0.01 * math.sqrt(units / SIDE_DRAWS)), name
+            else:
+                assert np.all(values == units), name
 
 
 # KIT EXPRESSIONS

@@ -88,8 +88,9 @@ bridge column over the top plate's metal3, is caught at 0.22 to 0.29 LSB.
 
 `model/menkap_model.sv` is a real-number model of the DAC, its sampling and the comparator, run
 around the logic's own RTL in Icarus (`model/menkap_run.sv`). It draws each capacitor with the
-kit's larger MIM mismatch figure (one seeded draw per capacitor, sigma over the square root of its
-units), solves each half's top plate and bridge node for the share of every bottom plate, settles
+kit's larger MIM mismatch figure (sigma over the square root of its units), from a unit normal per
+capacitor that `menkap/model.py` draws in numpy, each draw from a generator seeded for it alone, and
+writes to a file for the model; solves each half's top plate and bridge node for the share of every bottom plate, settles
 the top plates exponentially after every control edge, samples kT/C noise on the top plates and
 bridge nodes, and adds the comparator's noise and offset at each strobe. `menkap/model.py` feeds it
 from the corner's own runs and computes codes, SNDR and DNL from what it writes:
@@ -105,9 +106,12 @@ from the corner's own runs and computes codes, SNDR and DNL from what it writes:
 
 The sndr, linearity and agree benches of `signoff/menkap.toml` run these blocks themselves through
 signoff's header and netlist, and print each parameter with its run. The tests in
-`tests/test_model.py` hold the model to known answers, and include the reference thesis's 12-bit
-array split 5/6 (section 3.5), which the same weight search and model run with 1 % deviation on the
-capacitors of one part at a time.
+`tests/test_model.py` hold the model to known answers: among them the reference thesis's 12-bit
+arrays (section 3.5), a binary one and one split 5/6, which the same weight search and model run
+with 1 % on each capacitor or on each unit of one part at a time, and per-part spreads of the drawn
+capacitors that no noise blurs. The sndr and linearity benches run the same twenty independent
+draws, and each row takes the second worst of them. Every command bench prints the hashes of the
+sources it ran from, and the datasheet refuses a run whose sources differ from the working tree.
 
 ## Results
 
