@@ -744,9 +744,10 @@ def linearity_figure(spec, values, config, doc):
     plot_linearity(doc / "linearity.png", steps, inl,
                    f"Model ramp at {corner}, draw {draw}, second worst of {len(draws)}: DNL {largest:.3f} LSB, INL {worst:.3f} LSB")
     ordered = sorted(draws.values())
+    # the bench counts on its unrounded figures, some of which sit at 0.5 LSB to four places
+    within = int(number(one_match(r"^dnl_within_half_lsb = (\S+)\s*$", text, where), where))
     return {"corner": corner, "draw": draw, "draws": draws, "dnl": largest, "inl": worst,
-            "best": ordered[0], "median": float(np.median(ordered)), "worst": ordered[-1],
-            "within": sum(value <= config["rows"]["dnl"]["max"] for value in ordered), "limit": config["rows"]["dnl"]["max"]}
+            "best": ordered[0], "median": float(np.median(ordered)), "worst": ordered[-1], "within": within}
 
 
 def offset_figure(spec, config, doc):
@@ -994,7 +995,7 @@ def document(root, runs, configs, values, shown):
         f"{linearity['draw']} has {linearity['dnl']:.3f} LSB of DNL and {linearity['inl']:.3f} LSB of INL at most. Over "
         f"the draws at that corner the largest DNL runs from {linearity['best']:.3f} to {linearity['worst']:.3f} LSB, "
         f"median {linearity['median']:.3f} LSB, and {linearity['within']} of {len(linearity['draws'])} are within "
-        f"{format_value(linearity['limit'])} LSB.",
+        "0.5 LSB.",
         "",
         "### Comparator offset",
         "",

@@ -115,10 +115,10 @@ sources it ran from, and the datasheet refuses a run whose sources differ from t
 
 ## Results
 
-All figures are from `signoff run signoff/menkap.toml` on 2026-12-25 at commit 7ac8352, as `.ci/run`
-ran it in a clean clone with an empty HOME, and the run at commit e54abf9 gave every figure again to
-the digit (its table is `build/signoff/menkap/spec/table.md` after a run), except where a row names
-another run. The
+All figures are from `signoff run signoff/menkap.toml` on 2026-12-25 at commit 95fc919, as `.ci/run`
+ran it in a clean clone with an empty HOME (its table is `build/signoff/menkap/spec/table.md` after a
+run), except where a row names another run. The transistor figures are those of the runs at commits
+7ac8352 and e54abf9 to the digit; the model's rows changed with its independent draws. The
 datasheet, `doc/datasheet.md`, is generated from the same run by `make datasheet`, with its plots:
 the model's spectrum, DNL and INL, one conversion and the wake on transistors, the comparator's
 offset histogram and the drawn array. The
@@ -140,16 +140,16 @@ runs at the same corner (see Model).
 | Bias start-up (running current) | 5 us | 0.84 | 1.44 | 0.38 | schematic |
 | Power-down current, analog + logic leakage | 5 uA | | | 2.33 | extracted + Liberty |
 | Active power, analog + logic | 100 uW | 47.0 | | | extracted + OpenSTA |
-| SNDR at 1 kHz, second lowest of 20 draws | 57 dB | 59.01 | 59.09 | 58.92 | model |
+| SNDR at 1 kHz, second lowest of 20 draws | 57 dB | 58.88 | 58.98 | 58.74 | model |
 | Model against transistor codes | 1 LSB | 0.625 | 0.75 | 0.75 | model and extracted |
-| DNL (stretch), one fixed-seed draw | 0.5 LSB | 0.344 | 0.313 | 0.406 | model |
+| DNL (stretch), second worst of the same 20 draws | 0.5 LSB | 0.656 | 0.656 | 0.688 | model (unmet) |
 | Ramp codes with settling halved (stretch) | 2 LSB | 0 | | | extracted |
 | Switch settling at the sampling instant | 0.1 LSB | 0.0017 | 0.0025 | 0.0031 | extracted |
 | Switch stress margin, every device against its own rating | 0 V | 0.175 | 0.136 | 0.226 | extracted |
 | Charge a hold edge returns to an input pin | 0.5 pC | 0.073 | 0.061 | 0.119 | extracted |
 | Switch gates at the end of every hold | within 0.1 V of ground | 0.000 | 0.000 | 0.000 | extracted |
 | Logic bench: failures, unknown outputs after reset | 0 | 0, 0 | | | Icarus |
-| Logic flow: violations, slack slow / fast (5% derate) | 0 | 0; 0.61 ns / 0.18 ns | | | OpenROAD |
+| Logic flow: violations, slack slow / fast (5% derate) | 0 | 0; 0.60 ns / 0.17 ns | | | OpenROAD, extracted |
 
 (1) The sign-off run holds the offset row at tt (-9.68 / +8.38 mV) and the decision row at slow
 (9.74 ns), which is where the rows are set; the other corners of each come from `signoff sim
@@ -161,10 +161,13 @@ ends SIGNOFF OPEN on its one row, listed with its reason in `signoff/pending` be
 own open items (the junctions of the switch at its edges, one crossing, the model's settling fit
 and the blocks not drawn yet). The model draws each capacitor with 0.47 %
 per unit, the larger of the kit's two figures at 6 um; the other, 0.076 %, is printed beside it.
-The DNL row takes one fixed-seed draw (the first of the sndr bench's). Over the twenty draws of the
-sndr bench at tt the largest DNL ranges from 0.25 to 0.88 LSB, median 0.42 LSB, and 14 of the 20
-are within 0.5 LSB (the same model, parameter file and ramp as the run's linearity bench at tt,
-run by hand over seeds 1000 to 1019).
+The sndr and linearity benches run the same twenty independent capacitor draws, and each row takes
+the second worst. The lowest SNDR of the twenty is 58.64, 58.72 and 58.55 dB at tt, slow and fast,
+and the median 59.47, 59.59 and 59.33 dB. The largest DNL runs from 0.38 to 0.78, 0.28 to 0.78 and
+0.34 to 0.72 LSB, median 0.52, 0.47 and 0.50 LSB, and 9, 12 and 9 of the 20 draws are within
+0.5 LSB, so the DNL stretch row is unmet and listed in `signoff/pending`. The flow's slack is timed
+on its own extraction of the routed design (OpenRCX); the estimates that it used before gave 0.61 and
+0.18 ns.
 Four planted faults are caught: the bias start-up device left out (bias_startup, 20 us), an
 off-by-one weight in the logic (logic_bench, 185 failures), a bridge one unit short in the drawn
 array and its schematic (sndr, 38.2 dB at every corner) and, in the run at e54abf9, the switch's
@@ -191,10 +194,12 @@ pass device drawn in thin oxide (switch_stress, -1.068 V at slow).
   34.8, 31.2 and 40.9 uV rms of kT/C noise. The DAC settles with a time constant of 4.93, 5.83 and
   5.17 ns, under 1e-5 of a step left at the strobe, and the nominal comparator's offset is -0.71,
   -0.71 and +0.54 mV.
-- **The 12-bit test array** (5/6 split, binary weights, a one-unit bridge, 1 % deviation on each
-  capacitor of one part, 40 draws) gives a mean of 8.23 ENOB for the MSB side, 11.59 for the
-  bridge and 11.73 for the LSB side, the order of the reference thesis (section 3.5: 8.91, 10.96
-  and 11.88); `python3 -m pytest tests/test_model.py -k twelve_bit -s` prints them.
+- **The 12-bit test arrays** (reference thesis, section 3.5), over 40 independent draws: the
+  binary array with 1 % on each unit gives 11.64 ENOB against the thesis's 11.46. The 5/6 split
+  (binary weights, a one-unit bridge) gives 9.61, 11.51 and 11.94 ENOB for the MSB side, the bridge
+  and the LSB side with 1 % on each unit of one part, and 8.47, 11.51 and 11.80 with 1 % on each
+  capacitor of one part (thesis 8.91, 10.96 and 11.88). `python3 -m pytest tests/test_model.py -k
+  twelve_bit -s` prints them beside the thesis's.
 - **The comparator's noise** is mostly the latch's in its integration phase (217 to 236 uV of the
   totals above); the preamplifier gives 139 to 147 uV with a gain of 5.6 to 6.4.
 - **The sampling switch** keeps every device within its own rating: the least margin is an input

@@ -8,10 +8,10 @@ Each half of the array holds MSB units 17, 10, 6, 4, 2, LSB units 20, 11, 6, 3, 
 
 Every figure in this note comes from these runs:
 
-- `signoff run signoff/menkap.toml`, report of 2026-12-25 11:18 UTC, verdict PASS. The project files among its inputs (13) are those of commit e54abf9, and the built files (7) match those in build/.
-- `signoff run signoff/cdac.toml`, report of 2026-12-25 11:04 UTC, verdict OPEN. The project files among its inputs (2) are those of commit e54abf9, and the built files (5) match those in build/.
+- `signoff run signoff/menkap.toml`, report of 2026-12-25 12:17 UTC, verdict PASS. The project files among its inputs (13) are those of commit 95fc919, and the built files (7) match those in build/.
+- `signoff run signoff/cdac.toml`, report of 2026-12-25 12:02 UTC, verdict OPEN. The project files among its inputs (2) are those of commit 95fc919, and the built files (5) match those in build/.
 
-A run records the hashes of its benches, netlists, layout and compiled logic, and the generator checks them against the working tree. The configurations and the model's own sources are not among those inputs.
+A run records the hashes of its benches, netlists, layout and compiled logic, and each of its command benches prints the hashes of the sources it ran from: the model, the Python benches, the logic, the flow's settings and the configurations. The generator checks all of them against the working tree and refuses a run made from other sources.
 
 ## Pins
 
@@ -70,7 +70,7 @@ A conversion takes 16 clock cycles. Edges are named by cycle k (0 to 15) and r (
 
 ![One conversion on transistors](conversion.png)
 
-The plot is drawn from the waveforms of the convert bench at tt in the sign-off run of signoff/menkap.toml of 2026-12-25 11:18 UTC (transistors, extracted CDAC, with the logic as RTL through d_cosim). It shows conversion 2 of the ramp. The latch outputs la and lb are the StrongARM nodes inside the comparator. That bench does not save sample and drive.
+The plot is drawn from the waveforms of the convert bench at tt in the sign-off run of signoff/menkap.toml of 2026-12-25 12:17 UTC (transistors, extracted CDAC, with the logic as RTL through d_cosim). It shows conversion 2 of the ramp. The latch outputs la and lb are the StrongARM nodes inside the comparator. That bench does not save sample and drive.
 
 ## Power-down and wake
 
@@ -80,7 +80,7 @@ The first code is valid and in specification 7.812 us after release at tt (wake_
 
 ![Wake on transistors](wake.png)
 
-The plot is drawn from the wake bench at tt in the sign-off run of signoff/menkap.toml of 2026-12-25 11:18 UTC (transistors, extracted CDAC), from the release at 940.5 ns, the worse of the bench's 2 releases. The input steps to a new level for every conversion, and each code is printed at its valid edge. The dashed line is the valid edge of the first code within 2 LSB of its ideal code, after which every code stays so.
+The plot is drawn from the wake bench at tt in the sign-off run of signoff/menkap.toml of 2026-12-25 12:17 UTC (transistors, extracted CDAC), from the release at 940.5 ns, the worse of the bench's 2 releases. The input steps to a new level for every conversion, and each code is printed at its valid edge. The dashed line is the valid edge of the first code within 2 LSB of its ideal code, after which every code stays so.
 
 ## Results
 
@@ -115,20 +115,20 @@ The run's own table calls every row "on the schematic". The netlist that each ru
 |  | fast |  | 0.376 us | 4.624 | met | transistors, no CDAC |
 | `power_down_current` | fast | at most 5 | 2.33 uA | 2.67 | met | transistors, extracted CDAC, logic leakage from Liberty |
 | `active_power` | tt | at most 100 | 46.98 uW | 53.02 | met | transistors, extracted CDAC, logic power from OpenSTA (gate level) |
-| `sndr` | tt | at least 57 | 59.01 dB | 2.01 | met | model, extracted CDAC |
-|  | slow |  | 59.09 dB | 2.09 | met | model, extracted CDAC |
-|  | fast |  | 58.92 dB | 1.92 | met | model, extracted CDAC |
+| `sndr` | tt | at least 57 | 58.88 dB | 1.88 | met | model, extracted CDAC |
+|  | slow |  | 58.98 dB | 1.98 | met | model, extracted CDAC |
+|  | fast |  | 58.74 dB | 1.74 | met | model, extracted CDAC |
 | `model_agreement` | tt | at most 1 | 0.625 LSB | 0.375 | met | model and transistors, extracted CDAC |
 |  | slow |  | 0.75 LSB | 0.25 | met | model and transistors, extracted CDAC |
 |  | fast |  | 0.75 LSB | 0.25 | met | model and transistors, extracted CDAC |
 | `logic_bench` | tt | at most 0 | 0 failures | 0 | met | logic, RTL in Icarus |
 | `logic_reset` | tt | at most 0 | 0 outputs | 0 | met | logic, RTL in Icarus |
 | `logic_routing` | tt | at most 0 | 0 violations | 0 | met | logic, routed (OpenROAD) |
-| `logic_slack_slow` | tt | at least 0 | 0.6056 ns | 0.6056 | met | logic, routed (OpenROAD) |
-| `logic_slack_fast` | tt | at least 0 | 0.1768 ns | 0.1768 | met | logic, routed (OpenROAD) |
-| `dnl` | tt | at most 0.5 | 0.3438 LSB | 0.1562 | met (stretch) | model, extracted CDAC |
-|  | slow |  | 0.3125 LSB | 0.1875 | met (stretch) | model, extracted CDAC |
-|  | fast |  | 0.4064 LSB | 0.0936 | met (stretch) | model, extracted CDAC |
+| `logic_slack_slow` | tt | at least 0 | 0.5964 ns | 0.5964 | met | logic, routed (OpenROAD) |
+| `logic_slack_fast` | tt | at least 0 | 0.1726 ns | 0.1726 | met | logic, routed (OpenROAD) |
+| `dnl` | tt | at most 0.5 | 0.6564 LSB | -0.1564 | **unmet** (stretch) | model, extracted CDAC |
+|  | slow |  | 0.6564 LSB | -0.1564 | **unmet** (stretch) | model, extracted CDAC |
+|  | fast |  | 0.6876 LSB | -0.1876 | **unmet** (stretch) | model, extracted CDAC |
 | `settling_halved` | tt | at most 2 | 0 LSB | 2 | met (stretch) | transistors, extracted CDAC |
 | `switch_settling` | tt | at most 0.1 | 0.001707 LSB | 0.09829 | met | transistors, extracted CDAC |
 |  | slow |  | 0.002475 LSB | 0.09753 | met | transistors, extracted CDAC |
@@ -190,19 +190,19 @@ What each row measures:
 
 ![Model output spectrum](spectrum.png)
 
-The spectrum is that of draw 4 of the sndr bench at fast, the corner where the sndr row is lowest, in the sign-off run of signoff/menkap.toml of 2026-12-25 11:18 UTC. Its SNDR (59.74 dB) is the lower median of the 20 draws, and the row takes the second lowest (58.92 dB). The input is 1025.4 Hz at -0.5 dBFS, 4096 samples at 200 kS/s, sampled coherently and shown with no window. It is a model figure, on the extracted array's network with the next stage's loads, with each capacitor drawn at the kit's larger mismatch figure, the DAC settling, offset and comparator noise of the corner's block runs (the noise a .noise estimate), and kT/C noise on the sampled nodes.
+The spectrum is that of draw 16 of the sndr bench at fast, the corner where the sndr row is lowest, in the sign-off run of signoff/menkap.toml of 2026-12-25 12:17 UTC: the draw that sets the row, the second lowest of 20 (58.74 dB; the lowest is 58.55 dB and the median 59.33 dB). The input is 1025.4 Hz at -0.5 dBFS, 4096 samples at 200 kS/s, sampled coherently and shown with no window. It is a model figure, on the extracted array's network with the next stage's loads, with each capacitor drawn at the kit's larger mismatch figure, the DAC settling, offset and comparator noise of the corner's block runs (the noise a .noise estimate), and kT/C noise on the sampled nodes. Every capacitor of every draw is an independent normal draw, made in numpy from a generator seeded for that draw alone.
 
 ### Linearity
 
 ![Model DNL and INL](linearity.png)
 
-DNL and INL come from the code density of the linearity bench at fast in the sign-off run of signoff/menkap.toml of 2026-12-25 11:18 UTC: a uniform ramp of 33408 points from -1.02 to +1.02 times vref through the model, with one fixed-seed capacitor draw. The DNL of a code is its count over the mean count of the inner codes, less one. The INL is end point: the distance of each code transition from the straight line through the first and last transitions, in LSB of that line, which is the running sum of the DNL. The largest magnitudes are 0.406 LSB of DNL and 0.555 LSB of INL.
+DNL and INL come from the code density of the linearity bench at fast in the sign-off run of signoff/menkap.toml of 2026-12-25 12:17 UTC: a uniform ramp of 33408 points from -1.02 to +1.02 times vref through the model, once for each of the sndr bench's 20 capacitor draws. The plot is draw 3, the second worst, which sets the dnl row. The DNL of a code is its count over the mean count of the inner codes, less one. The INL is end point: the distance of each code transition from the straight line through the first and last transitions, in LSB of that line, which is the running sum of the DNL. Draw 3 has 0.688 LSB of DNL and 0.834 LSB of INL at most. Over the draws at that corner the largest DNL runs from 0.344 to 0.719 LSB, median 0.500 LSB, and 9 of 20 are within 0.5 LSB.
 
 ### Comparator offset
 
 ![Comparator offset histogram](comparator_offset.png)
 
-The histogram holds the 30 mismatch samples of the comp_offset bench at tt in the sign-off run of signoff/menkap.toml of 2026-12-25 11:18 UTC (transistors, no CDAC). The sigma is the sample standard deviation, and the dashed lines are the mean plus and minus 3 sigma (-9.68 and +8.38 mV), which the comparator_offset row holds.
+The histogram holds the 30 mismatch samples of the comp_offset bench at tt in the sign-off run of signoff/menkap.toml of 2026-12-25 12:17 UTC (transistors, no CDAC). The sigma is the sample standard deviation, and the dashed lines are the mean plus and minus 3 sigma (-9.68 and +8.38 mV), which the comparator_offset row holds.
 
 ### Drawn array
 
@@ -216,7 +216,7 @@ The picture is rendered from the drawn layout by `make doc/cdac_layout.png`, not
 |---|---|---|---|
 | menkap | lock | pass | 0 of 6 locked files are missing or changed; 0 locked limits files of this name are not included |
 | menkap | spec | pass | 22 rows judged, as tabled under Results |
-| menkap | faults | pass | caught by spec:logic_bench: 185 failures (at most 0) at tt; caught by spec:bias_startup: 20 us (at most 5) at tt; 3 values from 20 to 20, 3 outside; caught by spec:switch_stress: -1.068 V (at least 0) at slow; 3 values from -1.068 to -0.9442, 3 outside; caught by spec:sndr: 38.15 dB (at least 57) at fast; 3 values from 38.15 to 38.19, 3 outside |
+| menkap | faults | pass | caught by spec:logic_bench: 185 failures (at most 0) at tt; caught by spec:bias_startup: 20 us (at most 5) at tt; 3 values from 20 to 20, 3 outside; caught by spec:switch_stress: -1.068 V (at least 0) at slow; 3 values from -1.068 to -0.9442, 3 outside; caught by spec:sndr: 38.1 dB (at least 57) at fast; 3 values from 38.1 to 38.14, 3 outside |
 | cdac | lock | pass | 0 of 6 locked files are missing or changed; 0 locked limits files of this name are not included |
 | cdac | drc | pass | no violation |
 | cdac | lvs | pass | 176 devices and 29 ports match |
@@ -236,3 +236,4 @@ These items stand open in the project's pending list, and no release is cut whil
 - `bias_drawn`: not built: the bias cell has no layout, and signoff/bias.limits.toml (bias_startup on the extracted cell) has no configuration yet
 - `dac_driver_drawn`: not built: the DAC drivers have no layout, and signoff/dac_driver.limits.toml has no configuration yet
 - `sample_switch_drawn`: not built: the sampling switch has no layout, and signoff/sample_switch.limits.toml has no configuration yet; its bench reads devices and nets from the schematic netlist
+- `dnl_second_worst`: the dnl stretch row (at most 0.5 LSB) is unmet now that it takes the second worst of the sndr bench's twenty independent draws: 0.656 LSB at tt (draw 3; best 0.375, median 0.516, worst 0.781, 9 of 20 within 0.5 LSB; signoff sim signoff/menkap.toml linearity --corner tt, 2026-12-25, extracted array). It is set by the MSB-side units (0.056 LSB each at 0.47 %, up to 39 of them at a major transition, about 0.35 LSB rms); halving it takes four times the unit area (design notes, Model)
