@@ -1,4 +1,4 @@
-DAC weights of the drawn array, loaded by its reset switches and the comparator input
+DAC weights of the drawn array with its reset switches, loaded by the comparator input
 
 * SUPPLIES AND BIAS
 vsupply vdd 0 {vdd}
@@ -9,11 +9,8 @@ vbias bias_out ibias dc 0
 
 * CONTROLS
 * Hold, reset switches open, comparator in its reset phase: the state in which the DAC steps settle.
-vsample sample 0 dc 0
 vreset reset_top 0 dc 0
 vstrobe strobe 0 dc 0
-vinp vinp 0 dc {vref/2}
-vinn vinn 0 dc {vref/2}
 
 * BOTTOM PLATES
 * Each plate sits at half the reference, as between steps, and takes its turn as the AC drive.
@@ -43,15 +40,15 @@ vbp_n10 bpn10 0 dc {vref/2} ac 0
 vbp_n11 bpn11 0 dc {vref/2} ac 0
 
 * ARRAY AND ITS NEXT STAGE
+* The drawn cell holds its reset switches, held open here.
 xdac bpp11 bpp10 bpp9 bpp8 bpp7 bpp6 bpp5 bpp4 bpp3 bpp2 bpp1 bpp0
 + bpn11 bpn10 bpn9 bpn8 bpn7 bpn6 bpn5 bpn4 bpn3 bpn2 bpn1 bpn0
-+ top_p top_n bridge_p bridge_n 0 cdac
-xswitch vinp vinn sample reset_top vcm
-+ bpp11 bpp10 bpp9 bpp8 bpp7 bpp6 bpp5 bpp4 bpp3 bpp2 bpp1 bpp0
-+ bpn11 bpn10 bpn9 bpn8 bpn7 bpn6 bpn5 bpn4 bpn3 bpn2 bpn1 bpn0
-+ top_p top_n bridge_p bridge_n vdd 0 sample_switch
++ top_p top_n bridge_p bridge_n reset_top vcm 0 cdac
 xcomp top_p top_n strobe ibias outp outn vdd 0 comparator
 .nodeset v(xcomp.qa)={vdd} v(xcomp.qb)=0
+
+* TOP CELL WIRING
+* python3 -m menkap.cdac puts the top cell's wire estimates on these nodes here.
 
 * DAC NODES
 * The top plates and bridge nodes float at vcm, where the reset left them. 100 Mohm holds them there for
@@ -80,11 +77,10 @@ foreach node top_p top_n bridge_p bridge_n
 end
 let precharge = min(min(v(xcomp.la), v(xcomp.lb)), min(v(xcomp.xa), v(xcomp.xb)))
 let held = abs(v(xcomp.qa) - v(xcomp.qb))
-let gates = max(v(xswitch.gate_p), v(xswitch.gate_n))
 let wrong = (common lt 0.6) + (common gt 0.9) + (bias_ua lt 1) + (drift gt 2m)
-let wrong = wrong + (precharge lt supply - 0.05) + (held lt supply/2) + (gates gt 0.1)
+let wrong = wrong + (precharge lt supply - 0.05) + (held lt supply/2)
 if wrong gt 0
-  echo "Error: the operating point is not the conversion state: vcm $&common V, bias $&bias_ua uA, nodes $&drift V off vcm, latch precharge $&precharge V, SR latch $&held V, switch gates $&gates V"
+  echo "Error: the operating point is not the conversion state: vcm $&common V, bias $&bias_ua uA, nodes $&drift V off vcm, latch precharge $&precharge V, SR latch $&held V"
   quit 1
 end
 

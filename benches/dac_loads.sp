@@ -1,4 +1,4 @@
-Loads of the reset switches and the comparator on the top plates and bridge nodes, in the conversion state
+Capacitance of the top plates and bridge nodes: the array, its reset switches and the comparator, in the conversion state
 
 * SUPPLIES AND BIAS
 vsupply vdd 0 {vdd}
@@ -9,22 +9,18 @@ vbias bias_out ibias dc 0
 
 * CONTROLS
 * Hold, reset switches open, comparator in its reset phase: the state in which the DAC steps settle.
-vsample sample 0 dc 0
 vreset reset_top 0 dc 0
 vstrobe strobe 0 dc 0
 
-* INPUTS AND BOTTOM PLATES
-* The switches are open, so the inputs and the bottom plates only set the devices' junctions.
-vinp vinp 0 dc {vref/2}
-vinn vinn 0 dc {vref/2}
+* BOTTOM PLATES
+* Held at half the reference, as between steps
 vplatep plate_p 0 dc {vref/2}
 vplaten plate_n 0 dc {vref/2}
 
-* SWITCH AND COMPARATOR
-xswitch vinp vinn sample reset_top vcm
-+ plate_p plate_p plate_p plate_p plate_p plate_p plate_p plate_p plate_p plate_p plate_p plate_p
+* ARRAY AND COMPARATOR
+xdac plate_p plate_p plate_p plate_p plate_p plate_p plate_p plate_p plate_p plate_p plate_p plate_p
 + plate_n plate_n plate_n plate_n plate_n plate_n plate_n plate_n plate_n plate_n plate_n plate_n
-+ top_p top_n bridge_p bridge_n vdd 0 sample_switch
++ top_p top_n bridge_p bridge_n reset_top vcm 0 cdac
 xcomp top_p top_n strobe ibias outp outn vdd 0 comparator
 .nodeset v(xcomp.qa)={vdd} v(xcomp.qb)=0
 
@@ -62,11 +58,10 @@ foreach node top_p top_n bridge_p bridge_n
 end
 let precharge = min(min(v(xcomp.la), v(xcomp.lb)), min(v(xcomp.xa), v(xcomp.xb)))
 let held = abs(v(xcomp.qa) - v(xcomp.qb))
-let gates = max(v(xswitch.gate_p), v(xswitch.gate_n))
 let wrong = (common lt 0.6) + (common gt 0.9) + (bias_ua lt 1) + (drift gt 2m)
-let wrong = wrong + (precharge lt supply - 0.05) + (held lt supply/2) + (gates gt 0.1)
+let wrong = wrong + (precharge lt supply - 0.05) + (held lt supply/2)
 if wrong gt 0
-  echo "Error: the operating point is not the conversion state: vcm $&common V, bias $&bias_ua uA, nodes $&drift V off vcm, latch precharge $&precharge V, SR latch $&held V, switch gates $&gates V"
+  echo "Error: the operating point is not the conversion state: vcm $&common V, bias $&bias_ua uA, nodes $&drift V off vcm, latch precharge $&precharge V, SR latch $&held V"
   quit 1
 end
 echo "vcm $&common V, comparator bias $&bias_ua uA, DAC nodes within $&drift V of vcm"
@@ -86,13 +81,13 @@ foreach node top_p top_n bridge_p bridge_n
 end
 
 * The four runs are the plots ac1 to ac4, in the order of the loop.
-let top_load_ff_p = ac1.load
-let top_load_ff_n = ac2.load
-let bridge_load_ff_p = ac3.load
-let bridge_load_ff_n = ac4.load
-echo "top_load_ff_p = $&top_load_ff_p"
-echo "top_load_ff_n = $&top_load_ff_n"
-echo "bridge_load_ff_p = $&bridge_load_ff_p"
-echo "bridge_load_ff_n = $&bridge_load_ff_n"
+let top_node_ff_p = ac1.load
+let top_node_ff_n = ac2.load
+let bridge_node_ff_p = ac3.load
+let bridge_node_ff_n = ac4.load
+echo "top_node_ff_p = $&top_node_ff_p"
+echo "top_node_ff_n = $&top_node_ff_n"
+echo "bridge_node_ff_p = $&bridge_node_ff_p"
+echo "bridge_node_ff_n = $&bridge_node_ff_n"
 .endc
 .end

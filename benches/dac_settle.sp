@@ -65,19 +65,17 @@ xdriver dac_p10 dac_p9 dac_p8 dac_p7 dac_p6 dac_p5 dac_p4 dac_p3 dac_p2 dac_p1 d
 + vref vdd 0 dac_driver
 xdac bp_p11 bp_p10 bp_p9 bp_p8 bp_p7 bp_p6 bp_p5 bp_p4 bp_p3 bp_p2 bp_p1 bp_p0
 + bp_n11 bp_n10 bp_n9 bp_n8 bp_n7 bp_n6 bp_n5 bp_n4 bp_n3 bp_n2 bp_n1 bp_n0
-+ top_p top_n bridge_p bridge_n 0 cdac
-xswitch vinp vinn sample reset_top vcm
++ top_p top_n bridge_p bridge_n reset_top vcm 0 cdac
+xswitch vinp vinn sample
 + bp_p11 bp_p10 bp_p9 bp_p8 bp_p7 bp_p6 bp_p5 bp_p4 bp_p3 bp_p2 bp_p1 bp_p0
 + bp_n11 bp_n10 bp_n9 bp_n8 bp_n7 bp_n6 bp_n5 bp_n4 bp_n3 bp_n2 bp_n1 bp_n0
-+ top_p top_n bridge_p bridge_n vdd 0 sample_switch
++ vdd 0 sample_switch
 xcomp top_p top_n strobe ibias outp outn vdd 0 comparator
 .nodeset v(xcomp.qa)={vdd} v(xcomp.qb)=0
 
 * WIRE ESTIMATES OF THE TOP CELL
-cw_top_p top_p 0 12f
-cw_top_n top_n 0 12f
-cw_bridge_p bridge_p 0 1f
-cw_bridge_n bridge_n 0 1f
+cw_top_p top_p 0 2f
+cw_top_n top_n 0 2f
 cw_bp_p0 bp_p0 0 1.5f
 cw_bp_p1 bp_p1 0 1.5f
 cw_bp_p2 bp_p2 0 1.5f

@@ -59,13 +59,13 @@ xblevelp levelp_a 0 0 vdd_buf vdd_buf levelp sky130_fd_sc_hd__buf_2
 xbleveln leveln_a 0 0 vdd_buf vdd_buf leveln sky130_fd_sc_hd__buf_2
 
 * SWITCH, ARRAY AND DRIVERS
-xdut vinp vinn smp rst vcm
+xdut vinp vinn smp
 + bpp11 bpp10 bpp9 bpp8 bpp7 bpp6 bpp5 bpp4 bpp3 bpp2 bpp1 bpp0
 + bpn11 bpn10 bpn9 bpn8 bpn7 bpn6 bpn5 bpn4 bpn3 bpn2 bpn1 bpn0
-+ topp topn brp brn vdd_sw 0 sample_switch
++ vdd_sw 0 sample_switch
 xdac bpp11 bpp10 bpp9 bpp8 bpp7 bpp6 bpp5 bpp4 bpp3 bpp2 bpp1 bpp0
 + bpn11 bpn10 bpn9 bpn8 bpn7 bpn6 bpn5 bpn4 bpn3 bpn2 bpn1 bpn0
-+ topp topn brp brn 0 cdac
++ topp topn brp brn rst vcm 0 cdac
 xdriver levelp levelp levelp levelp levelp levelp levelp levelp levelp levelp levelp
 + leveln leveln leveln leveln leveln leveln leveln leveln leveln leveln leveln drive
 + bpp11 bpp10 bpp9 bpp8 bpp7 bpp6 bpp5 bpp4 bpp3 bpp2 bpp1 bpp0

@@ -5,7 +5,8 @@ Each note records a failure met while building the converter, its cause and the 
 name the run that gave them. "Sign-off run" means ``signoff run signoff/menkap.toml`` of
 2026-12-25 at commit 3bca1c7, on the schematic, unless a note names the drawn array. "cdac run"
 means ``signoff sim signoff/cdac.toml cdac`` on the extracted array, loaded by the schematics of
-the reset switches and the comparator.
+the reset switches and the comparator, and, from the mirrored floorplan on, on the extracted array
+with its reset switches, loaded by the comparator's schematic.
 
 Weight search
 -------------
@@ -163,7 +164,9 @@ Sampling switch
 ---------------
 
 Each side's bootstrap core is drawn by hand in ``xschem/bootstrap.sch`` and instantiated twice by
-the generated ``xschem/sample_switch.sch``, beside the 24 input switches and the resets. The pass
+the generated ``xschem/sample_switch.sch``, beside the 24 input switches. The reset switches of the
+top plates and bridge nodes, once part of this cell, are drawn in the cdac cell (CDAC layout), so the
+stress figure of this bench no longer covers them; they see at most VDD. The pass
 device is a thick-oxide PMOS whose gate is sample_b itself, so no node has to follow the input to
 keep it on. Every device whose gate or channel can see the boosted gate against a rail, and the
 sample inverter whose input takes the kit buffer's edges, is thick oxide; the thin devices are the
@@ -280,61 +283,67 @@ discharge, all thin oxide).
 CDAC layout
 -----------
 
-The array is drawn by ``xschem/cdac_layout.tcl`` in Magic. Each half is four rows, one bridge unit
-in each: a 4 x 10 MSB block in common centroid, a shield column, the bridge column, a split shield
-column and a 4 x 11 LSB block, all inside a ring of dummies on one grounded metal3 frame. Bottom
-plates leave their rows by metal3 tabs into two wiring channels, where metal2 wires take them to
-metal3 bus lines outside the frame; the MSB side leaves to the left, the LSB side to the right, so
-no bottom-plate wire runs under a unit of another capacitor or beside the bridge column. A 4 x 10
-MSB block has one spare slot, which holds a filler unit from the top plate to VSS, so the cell has
-a VSS port and its schematic a filler unit each half; it adds one unit of top-plate capacitance,
-which scales the input and the DAC alike.
+The array is drawn by ``xschem/cdac_layout.tcl`` in Magic, in the mirrored floorplan: the P half left
+of the macro's axis and the N half right of it, each running outward from the axis as its MSB bus
+lines, a ring column, a 4 x 10 MSB block in common centroid, a shield column, the bridge column, a
+second shield, a 4 x 11 LSB block, a ring column and its LSB bus lines. The cell is 413.6 x 63.4 um
+(26,222 um^2). Every unit is a 6 um cap_mim_m3_1 square with 1.5 um between capm edges, and the ring
+of dummies is closed on all four sides of each half, above the bridge column too, so each bridge unit
+has a unit or a dummy on every side at the same gap as the LSB units it is compared with. The top
+plate leaves the bridge column through a via stack in the top channel and runs in metal5 over the
+grounded top ring to its pin beside the axis (top_p and top_n 13.6 um apart); the bridge node leaves
+its spine in the middle of the LSB block in metal5 at the top edge. The reset switches are in the
+cell: a 9 um nfet_01v8 at each top-plate exit and a 2 um low-Vt device 2 um from each bridge spine,
+under the vcm and reset_top lines that run along the top edge to their pins on the axis. Each half has
+a VSS pin, and the two frames join across the axis in the top ring. Bottom plates leave their rows by
+metal3 tabs into the wiring channels, where metal2 wires take them to the metal3 bus lines, so no
+bottom-plate wire runs under a unit of another capacitor. The MSB block's spare slot holds a filler
+unit from the top plate to VSS. The proc that deals the MSB units keeps a pair of every capacitor of
+four units or more in each row.
 
 - The first extraction had a node untied_substrate behind a 1e15 ohm resistor, which the model's
   network reader refused: nothing tied the substrate under the array. Substrate taps under the
   bottom ring, stacked to the frame, put it on VSS.
 - The first LVS shorted bridge_p to VSS and to bridge_n. The LSB-side straps ran on to the cell
   edge over the ring dummies' via3 fields; they now stop half a gap past the last LSB column.
-- The first array that passed DRC and LVS gave R = 12.075 and a weight error of 0.124 LSB on the
-  array alone (the network reader on the extraction at tt). The bridge node had 28.5 fF to ground,
-  and most of it came with the units: Magic gives every metal4 edge a fringe to the substrate even
-  over its own metal3 plate (0.68 fF for one unit with a 5 um via3 field, 0.35 fF for a strap
-  inside the plate), and 44 LSB units and 4 bridge units carry it on the bridge node. Then the
-  next stage's load, 7.2 fF on the bridge node (``benches/dac_loads.sp``), lifted R to 12.10, or
-  0.16 LSB. We tried, measuring each variant with the cdac run at fast:
-
-  - a narrow strap through the middle of every unit, over one 1 um via3 patch, in place of the 5 um
-    fields: 20 fF to ground, but R stayed 12.075, because the per-unit coupling of metal4 to the
-    bottom plate, which Magic counts under the capm too, fell with it;
-  - one metal4 sheet over each pair of rows: R 12.10, its outline fringes to the substrate and the
-    frame (not kept);
-  - the bridge spine moved from the gap beside the ring into the middle of the LSB block: 1.7 fF
-    less; a metal5 exit over the ring in place of metal4 gained nothing;
-  - the shield between the bridge and the LSB block split round the bridge strap, its halves joined
-    by metal2 jumpers: 0.148 to 0.136 LSB at fast;
-  - a smaller bridge reset switch, which loaded the bridge node with 7.2 fF at 10 um (below).
-
-  The cdac run now gives 0.121, 0.106 and 0.139 LSB at tt, slow and fast, with R = 12.073, 12.064
-  and 12.084, within the 0.15 LSB row. The error is R's: the largest is on the 20-unit LSB step,
-  and it is largest at fast, where the low capacitance corner makes the units smaller against
-  wiring that the extraction holds fixed. Without both shield columns the figure at fast is 0.126
-  LSB; they stay, because the bridge column's metal3 is the top plate.
+- Magic's rules for the kit count metal4 over a unit's own capm as coupling to the unit's metal3
+  and to the substrate, which the capm shields in silicon. With a strap through the middle of every
+  unit those terms were most of the bridge node's load: one unit extracted alone (the layout script
+  extracts it) gains 0.94 fF to its metal3 and 0.35 fF to the substrate from a 0.3 um strap and its
+  via (1.14 and 0.39 fF with the former 0.5 um strap and 1 um field), and 48 units put 17 fF on each
+  bridge node. The first draw of this floorplan gave 0.119, 0.104 and 0.137 LSB at tt, slow and fast
+  on signoff's extraction, but 0.030, 0.026 and 0.034 LSB with those terms taken off, and 0.1496 LSB
+  at fast with the wiring 10 % up. The straps now run in the 1.5 um gap between the two rows of each
+  pair, and each unit reaches its strap by one via3 0.5 um inside its edge and a 0.3 um stub: 0.15
+  and 0.06 fF of such terms a unit. Off the capm, though, the strap couples to the substrate in
+  silicon as well, and the figures became 0.095, 0.084 and 0.110 LSB on the extraction and 0.080,
+  0.070 and 0.092 LSB without the terms, with R = 12.056 at fast: a real load on the bridge node.
+- That load is now balanced. R = 1 + (L + Cpb) / (Cb + Cbp), so a capacitance from the bridge node
+  to the top plate of one eleventh of the bridge node's load to ground brings R back to 12, and as
+  both are wiring in the same cell, which the extraction holds fixed across the capacitance corners,
+  the balance does not move with the corner or with the wiring 10 % off. A finger of the lower
+  bridge strap runs 13 um beside the top-plate riser at 0.3 um, 1.45 fF. The cdac run then gives
+  0.020, 0.018 and 0.023 LSB at tt, slow and fast on signoff's extraction (R = 12.012, 12.011 and
+  12.014), 0.005 LSB without the over-capm terms, and at most 0.024 LSB with the wiring 10 % up or
+  down. The former array did not use such a balance, because its bridge load came mostly from the
+  over-capm terms, which a real capacitance would only have matched on paper.
+- The bridge plates join through 0.5 um metal3 necks rather than a full-width column, which took the
+  extracted bridge-to-top coupling besides the finger from 0.33 to 0.2 fF, and the top-plate run was
+  raised on the top ring after it coupled 0.045 fF to bp[0] and bp[1] lower down.
 - A 1 um bridge reset (0.74 fF) failed switch_settling at slow by 241 LSB in the sign-off run of
-  the drawn array: when tracking starts the bottom plates step by up to 1.32 V and kick the bridge
+  the first drawn array: when tracking starts the bottom plates step by up to 1.32 V and kick the bridge
   node, and at 1.62 V and 0 C a reset whose source sits at vcm has little overdrive to slew it back
   within the 625 ns. The sample_switch bench at slow gave 10 LSB at 3 um, 0.29 at 4 um, 0.010 at
   5 um and 0.0026 at 6 um, but at 6 um the cdac run at fast read 0.156 LSB. A low-Vt device of
   2 um gives 0.0027 LSB at slow and 0.026 at fast, and 0.139 LSB in the cdac run at fast. Its
   channel charge lands alike on both bridge nodes, so the differential sample does not see it.
-- The planted layout fault was to be a bridge strap moved beside the top plate. With the spine in
-  the gap next to the bridge column's metal3, R went from 12.08 to 11.98 and the error at fast from
-  0.136 to 0.033 LSB: the array's R sits above 12, and a coupling from the bridge node to the top
-  plate moves it down first. Only a larger coupling crosses the row, so the planted slip runs the
-  spine up the bridge column itself, over the top plate's metal3, which passes DRC and LVS and
-  gives 0.25, 0.22 and 0.29 LSB (R about 11.85). The design does not use the downward pull to
-  cancel the bridge node's parasitic, since the two would have to track over layout changes.
-- The shield between the MSB block and the bridge keeps its full plate; only the top plate's strap
-  crosses it, and top-plate capacitance costs no weight.
+- The planted layout fault was a bridge spine up the bridge column, over the top plate's metal3.
+  It was caught at 0.22 to 0.29 LSB, but with the over-capm terms taken off only 0.11 to 0.13 LSB
+  remained, and the former floorplan's strap slip had moved the error the other way. The new one,
+  ``tests/faults/bridge_capm_pulled_in.patch``, draws every bridge unit's capm 15 nm inside its
+  square: 5.97 um, within the 1 % that LVS allows, so the layout passes DRC and LVS. The bridge is
+  1 % short, and the cdac run at tt, slow and fast reads 0.195, 0.190 and 0.200 LSB on the
+  extraction and 0.180, 0.177 and 0.182 LSB without the over-capm terms (R = 12.11).
 - The plan routes bottom plates in metal3 away from the top-plate wires. Here they leave their
   plates in metal3 but run in metal2 along the channels, under nothing of the top plate, so that
   the tabs of one row can cross the wires of another.

@@ -403,6 +403,82 @@ that brought these fixes, with the extracted array.
        extraction, against 0.61 and 0.18 ns on the estimates (sign-off run at commit 7ac8352),
        with the annotation report in ``slack_slow.log`` and ``slack_fast.log``.
 
+Review of the drawn array's extraction
+--------------------------------------
+
+The drawn array was read again with its extraction, one unit extracted alone, and the macro's
+floorplan. Figures are from ``signoff run signoff/cdac.toml`` (the cdac run) of 2026-12-25 on the
+redrawn array, which the CI run of the commit that brought it repeats, unless a row names another
+run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Magic's rules count metal4 over a unit's own capm as coupling to its metal3 and to the
+       substrate, which the capm shields in silicon: 48 strapped units put about 18 fF on each
+       bridge node, and without those terms R was 12.004 (0.007 LSB) against 12.073 (0.121 LSB) as
+       signed off.
+     - Serious
+     - The row stays judged on signoff's extraction. The cdac bench (now ``python3 -m
+       menkap.cdac``) also prints R, the weight error and the bridge-to-top bypass with the terms
+       taken off, node by node, as one unit extracted alone by the layout script gives them. The
+       straps moved into the gap between the rows of each pair, each unit reaching its strap by one
+       via and a stub: the terms fell from 0.94 and 0.35 fF to 0.15 and 0.06 fF a unit.
+     - ``tests/test_cdac.py`` (the terms come off the capacitor between the same nets, for every
+       unit, bridge units included; a missing capacitor or terms larger than it fail). The cdac
+       run: 0.020, 0.018 and 0.023 LSB at tt, slow and fast on the extraction, 0.0045, 0.0041 and
+       0.0053 LSB without the terms; bypass 3.31 fF, 2.73 fF without them.
+   * - The planted layout fault was caught through those terms: 0.22 to 0.29 LSB, of which its
+       physical part alone gave 0.11 to 0.13 LSB.
+     - Serious
+     - A new slip, ``bridge_capm_pulled_in``: every bridge unit's capm 15 nm inside its square
+       (5.97 um, within LVS's 1 %), so the layout passes DRC and LVS with a bridge 1 % short. The
+       spine fault no longer fits the floorplan and is dropped.
+     - The fault in ``signoff/cdac.toml``; in a patched copy the cdac bench read 0.195, 0.190 and
+       0.200 LSB on the extraction and 0.180, 0.177 and 0.182 LSB without the terms, R = 12.11
+       (``signoff sim signoff/cdac.toml cdac`` at each corner, 2026-12-25).
+   * - The cdac deck left out the top cell's estimates on the array's nodes, and extracted wiring
+       does not move with the capacitance corner: with both, fast read 0.145 to 0.152 LSB.
+     - Serious
+     - The bench adds the top cell's estimates on the same nodes (read from ``spice/menkap.spice``)
+       and prints the weight error with the extracted wiring 10 % above and below nominal. The
+       array is centred: the bridge node's load to ground is balanced by a bridge-to-top finger of
+       one eleventh of it, both wiring, so the balance holds at every corner and with the wiring off.
+     - The cdac run: with the wiring 10 % up 0.021, 0.019 and 0.024 LSB, down 0.019, 0.017 and
+       0.021 LSB at tt, slow and fast.
+   * - The bridge units saw other neighbours than the units they are compared with: 2.0 um on one
+       side, a split shield on the other, and no dummy above, where the top plate left the ring.
+     - Minor
+     - The bridge column has 1.5 um to a dummy on both sides and the closed ring above and below;
+       the top plate leaves through a via stack in the top channel and runs in metal5 over the top
+       ring. The split shield is gone, as no strap crosses a shield's face. The MSB units are dealt
+       so that every capacitor of four units or more has a pair in each row.
+     - DRC and LVS of the cdac run; the layout picture (``doc/cdac_layout.png``).
+   * - The floorplan ran each top plate about 120 um past its own bridge pin to a central
+       comparator, and one VSS pin served both halves.
+     - Serious
+     - Mirrored halves with the MSB blocks at the axis: top_p and top_n leave 6.8 um either side of
+       the axis, the bridge pins and their resets sit over the outer LSB blocks, each half has a
+       VSS pin, and the bottom-plate pins are on the lower edge. The top cell's top-plate estimate
+       falls from 12 to 2 fF, and its bridge-node estimate goes.
+     - ``spice/menkap.spice``; the ramp, end-code, switch and sndr rows in the CI run of the commit.
+   * - cdac_weights could not be judged on drawn loads: the run from the bridge pin to its reset
+       switch in another cell was never extracted, at 0.0057 LSB a fF at fast.
+     - Serious
+     - The top-plate and bridge resets (9 um nfet_01v8 and 2 um nfet_01v8_lvt) moved from
+       sample_switch into cdac, which gains reset_top and vcm. signoff/cdac.toml lists the
+       comparator and the bias cell only; benches/dac_loads.sp measures each node with the array,
+       and the model takes the loads as that less its own network (53.8 fF on each top plate and
+       1.2 fF on each bridge node at fast, as before).
+     - ``tests/test_model.py`` (kit transistors in the cell are left to the load bench, other
+       elements fail; a half's own node capacitance); LVS of the cell with its four switches. The
+       row stays pending until the comparator and the bias cell are drawn.
+
 Recorded runs
 -------------
 

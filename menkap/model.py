@@ -289,9 +289,10 @@ def value(word):
     return float(found[1]) * scale.get(found[2], 1.0)
 
 
-def elements(netlist_text, top_text):
-    """[(node, node, farads or None for a MIM unit)] of the array and the top cell's wiring on its nodes,
-    with the size (width, length) of the array's MIM unit."""
+def elements(netlist_text, top_text=None):
+    """[(node, node, farads or None for a MIM unit)] of the array and the top cell's wiring on its nodes (without
+    top_text, the array alone), with the size (width, length) of the array's MIM unit. The reset switches of the
+    cell load its nodes through benches/dac_loads.sp."""
     found, sizes = [], set()
     for words in subcircuit(netlist_text, "cdac"):
         name = words[0].lower()
@@ -314,12 +315,14 @@ def elements(netlist_text, top_text):
             found.append((words[1], words[2], None))
         elif name.startswith("c") and len(words) > 3:
             found.append((words[1], words[2], value(words[3])))
-        elif not name.startswith("x") or len(words) < 3:
-            raise RunError(f"the cdac netlist has an element that is not a capacitor: {' '.join(words)}")
+        elif name.startswith("x") and len(words) > 5 and re.fullmatch(r"sky130_fd_pr__[np]fet_\w+", words[5].lower()):
+            continue
+        else:
+            raise RunError(f"the cdac netlist has an element that is neither a capacitor nor a kit transistor: {' '.join(words)}")
     if len(sizes) != 1:
         raise RunError(f"the array's MIM units come in {len(sizes)} sizes, the model takes one")
     dac_nodes = {node for a, b, _ in found for node in (a, b)}
-    for words in subcircuit(top_text, "menkap"):
+    for words in subcircuit(top_text, "menkap") if top_text is not None else []:
         if words[0].lower().startswith("c") and len(words) > 3 and (words[1] in dac_nodes or words[2] in dac_nodes):
             found.append((words[1], words[2], value(words[3])))
     return found, sizes.pop()
@@ -406,15 +409,32 @@ def block_figures(folder, bench, header, netlist, names):
     return printed_figures(log, names, f"benches/{bench}.sp")
 
 
-def dac_loads(folder, header, netlist):
-    """{node: farads} that the reset switches and the comparator's input pair put on the top plates and bridge nodes."""
-    names = [f"{kind}_load_ff_{side}" for kind in ("top", "bridge") for side in ("p", "n")]
+def node_farads(half):
+    """(top plate, bridge node) capacitance of one half of the network, every other node held."""
+    top = half.top_ground + half.bridge_stray + sum(half.stray_top)
+    bridge = half.bridge_ground + half.bridge_stray + sum(half.stray_bridge)
+    return top, bridge
+
+
+def dac_loads(folder, header, netlist, unit_farads, width, length):
+    """{node: farads} that the reset switches and the comparator's input pair put on the top plates and bridge
+    nodes: each node's capacitance in benches/dac_loads.sp less that of the array's own network."""
+    names = [f"{kind}_node_ff_{side}" for kind in ("top", "bridge") for side in ("p", "n")]
+    found, size = elements(Path(netlist).read_text())
+    if size != (width, length):
+        raise RunError(f"the array's unit reads {size} alone, {(width, length)} with the top cell")
+    array = halves(found, unit_farads)
     loads = {}
     for name, femtofarads in block_figures(folder, "dac_loads", header, netlist, names).items():
         kind, _, _, side = name.split("_")
-        if not 0 < femtofarads < 1000:
-            raise RunError(f"benches/dac_loads.sp gives {femtofarads} fF on {kind}_{side}")
-        loads[f"{kind}_{side}"] = femtofarads * 1e-15
+        half = array[side]
+        units = sum(half.top_units) if kind == "top" else sum(half.bridge_units)
+        own = node_farads(half)[0 if kind == "top" else 1] + (units + half.bridge_cap) * unit_farads
+        load = femtofarads * 1e-15 - own
+        if not 0 < load < 1e-12:
+            raise RunError(f"benches/dac_loads.sp gives {femtofarads:.2f} fF on {kind}_{side}, "
+                           f"and the array's own network {own * 1e15:.2f} fF")
+        loads[f"{kind}_{side}"] = load
     return loads
 
 
@@ -443,7 +463,7 @@ def corner_figures(folder, header, netlist, corner, vref, temperature, mim, widt
     settle = block_figures(folder, "dac_settle", header, netlist, ["dac_tau_ns", "dac_delay_ns"])
     noise = block_figures(folder, "comp_noise", header, netlist, ["noise_uv"])
     offset = block_figures(folder, "comp_offset", header, netlist, ["offset_mv"])
-    loads = dac_loads(folder, header, netlist)
+    loads = dac_loads(folder, header, netlist, unit["farads"], width, length)
     # The bench times the step's 10 % and 1 % points; the exponential through them starts tau ln 10
     # before the first, which can be ahead of the logic edge, because the step first slews.
     start = settle["dac_delay_ns"] - settle["dac_tau_ns"] * math.log(10)
@@ -461,7 +481,8 @@ def corner_figures(folder, header, netlist, corner, vref, temperature, mim, widt
     print(f"comparator noise {figures.noise_v * 1e6:.1f} uV rms, from benches/comp_noise.sp at {corner} (a .noise estimate)")
     print(f"comparator offset {figures.offset_v * 1e3:+.3f} mV, from benches/comp_offset.sp at {corner} (nominal devices)")
     for node, farads in loads.items():
-        print(f"{node}: {farads * 1e15:.2f} fF added, the next stage's load from benches/dac_loads.sp at {corner}")
+        print(f"{node}: {farads * 1e15:.2f} fF added, the reset switch's and the comparator's load from "
+              f"benches/dac_loads.sp at {corner}")
     print(f"kT/C noise at {temperature:.2f} K on each top plate and bridge node, drawn at each sampling instant")
     return figures, loads
 

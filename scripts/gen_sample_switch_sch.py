@@ -1,4 +1,5 @@
-"""Types out xschem/sample_switch.sch and its symbol: the two bootstrap cores of xschem/bootstrap.sch, an NMOS switch for every bottom plate and the resets."""
+"""Types out xschem/sample_switch.sch and its symbol: the two bootstrap cores of xschem/bootstrap.sch and an NMOS switch
+for every bottom plate. The reset switches of the top plates and bridge nodes are in the cdac cell."""
 
 import sys
 
@@ -10,8 +11,6 @@ JUNCTIONS = ("ad=\"'int((nf+1)/2) * W/nf * 0.29'\"\npd=\"'2*int((nf+1)/2) * (W/n
 PINS = {"nfet": {"d": (20, -30), "g": (-20, 0), "s": (20, 30), "b": (20, 0)},
         "pfet": {"d": (20, 30), "g": (-20, 0), "s": (20, -30), "b": (20, 0)}}
 SWITCH_PER_AREA = 0.015625  # input switch width per um^2 of MIM on its plate, um
-RESET_PER_AREA = 0.0058  # top-plate reset width per um^2 of MIM on its held node, um
-BRIDGE_RESET_UM = 2  # low-Vt bridge reset; its junction and overlap load the bridge node, which sets the weight ratio
 WIRE_PER_SIDE = 2.5  # gate route along the switch row, fF per um of unit side
 BOOTSTRAP_PINS = {"vin": (-110, -30), "sample": (-110, -10), "gate": (110, -30), "VDD": (110, 10), "VSS": (110, 30)}
 
@@ -53,9 +52,8 @@ class Sheet:
 
 
 def ports():
-    pins = [("ipin", name) for name in ("vinp", "vinn", "sample", "reset_top", "vcm")]
+    pins = [("ipin", name) for name in ("vinp", "vinn", "sample")]
     pins += [("opin", f"bp_{side}[{index}]") for side in "pn" for index in range(11, -1, -1)]
-    pins += [("opin", name) for name in ("top_p", "top_n", "bridge_p", "bridge_n")]
     pins += [("iopin", name) for name in ("VDD", "VSS")]
     return pins
 
@@ -70,21 +68,6 @@ def schematic(array):
     counts = [*array["msb_units"], *array["lsb_units"], array["dummy"]]
     widths = [max(0.42, round(SWITCH_PER_AREA * area * units, 2)) for units in counts]
     gate_width = sum(widths)
-    lsb_side = sum(array["lsb_units"]) + array["dummy"]
-
-    # Top plates and bridge nodes both sit at vcm in reset, so a top plate holds the MSB side and
-    # the bridge, and a bridge node the LSB side with its dummy and the bridge.
-    sheet.text("TOP-PLATE AND BRIDGE RESET", -400, 700, 0.4)
-    held = {"top": sum(array["msb_units"]) + array["bridge"], "bridge": lsb_side + array["bridge"]}
-    for row, node in enumerate(("top_p", "top_n", "bridge_p", "bridge_n")):
-        units = held[node.split("_")[0]]
-        if node.startswith("bridge"):
-            sheet.fet("nfet_01v8_lvt", -400, 800 + 100 * row, BRIDGE_RESET_UM, node, "reset_top", "vcm", "VSS",
-                      f"low Vt, so that {BRIDGE_RESET_UM:g} um takes the LSB side's kick at 1.62 V and 0 C; small, as it loads the bridge node")
-            continue
-        width = round(RESET_PER_AREA * area * units, 1)
-        sheet.fet("nfet_01v8", -400, 800 + 100 * row, width, node, "reset_top", "vcm", "VSS",
-                  f"{units} units of {side_um:g} um held at vcm, width in step with their MIM area")
 
     for column, side in enumerate("pn"):
         x0 = column * 1400

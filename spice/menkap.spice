@@ -4,13 +4,13 @@
 
 * ANALOG BLOCKS
 xbias pd_buf ibias vcm VDD VSS bias
-xswitch vinp vinn sample reset_top vcm
+xswitch vinp vinn sample
 + bp_p[11] bp_p[10] bp_p[9] bp_p[8] bp_p[7] bp_p[6] bp_p[5] bp_p[4] bp_p[3] bp_p[2] bp_p[1] bp_p[0]
 + bp_n[11] bp_n[10] bp_n[9] bp_n[8] bp_n[7] bp_n[6] bp_n[5] bp_n[4] bp_n[3] bp_n[2] bp_n[1] bp_n[0]
-+ top_p top_n bridge_p bridge_n VDD VSS sample_switch
++ VDD VSS sample_switch
 xdac bp_p[11] bp_p[10] bp_p[9] bp_p[8] bp_p[7] bp_p[6] bp_p[5] bp_p[4] bp_p[3] bp_p[2] bp_p[1] bp_p[0]
 + bp_n[11] bp_n[10] bp_n[9] bp_n[8] bp_n[7] bp_n[6] bp_n[5] bp_n[4] bp_n[3] bp_n[2] bp_n[1] bp_n[0]
-+ top_p top_n bridge_p bridge_n VSS cdac
++ top_p top_n bridge_p bridge_n reset_top vcm VSS cdac
 xdriver dac_p[10] dac_p[9] dac_p[8] dac_p[7] dac_p[6] dac_p[5] dac_p[4] dac_p[3] dac_p[2] dac_p[1] dac_p[0]
 + dac_n[10] dac_n[9] dac_n[8] dac_n[7] dac_n[6] dac_n[5] dac_n[4] dac_n[3] dac_n[2] dac_n[1] dac_n[0] drive
 + bp_p[11] bp_p[10] bp_p[9] bp_p[8] bp_p[7] bp_p[6] bp_p[5] bp_p[4] bp_p[3] bp_p[2] bp_p[1] bp_p[0]
@@ -87,14 +87,12 @@ xbuf_code0 l_code0 VSS VSS VDD VDD code[0] sky130_fd_sc_hd__buf_2
 xbuf_valid l_valid VSS VSS VDD VDD valid sky130_fd_sc_hd__buf_2
 
 * WIRE ESTIMATES
-* The array is drawn and its extraction holds its own wiring. The runs from its pins to the cells that
-* are not drawn keep estimates at 0.1 fF/um: top plates 120 um along the top edge to the comparator
-* and the top-plate resets at the centre, bridge nodes 10 um up to their resets beside the bridge pins,
-* bottom plates 15 um down to their drivers and input switches below the array.
-cw_top_p top_p VSS 12f
-cw_top_n top_n VSS 12f
-cw_bridge_p bridge_p VSS 1f
-cw_bridge_n bridge_n VSS 1f
+* The array is drawn with its resets, and its extraction holds its own wiring. The runs from its pins
+* to the cells that are not drawn keep estimates at 0.1 fF/um: top plates 20 um from their pins beside
+* the axis to the comparator's inputs above, bottom plates 15 um down to their drivers and input
+* switches below the array. The bridge nodes leave the cell only as probes.
+cw_top_p top_p VSS 2f
+cw_top_n top_n VSS 2f
 cw_bp_p0 bp_p[0] VSS 1.5f
 cw_bp_p1 bp_p[1] VSS 1.5f
 cw_bp_p2 bp_p[2] VSS 1.5f

@@ -23,7 +23,9 @@ def test_cdac_has_one_instance_per_unit():
     units = msb + sum(array["lsb_units"]) + array["dummy"] + array["bridge"]
     text = (ROOT / "xschem/cdac.sch").read_text()
     assert text.count("cap_mim_m3_1.sym") == 2 * (units + fillers)
-    assert text.count("lab=VSS}") == 1 + 2 * fillers
+    # the pin, the fillers' plates and the bodies of the four reset switches
+    assert text.count("lab=VSS}") == 1 + 2 * fillers + 4
+    assert text.count("nfet_01v8.sym") == 2 and text.count("nfet_01v8_lvt.sym") == 2
     side = array["unit_um"]
     assert "MF=1" in text and f"W={side} L={side}" in text
     assert "MF=2" not in text and " m=" not in text

@@ -116,8 +116,21 @@ def test_garbled_capacitor_fails():
 
 
 def test_other_device_in_the_array_fails():
-    with pytest.raises(RunError, match="not a capacitor"):
+    with pytest.raises(RunError, match="neither a capacitor nor a kit transistor"):
         model.elements(half("p", stray="R1 bp_p[5] top_p 1k"), TOP)
+    with pytest.raises(RunError, match="neither a capacitor nor a kit transistor"):
+        model.elements(half("p", stray="X9 bp_p[5] top_p other_cell"), TOP)
+
+
+def test_reset_switches_in_the_array_are_left_to_the_load_bench():
+    reset = "XM1 top_p reset_top vcm VSS sky130_fd_pr__nfet_01v8 L=0.15 W=9 nf=1"
+    assert read(array(half("p", stray=reset), half("n"))) == read(array(half("p"), half("n")))
+
+
+def test_own_node_capacitance_of_a_half():
+    found = product()["p"]
+    found.top_ground, found.stray_top[2], found.bridge_stray, found.bridge_ground = 5e-15, 1e-15, 0.5e-15, 2e-15
+    assert model.node_farads(found) == pytest.approx((6.5e-15, 2.5e-15))
 
 
 def test_plate_without_capacitor_fails():

@@ -10,17 +10,20 @@ close $chan
 # DIMENSIONS (um)
 set unit [dict get $array unit_um]
 set enclosure 0.15       ;# metal3 round capm
-set contact_inset 0.5    ;# capm round each unit's via3 field
+set contact_inset 0.5    ;# capm round a dummy's via3 field
 set gap 1.5              ;# capm to capm; keeps unrelated metal3 1.34 from capm
-set bridge_gap 2.0       ;# room for the top plate's via3 on the bridge's metal3
 set clear 1.4            ;# capm to a tab or wire band of another row
 set wire 0.4             ;# metal2 bottom-plate wires
 set pitch 0.7
 set line 0.5             ;# metal3 bus lines
 set line_pitch 0.9
 set margin 0.6           ;# frame edge outside the ring, room for the dummy ties
-set strap_low [expr {$unit / 2.0 - 0.25}]      ;# metal4 strap along the middle of each row
-set strap_high [expr {$unit / 2.0 + 0.25}]
+set axis_gap 0.5         ;# innermost bus line to the axis
+set strap_low [expr {$unit + $gap / 2.0 - 0.15}]   ;# metal4 strap in the gap above the lower row of a pair
+set strap_high [expr {$unit + $gap / 2.0 + 0.15}]
+set riser 0.4            ;# metal4 joining the MSB straps
+set trim_space 0.3       ;# bridge finger to the top-plate riser
+set trim_length 13.0     ;# run of that finger beside the riser
 
 # PLACEMENT
 # Each half is a grid of rows, one bridge unit per row. The MSB side is point-symmetric about its centre, and
@@ -52,28 +55,56 @@ proc deal {counts rows columns} {
     }
     set pairs [lrange $pairs [expr {[llength $odd] / 2}] end]
 
+    # rows each capacitor still lacks, and free pairs per row
+    set lacking [dict create]
+    set given [dict create]
+    foreach name $names {
+        dict set given $name 0
+        dict set lacking $name {}
+        if {[dict get $counts $name] >= $rows} {
+            for {set r 0} {$r < $rows / 2} {incr r} { dict lappend lacking $name $r }
+        }
+    }
+    set free [dict create]
+    foreach pair $pairs { dict incr free [lindex $pair 1] }
+
     # largest remainder over the rest, in order of distance
+    # A capacitor keeps a pair for every row it still lacks, and a row with no pair to spare goes to one
+    # that lacks it.
     set total 0
     dict for {name n} $counts { incr total [expr {$n / 2}] }
-    set given [dict create]
-    foreach name $names { dict set given $name 0 }
     set step 0
     foreach pair $pairs {
         incr step
+        lassign $pair d r c
+        set open {}
+        set needy {}
+        foreach name $names {
+            set spare [expr {[dict get $counts $name] / 2 - [dict get $given $name]}]
+            set missing [dict get $lacking $name]
+            if {$spare - 1 < [llength [lsearch -all -inline -not $missing $r]]} continue
+            lappend open $name
+            if {$r in $missing} { lappend needy $name }
+        }
+        if {[llength $needy] >= [dict get $free $r]} { set open $needy }
         set best ""
         set lag -1e9
-        foreach name $names {
+        foreach name $open {
             set want [expr {[dict get $counts $name] / 2}]
-            if {[dict get $given $name] >= $want} continue
             set behind [expr {$want * $step / double($total) - [dict get $given $name]}]
             if {$behind > $lag} { set lag $behind; set best $name }
         }
+        if {$best eq ""} { error "placement found no capacitor for row $r" }
         dict incr given $best
-        lassign $pair d r c
+        dict incr free $r -1
+        dict set lacking $best [lsearch -all -inline -not [dict get $lacking $best] $r]
         dict set grid $r,$c $best
         dict set grid [expr {$rows - 1 - $r}],[expr {$columns - 1 - $c}] $best
     }
     if {[dict size $grid] != $slots} { error "placement left [expr {$slots - [dict size $grid]}] slots empty" }
+    dict for {name missing} $lacking {
+        if {[llength $missing]} { error "capacitor $name misses rows $missing" }
+    }
     return $grid
 }
 
@@ -97,20 +128,19 @@ foreach n $lsb_units { dict set counts $index $n; incr index }
 set lsb_grid [deal $counts $rows $lsb_columns]
 
 # COLUMNS
-# ring, MSB block, shield, bridge, shield, LSB block, ring
+# From the axis outward: MSB bus lines, ring, MSB block, shield, bridge, shield, LSB block, ring, LSB bus lines
 set columns [list ring]
 for {set c 0} {$c < $msb_columns} {incr c} { lappend columns msb }
 lappend columns shield bridge shield
 for {set c 0} {$c < $lsb_columns} {incr c} { lappend columns lsb }
 lappend columns ring
-set column_x [list 0.0]
-foreach kind [lrange $columns 1 end] {
-    set space [expr {$kind eq "bridge" ? $bridge_gap : $gap}]
-    lappend column_x [expr {[lindex $column_x end] + $unit + $space}]
-}
+set inner [expr {$axis_gap + ([llength $msb_units] - 1) * $line_pitch + $line + $clear}]
+set column_x {}
+for {set c 0} {$c < [llength $columns]} {incr c} { lappend column_x [expr {$inner + $c * ($unit + $gap)}] }
 set bridge_column [lsearch $columns bridge]
 set shield_columns [lsearch -all $columns shield]
 set ring_columns [lsearch -all $columns ring]
+set outer [expr {[lindex $column_x end] + $unit + $clear + ([llength $lsb_units] - 1) * $line_pitch + $line}]
 
 # WIRING CHANNELS
 # Rows pair up round a wiring channel and the outer rows wire outwards: row 0 down, rows 1 and 2 into the channel
@@ -155,14 +185,29 @@ for {set r 0} {$r < $rows} {incr r} {
 lappend row_y $y
 set frame_top [expr {$y + $unit + $margin}]
 
+# RESET STRIP
+# drain, gate, source under vcm, then reset_top
+set gate_y [expr {$frame_top + 1.4}]
+set stack_y [expr {$frame_top + 1.05}]     ;# keeps the stack's metal3 1.34 from the top ring's capm
+set vcm_y [expr {$gate_y + 0.175}]
+set reset_y [expr {$gate_y + 0.775}]
+set cell_top [expr {$frame_top + 2.8}]
+
 # DRAWING
-# The P half is drawn as placed; the N half is its mirror image, x -> origin - x.
+# Coordinates run outward from the axis; the N half is drawn as given and the P half as its mirror image.
 set flip 0
-set origin 0.0
+set axis $outer
 proc um {v} { format %.3fum $v }
 proc place {x0 y0 x1 y1} {
-    global flip origin
-    if {$flip} { lassign [list [expr {$origin - $x1}] [expr {$origin - $x0}]] x0 x1 }
+    global flip axis
+    lassign [lsort -real [list $x0 $x1]] x0 x1
+    lassign [lsort -real [list $y0 $y1]] y0 y1
+    if {$flip} {
+        lassign [list [expr {$axis - $x1}] [expr {$axis - $x0}]] x0 x1
+    } else {
+        set x0 [expr {$axis + $x0}]
+        set x1 [expr {$axis + $x1}]
+    }
     box [um $x0] [um $y0] [um $x1] [um $y1]
 }
 proc rect {layer x0 y0 x1 y1} {
@@ -188,19 +233,32 @@ proc wire_via {x wy} {
     rect via2 [expr {$x - 0.14}] [expr {$wy + 0.06}] [expr {$x + 0.14}] [expr {$wy + 0.34}]
 }
 
-# capm on its metal3 plate, with a via3 patch to metal4. Metal4 over the plate reads as stray capacitance of the
-# capm node in extraction, so an active unit has one small patch under its strap. A shield's patch sits below the
-# strap that crosses it, and a ring dummy's is a strip on its outer side.
+# capm on its metal3 plate, with a via3 field to metal4. Metal4 over the plate reads as stray capacitance of the
+# capm node in extraction, so an active unit has a single cut near the edge that faces its row pair's strap and a
+# stub out to the strap in the gap (field up or down). A dummy's field is a strip or a corner beside its tie.
 proc unit_cell {x y {field full}} {
-    global unit enclosure contact_inset strap_low
+    global unit enclosure contact_inset gap
     rect m3 [expr {$x - $enclosure}] [expr {$y - $enclosure}] [expr {$x + $unit + $enclosure}] [expr {$y + $unit + $enclosure}]
     rect mimcap $x $y [expr {$x + $unit}] [expr {$y + $unit}]
     set near $contact_inset
     set far [expr {$unit - $contact_inset}]
     set strip [expr {$contact_inset + 1.5}]
+    set middle [expr {$unit / 2.0}]
+    if {$field in {up down}} {
+        set cy [expr {$field eq "up" ? $unit - $near : $near}]
+        rect m4 [expr {$x + $middle - 0.17}] [expr {$y + $cy - 0.17}] [expr {$x + $middle + 0.17}] [expr {$y + $cy + 0.17}]
+        rect mimcc [expr {$x + $middle - 0.16}] [expr {$y + $cy - 0.16}] [expr {$x + $middle + 0.16}] [expr {$y + $cy + 0.16}]
+        if {$field eq "up"} {
+            rect m4 [expr {$x + $middle - 0.15}] [expr {$y + $cy}] [expr {$x + $middle + 0.15}] [expr {$y + $unit + $gap / 2.0}]
+        } else {
+            rect m4 [expr {$x + $middle - 0.15}] [expr {$y - $gap / 2.0}] [expr {$x + $middle + 0.15}] [expr {$y + $cy}]
+        }
+        return
+    }
     switch $field {
-        full { set f [list [expr {$unit / 2.0 - 0.5}] [expr {$unit / 2.0 - 0.5}] [expr {$unit / 2.0 + 0.5}] [expr {$unit / 2.0 + 0.5}]] }
-        lower { set f [list [expr {$unit / 2.0 - 0.5}] $near [expr {$unit / 2.0 + 0.5}] [expr {$near + 1.0}]] }
+        lower { set f [list [expr {$middle - 0.5}] $near [expr {$middle + 0.5}] [expr {$near + 1.0}]] }
+        corner { set f [list $near $near [expr {$near + 1.0}] [expr {$near + 1.0}]] }
+        upper_corner { set f [list $near [expr {$far - 1.0}] [expr {$near + 1.0}] $far] }
         bottom { set f [list $near $near $far $strip] }
         top { set f [list $near [expr {$unit - $strip}] $far $far] }
         left { set f [list $near $near $strip $far] }
@@ -224,29 +282,6 @@ proc tie {x y where {along 0.5}} {
     }
 }
 
-# The shield between the bridge and the LSB block is crossed by the bridge strap. Its plate is split round the strap
-# so that the strap does not lie on grounded metal3 for the width of a unit; two metal2 jumpers keep the halves one
-# piece of the frame.
-proc split_shield {x y} {
-    global unit enclosure strap_low strap_high
-    set low [expr {$strap_low - 0.5}]
-    set high [expr {$strap_high + 0.5}]
-    cut m3 [expr {$x - $enclosure}] [expr {$y + $low}] [expr {$x + $unit + $enclosure}] [expr {$y + $high}]
-    rect mimcap $x $y [expr {$x + $unit}] [expr {$y + $low - 0.5}]
-    rect mimcap $x [expr {$y + $high + 0.5}] [expr {$x + $unit}] [expr {$y + $unit}]
-    set c0 [expr {$unit / 2.0 - 0.5}]
-    rect mimcc [expr {$x + $c0}] [expr {$y + 0.5}] [expr {$x + $c0 + 1.0}] [expr {$y + $low - 0.8}]
-    rect mimcc [expr {$x + $c0}] [expr {$y + $high + 0.8}] [expr {$x + $c0 + 1.0}] [expr {$y + $unit - 0.5}]
-    tie $x $y below
-    tie $x $y above
-    foreach jx [list 1.0 [expr {$unit - 1.28}]] {
-        set jx [expr {$x + $jx}]
-        rect m2 [expr {$jx - 0.06}] [expr {$y + $low - 0.4}] [expr {$jx + 0.34}] [expr {$y + $high + 0.4}]
-        rect via2 $jx [expr {$y + $low - 0.35}] [expr {$jx + 0.28}] [expr {$y + $low - 0.07}]
-        rect via2 $jx [expr {$y + $high + 0.07}] [expr {$jx + 0.28}] [expr {$y + $high + 0.35}]
-    }
-}
-
 # substrate tap under the frame, stacked up to its metal3
 proc substrate_tap {cx y0 y1} {
     rect psd [expr {$cx - 0.3}] $y0 [expr {$cx + 0.3}] $y1
@@ -259,10 +294,59 @@ proc substrate_tap {cx y0 y1} {
     rect via2 [expr {$cx - 0.14}] [expr {$y0 + 0.15}] [expr {$cx + 0.14}] [expr {$y1 - 0.15}]
 }
 
+# via stack from a drain's metal1 up to metal5, centred at x
+proc drain_stack {cx} {
+    global stack_y gate_y
+    rect m1 [expr {$cx - 0.3}] [expr {$stack_y - 0.3}] [expr {$cx + 0.3}] [expr {$gate_y - 0.025}]
+    rect m2 [expr {$cx - 0.3}] [expr {$stack_y - 0.25}] [expr {$cx + 0.3}] [expr {$stack_y + 0.25}]
+    rect m3 [expr {$cx - 0.3}] [expr {$stack_y - 0.25}] [expr {$cx + 0.3}] [expr {$stack_y + 0.25}]
+    rect via1 [expr {$cx - 0.13}] [expr {$stack_y - 0.13}] [expr {$cx + 0.13}] [expr {$stack_y + 0.13}]
+    rect via2 [expr {$cx - 0.14}] [expr {$stack_y - 0.14}] [expr {$cx + 0.14}] [expr {$stack_y + 0.14}]
+    rect via3 [expr {$cx - 0.16}] [expr {$stack_y - 0.16}] [expr {$cx + 0.16}] [expr {$stack_y + 0.16}]
+    rect m4 [expr {$cx - 0.8}] [expr {$stack_y - 0.8}] [expr {$cx + 0.8}] [expr {$stack_y + 0.8}]
+    rect via4 [expr {$cx - 0.6}] [expr {$stack_y - 0.6}] [expr {$cx + 0.6}] [expr {$stack_y + 0.6}]
+}
+
+# reset switch from x0 to x1, gate leg at the low or high end
+proc reset_switch {device x0 x1 leg drain_x} {
+    global gate_y reset_y frame_top
+    set g $gate_y
+    rect ndiff $x0 [expr {$g - 0.29}] $x1 [expr {$g + 0.44}]
+    rect poly [expr {$x0 - 0.13}] $g [expr {$x1 + 0.13}] [expr {$g + 0.15}]
+    rect $device $x0 $g $x1 [expr {$g + 0.15}]
+    foreach low [list [expr {$g - 0.225}] [expr {$g + 0.205}]] {
+        rect ndc [expr {$x0 + 0.06}] $low [expr {$x1 - 0.06}] [expr {$low + 0.17}]
+        rect li [expr {$x0 - 0.02}] $low [expr {$x1 + 0.02}] [expr {$low + 0.17}]
+        rect mcon [expr {$x0 + 0.06}] $low [expr {$x1 - 0.06}] [expr {$low + 0.17}]
+    }
+    rect m1 [expr {min($x0, $drain_x)}] [expr {$g - 0.255}] [expr {max($x1, $drain_x)}] [expr {$g - 0.025}]
+
+    # gate leg up to the reset_top line, and a tap beyond it
+    set s [expr {$leg eq "high" ? 1 : -1}]
+    set e [expr {$leg eq "high" ? $x1 : $x0}]
+    set pc [expr {$reset_y + 0.115}]
+    rect poly [expr {$e + $s * 0.145}] $g [expr {$e + $s * 0.475}] [expr {$pc + 0.25}]
+    rect poly $e $g [expr {$e + $s * 0.475}] [expr {$g + 0.15}]
+    rect pc [expr {$e + $s * 0.225}] $pc [expr {$e + $s * 0.395}] [expr {$pc + 0.17}]
+    rect li [expr {$e + $s * 0.145}] $pc [expr {$e + $s * 0.9}] [expr {$pc + 0.17}]
+    rect mcon [expr {$e + $s * 0.6}] $pc [expr {$e + $s * 0.77}] [expr {$pc + 0.17}]
+    set tx [expr {$e + $s * 1.2}]
+    set ty [expr {$frame_top + 1.1}]
+    rect psd [expr {$tx - 0.25}] [expr {$ty - 0.25}] [expr {$tx + 0.25}] [expr {$ty + 0.25}]
+    rect psc [expr {$tx - 0.085}] [expr {$ty - 0.085}] [expr {$tx + 0.085}] [expr {$ty + 0.085}]
+    rect li [expr {$tx - 0.085}] [expr {$ty - 0.17}] [expr {$tx + 0.085}] [expr {$ty + 0.17}]
+    rect mcon [expr {$tx - 0.085}] [expr {$ty - 0.085}] [expr {$tx + 0.085}] [expr {$ty + 0.085}]
+    rect m1 [expr {$tx - 0.2}] [expr {$ty - 0.2}] [expr {$tx + 0.2}] [expr {$ty + 0.2}]
+    rect via1 [expr {$tx - 0.13}] [expr {$ty - 0.13}] [expr {$tx + 0.13}] [expr {$ty + 0.13}]
+    rect m2 [expr {$tx - 0.2}] [expr {$frame_top - 0.45}] [expr {$tx + 0.2}] [expr {$ty + 0.2}]
+    rect via2 [expr {$tx - 0.14}] [expr {$frame_top - 0.42}] [expr {$tx + 0.14}] [expr {$frame_top - 0.14}]
+    drain_stack $drain_x
+}
+
 proc draw_half {side} {
-    global unit enclosure contact_inset gap bridge_gap clear wire line line_pitch margin strap_low strap_high
+    global unit enclosure contact_inset gap clear wire line line_pitch margin strap_low strap_high riser trim_space trim_length
     global rows channels columns column_x row_y frame_top wires msb_grid lsb_grid msb_columns lsb_columns
-    global bridge_column shield_columns ring_columns
+    global bridge_column shield_columns ring_columns cell_top gate_y vcm_y reset_y
 
     set first [lindex $column_x 0]
     set last [expr {[lindex $column_x end] + $unit}]
@@ -270,18 +354,17 @@ proc draw_half {side} {
     set top_row [lindex $row_y end]
     set bx [lindex $column_x $bridge_column]
     set left_shield [lindex $column_x [lindex $shield_columns 0]]
-    set right_shield [lindex $column_x [lindex $shield_columns 1]]
 
     # FRAME
-    # The ring dummies and both shield columns sit on one grounded metal3 frame, which the bridge column leaves
-    # at the top.
+    # The ring dummies and both shield columns sit on one grounded metal3 frame. Its top ring runs on to the
+    # axis and joins the other half's, which makes VSS one net.
     rect m3 [expr {$first - $enclosure}] [expr {$bottom - $margin}] [expr {$last + $enclosure}] [expr {$bottom + $unit + $enclosure}]
-    rect m3 [expr {$first - $enclosure}] [expr {$top_row - $enclosure}] [expr {$left_shield + $unit + $enclosure}] $frame_top
-    rect m3 [expr {$right_shield - $enclosure}] [expr {$top_row - $enclosure}] [expr {$last + $enclosure}] $frame_top
+    rect m3 0 [expr {$top_row - $enclosure}] [expr {$last + $enclosure}] $frame_top
     foreach c [concat $ring_columns $shield_columns] {
         set x [lindex $column_x $c]
         rect m3 [expr {$x - $enclosure}] $bottom [expr {$x + $unit + $enclosure}] $top_row
     }
+    pin VSS m3 [expr {$bx + $unit / 2.0 - 0.5}] [expr {$bottom - $margin}] [expr {$bx + $unit / 2.0 + 0.5}] [expr {$bottom - $margin + 0.5}]
 
     # taps in every other gap of the bottom ring
     foreach x [lrange $column_x 1 end] c [lrange [lsearch -all $columns *] 1 end] {
@@ -289,10 +372,9 @@ proc draw_half {side} {
     }
 
     # DUMMIES
-    foreach x $column_x c [lsearch -all $columns *] {
+    foreach x $column_x {
         unit_cell $x $bottom bottom
         tie $x $bottom below
-        if {$c == $bridge_column} continue
         unit_cell $x $top_row top
         tie $x $top_row above
     }
@@ -302,21 +384,45 @@ proc draw_half {side} {
             unit_cell [lindex $column_x $c] $y $field
             tie [lindex $column_x $c] $y below $along
         }
-        unit_cell [lindex $column_x [lindex $shield_columns 0]] $y lower
-        tie [lindex $column_x [lindex $shield_columns 0]] $y below
-        split_shield [lindex $column_x [lindex $shield_columns 1]] $y
+        foreach c $shield_columns {
+            if {$r % 2} {
+                unit_cell [lindex $column_x $c] $y corner
+                tie [lindex $column_x $c] $y below 0.2
+            } else {
+                unit_cell [lindex $column_x $c] $y upper_corner
+                tie [lindex $column_x $c] $y above 0.2
+            }
+        }
     }
 
     # BRIDGE
-    # One bridge unit a row, its metal3 plate on the top plate: a column of metal3 that leaves at the top edge
-    rect m3 [expr {$bx - $enclosure}] [expr {[lindex $row_y 1] - $enclosure}] [expr {$bx + $unit + $enclosure}] $frame_top
-    pin top_$side m3 $bx [expr {$frame_top - 0.5}] [expr {$bx + $unit}] $frame_top
+    # One bridge unit a row, its metal3 plate on the top plate. The plates join through narrow necks up to a
+    # pad in the top channel; a full-width metal3 column would sit under the fringe of the bridge straps.
+    set pad_y [expr {[lindex $row_y $rows] + $unit + 2.0}]
     for {set r 1} {$r <= $rows} {incr r} {
         set y [lindex $row_y $r]
-        unit_cell $bx $y
-        rect m3 [expr {$bx - 0.5}] [expr {$y + $strap_low}] [expr {$bx - $enclosure}] [expr {$y + $strap_high}]
-        rect via3 [expr {$bx - 0.40}] [expr {$y + $strap_low + 0.09}] [expr {$bx - 0.08}] [expr {$y + $strap_low + 0.41}]
+        set next [expr {$r < $rows ? [lindex $row_y [expr {$r + 1}]] : $pad_y}]
+        unit_cell $bx $y [expr {$r % 2 ? "up" : "down"}]
+        rect m3 [expr {$bx + 0.5}] [expr {$y + $unit}] [expr {$bx + 1.0}] $next
     }
+    rect m3 [expr {$bx - $enclosure}] $pad_y [expr {$bx + 1.0}] [expr {$pad_y + 1.6}]
+
+    # TOP PLATE
+    # The MSB straps join on a metal4 riser over the grounded shield, well away from the bridge straps' ends. In
+    # the top channel a pad takes the riser and the bridge plates up to metal5, which crosses the closed top
+    # ring and runs over it to the axis side.
+    set rx [expr {$left_shield + 4.0}]
+    rect m4 $rx [expr {[lindex $row_y 1] + $strap_low}] [expr {$rx + $riser}] $pad_y
+    rect m4 $rx $pad_y [expr {$bx + 1.0}] [expr {$pad_y + 1.6}]
+    rect via3 [expr {$bx + 0.05}] [expr {$pad_y + 0.2}] [expr {$bx + 0.85}] [expr {$pad_y + 1.4}]
+    rect via4 [expr {$bx - 0.4}] [expr {$pad_y + 0.2}] [expr {$bx + 0.8}] [expr {$pad_y + 1.4}]
+
+    # Keep the run high on the top ring: lower down, its fringe reaches the MSB tabs in the top channel.
+    set run_y [expr {$top_row + 4.2}]
+    rect m5 [expr {$bx - 0.6}] $pad_y [expr {$bx + 1.0}] [expr {$run_y + 1.6}]
+    rect m5 $first $run_y [expr {$bx + 1.0}] [expr {$run_y + 1.6}]
+    rect m5 $first $run_y [expr {$first + 1.6}] $cell_top
+    pin top_$side m5 $first [expr {$cell_top - 0.5}] [expr {$first + 1.6}] $cell_top
 
     # ARRAY
     # The bridge spine runs up a gap in the middle of the LSB block, where its neighbours are LSB-side plates
@@ -333,7 +439,7 @@ proc draw_half {side} {
             for {set c 0} {$c < $width} {incr c} {
                 set x [lindex $column_x [expr {$offset + $c}]]
                 set net [dict get $grid $r,$c]
-                unit_cell $x $y
+                unit_cell $x $y [expr {$r % 2 ? "down" : "up"}]
                 set wy [wire_y $k [lsearch [dict get $wires $section,$k] $net]]
 
                 # bottom-plate tab into the channel, ending on its wire
@@ -348,29 +454,50 @@ proc draw_half {side} {
                 dict lappend tabs $section,$k,$net [expr {$tx + 0.25}]
             }
 
-            # metal4 strap along the row: the top plate ends on the bridge unit's metal3, the bridge node
-            # runs along the LSB block, crossed by the spine
+            # metal4 strap in the gap above the lower row of each pair: the top plate ends on the riser, the
+            # bridge node runs from the gap before the bridge unit along the LSB block, crossed by the spine
+            if {$r % 2} continue
             if {$section eq "msb"} {
-                rect m4 [expr {[lindex $column_x 1] - $gap / 2}] [expr {$y + $strap_low}] [expr {$bx - 0.015}] [expr {$y + $strap_high}]
+                rect m4 [expr {[lindex $column_x 1] - $gap / 2}] [expr {$y + $strap_low}] [expr {$rx + $riser}] [expr {$y + $strap_high}]
             } else {
-                rect m4 [expr {$bx + $contact_inset}] [expr {$y + $strap_low}] $strap_end [expr {$y + $strap_high}]
+                rect m4 [expr {$bx - $gap / 2}] [expr {$y + $strap_low}] $strap_end [expr {$y + $strap_high}]
             }
         }
     }
 
+    # BRIDGE TRIM
+    # The bridge node's own load to ground (the straps in the gaps, the spine and the reset drain) raises the
+    # weight ratio, and 11 times as much capacitance from the bridge node to the top plate lowers it again. A
+    # finger of the lower bridge strap runs beside the top-plate riser for that; both are wiring, so the two
+    # keep their balance at every capacitance corner and with the wiring off nominal.
+    set fx [expr {$rx + $riser + $trim_space}]
+    set y [expr {[lindex $row_y 1] + $strap_low}]
+    rect m4 $fx $y [expr {$bx - $gap / 2}] [expr {$y + 0.3}]
+    rect m4 $fx $y [expr {$fx + 0.3}] [expr {$y + $trim_length}]
+
     # BRIDGE SPINE
     # The spine joins the rows in metal4 and climbs to metal5 in the top channel, which leaves over the
     # grounded ring: metal4 there would lie on the frame beside the ring dummies.
-    set pad_y [expr {[lindex $row_y $rows] + $unit + 0.6}]
+    set spine_pad [expr {[lindex $row_y $rows] + $unit + 0.6}]
     set cx [expr {$spine + 0.25}]
-    rect m4 $spine [expr {[lindex $row_y 1] + $strap_low}] [expr {$spine + 0.5}] $pad_y
-    rect m4 [expr {$cx - 0.8}] $pad_y [expr {$cx + 0.8}] [expr {$pad_y + 1.6}]
-    rect via4 [expr {$cx - 0.6}] [expr {$pad_y + 0.2}] [expr {$cx + 0.6}] [expr {$pad_y + 1.4}]
-    rect m5 [expr {$cx - 0.8}] $pad_y [expr {$cx + 0.8}] $frame_top
-    pin bridge_$side m5 [expr {$cx - 0.8}] [expr {$frame_top - 0.5}] [expr {$cx + 0.8}] $frame_top
+    rect m4 $spine [expr {[lindex $row_y 1] + $strap_low}] [expr {$spine + 0.5}] $spine_pad
+    rect m4 [expr {$cx - 0.8}] $spine_pad [expr {$cx + 0.8}] [expr {$spine_pad + 1.6}]
+    rect via4 [expr {$cx - 0.6}] [expr {$spine_pad + 0.2}] [expr {$cx + 0.6}] [expr {$spine_pad + 1.4}]
+    rect m5 [expr {$cx - 0.8}] $spine_pad [expr {$cx + 0.8}] $cell_top
+    pin bridge_$side m5 [expr {$cx - 0.8}] [expr {$cell_top - 0.5}] [expr {$cx + 0.8}] $cell_top
+
+    # RESET SWITCHES
+    # The bridge node's switch sits on the axis side of the spine, so that the vcm and reset_top lines end
+    # short of it.
+    set top_x [expr {$first + 0.5}]
+    reset_switch nfet $top_x [expr {$top_x + 9.0}] high [expr {$first + 0.8}]
+    set bridge_x [expr {$cx - 3.0}]
+    reset_switch nfetlvt $bridge_x [expr {$bridge_x + 2.0}] low $cx
+    rect m1 0 $vcm_y [expr {$bridge_x + 2.0}] [expr {$vcm_y + 0.4}]
+    rect m1 0 $reset_y [expr {$bridge_x - 0.54}] [expr {$reset_y + 0.4}]
 
     # BOTTOM-PLATE WIRES AND BUSES
-    # MSB-side wires leave to the left, LSB-side ones to the right, each to a metal3 line outside the frame
+    # MSB-side wires leave towards the axis, LSB-side ones outwards, each to a metal3 line outside the frame
     # that carries the pin at the bottom edge. The MSB block's filler units wire to the frame.
     foreach section {msb lsb} {
         set nets {}
@@ -413,27 +540,63 @@ proc draw_half {side} {
 load cdac -silent
 drc off
 snap internal
-draw_half p
-set right_edge [expr {[lindex $column_x end] + $unit + $clear + [llength $lsb_units] * $line_pitch - ($line_pitch - $line)}]
-set origin [expr {2 * $right_edge + 1.0}]
-set flip 1
 draw_half n
+set flip 1
+draw_half p
 set flip 0
 
-# The two frames join under the LSB-side buses, in metal2 below the bottom ring.
-set bottom [lindex $row_y 0]
-set join_x0 [expr {[lindex $column_x end] + 1.0}]
-set join_x1 [expr {$origin - $join_x0}]
-rect m2 [expr {$join_x0 - 0.3}] [expr {$bottom - 0.55}] [expr {$join_x1 + 0.3}] [expr {$bottom - 0.2}]
-foreach x [list $join_x0 [expr {$join_x1 - 0.28}]] {
-    rect via2 $x [expr {$bottom - 0.515}] [expr {$x + 0.28}] [expr {$bottom - 0.235}]
-}
-set mid [expr {[lindex $column_x [expr {$bridge_column + 2}]] + $unit / 2.0}]
-pin VSS m3 [expr {$mid - 0.5}] [expr {$bottom - $margin}] [expr {$mid + 0.5}] [expr {$bottom - $margin + 0.5}]
+# reset_top and vcm pins on the axis
+rect m1 -1.0 $reset_y 1.0 [expr {$reset_y + 0.4}]
+rect via1 -0.13 [expr {$vcm_y + 0.07}] 0.13 [expr {$vcm_y + 0.33}]
+rect m2 -0.2 $vcm_y 0.2 $cell_top
+pin reset_top m1 -1.0 $reset_y 1.0 [expr {$reset_y + 0.4}]
+pin vcm m2 -0.2 [expr {$cell_top - 0.5}] 0.2 $cell_top
 
 # OUTPUT
 select top cell
 puts "cdac: [join [lmap v [box size] {format %.2f [expr {$v / 200.0}]}] { x }] um, $rows rows, MSB $msb_columns columns, LSB $lsb_columns columns, channels of $widest wires"
 file mkdir [file join $root build/layout]
 gds write [file join $root build/layout/cdac.gds]
+
+# UNIT CELLS
+# Drawn after the GDS is written, so that cdac.gds holds neither.
+set flip 0
+set axis 0.0
+proc capacitance {file} {
+    set caps [dict create top-bottom 0.0 top-substrate 0.0 bottom-substrate 0.0]
+    set chan [open $file]
+    foreach text [split [read $chan] \n] {
+        if {![regexp {^C\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)f} $text -> a b value]} continue
+        set ends [lsort [lmap node [list $a $b] {expr {$node in {top bottom} ? $node : "substrate"}}]]
+        foreach key [dict keys $caps] {
+            if {[lsort [split $key -]] eq $ends} { dict set caps $key [expr {[dict get $caps $key] + $value}] }
+        }
+    }
+    close $chan
+    return $caps
+}
+set middle [expr {$unit / 2.0}]
+foreach cell {unit_bare unit_strap} {
+    load $cell -silent
+    rect m3 -$enclosure -$enclosure [expr {$unit + $enclosure}] [expr {$unit + $enclosure}]
+    rect mimcap 0 0 $unit $unit
+    if {$cell eq "unit_bare"} {
+        pin top mimcap 1.0 1.0 2.0 2.0
+    } else {
+        set cy [expr {$unit - $contact_inset}]
+        rect m4 [expr {$middle - 0.17}] [expr {$cy - 0.17}] [expr {$middle + 0.17}] [expr {$cy + 0.17}]
+        rect mimcc [expr {$middle - 0.16}] [expr {$cy - 0.16}] [expr {$middle + 0.16}] [expr {$cy + 0.16}]
+        rect m4 [expr {$middle - 0.15}] $cy [expr {$middle + 0.15}] [expr {$unit + $enclosure}]
+        pin top m4 [expr {$middle - 0.15}] [expr {$unit - 0.2}] [expr {$middle + 0.15}] [expr {$unit + $enclosure}]
+    }
+    pin bottom m3 -$enclosure -$enclosure [expr {$unit + $enclosure}] 0.0
+    set here [pwd]
+    cd [file join $root build/layout]
+    extract all
+    ext2spice cthresh 0
+    ext2spice -o $cell.spice
+    cd $here
+    set caps [capacitance [file join $root build/layout/$cell.spice]]
+    puts "$cell: [join [lmap {key value} $caps {format "%s %.3f fF" $key $value}] {, }]"
+}
 quit -noprompt

@@ -30,14 +30,14 @@ schematics with estimated wire loads. What is not met or not built stands in `si
   vinn --> | sample_     |-------------->| dac_driver  |   | comparator |
            | switch      |               | (VREF-GND   |   | preamp +   |
            | (bootstrap, |               |  inverters) |   | StrongARM  |
-           |  top reset) |               +-------------+   | + SR latch |
+           |  input sw.) |               +-------------+   | + SR latch |
            +-------------+                      |          +------------+
                  |  bp_p/n[11:0]                v               ^   ^
                  +-----------------------> +---------+ top_p/n  |   | ibias
                                            |  cdac   |----------+   |
                      vcm, ibias <------+   | (split, |              |
-                                       |   |  bridge)|         +---------+
-                                       +---| reset   |<-- vcm -|  bias   |<-- pd
+                                       |   |  bridge,|         +---------+
+                                       +---| resets) |<-- vcm -|  bias   |<-- pd
                                            +---------+         +---------+
 ```
 
@@ -57,32 +57,49 @@ MSB side 17 and 2 rest at GND.
 ## Layout
 
 `xschem/cdac_layout.tcl` draws the array in Magic from `menkap/weights.json` (`make layout`, which
-writes `build/layout/cdac.gds`). Each half has four rows with one bridge unit in each: the MSB
-units in a 4 x 10 common-centroid block, then a grounded shield column, the bridge column, a second
-shield and the LSB units in a compact 4 x 11 block, all ringed by dummy units on one grounded
-metal3 frame. The MSB block's spare slot holds a filler unit from the top plate to VSS. Each row's
-units share a metal4 strap; bottom plates reach metal3 pins on the bottom edge through wiring
-channels between the rows, and the top plate (metal3) and bridge node (metal5) leave at the top
-edge. The drawn array is 414.6 um x 60.6 um, 25,125 um^2 (cdac.area_um2 of `signoff run
-signoff/cdac.toml`), with DRC clean in KLayout's deck and Magic's full rules and LVS matched.
+writes `build/layout/cdac.gds`), in the mirrored floorplan of the core: the P half left of the
+macro's axis and the N half right of it, each with its MSB units next to the axis. From the axis out
+each half has its MSB bus lines, a 4 x 10 common-centroid MSB block, a grounded shield column, the
+bridge column (one unit a row), a second shield, a compact 4 x 11 LSB block and its LSB bus lines,
+all ringed by dummy units on one grounded metal3 frame that is closed on every side. The MSB block's
+spare slot holds a filler unit from the top plate to VSS. The units of each pair of rows share a
+metal4 strap in the gap between them, each unit reaching it through one via and a short stub.
+Bottom plates reach metal3 pins on the bottom edge through wiring channels between the rows. The top
+plates leave in metal5 at pins 6.8 um either side of the axis, where the comparator's inputs will
+sit, and the bridge nodes leave in metal5 over the outer LSB blocks. The reset switches are in the
+cell: a 9 um NMOS at each top-plate exit and a 2 um low-Vt NMOS beside each bridge spine, with the
+reset_top and vcm lines along the top edge to pins on the axis. Each half has a VSS pin. A finger of
+the bridge strap beside the top-plate riser, 1.45 fF, balances the bridge node's own load to ground
+(design notes, CDAC layout). The cell is 413.6 um x 63.4 um, 26,222 um^2 (cdac.area_um2 of `signoff
+run signoff/cdac.toml`), with DRC clean in KLayout's deck and Magic's full rules and LVS matched.
 
 ![The drawn CDAC, both halves](doc/cdac_layout.png)
 
-`signoff/cdac.toml` signs the array off alone. Its bench, `benches/cdac.sp`, measures every plate's
-share of the top plate on the extracted array, loaded by the reset switches and the comparator
-input (schematics), and compares it with the integer weight the logic sums after a best-fit gain:
+`signoff/cdac.toml` signs the array off alone. Its bench, `python3 -m menkap.cdac` around
+`benches/cdac.sp`, measures every plate's share of the top plate on the extracted cell with its
+reset switches, loaded by the comparator input (schematic) and the top cell's wire estimates on the
+same nodes, and compares it with the integer weight the logic sums after a best-fit gain. The row
+takes the figure on signoff's extraction. Beside it the bench prints the same figure without the
+terms that Magic's rules add where metal4 crosses a unit's own capm (which the capm shields in
+silicon; the layout script extracts one unit alone to size them, and they come off node by node),
+and with the extracted wiring 10 % above and below nominal, since wiring does not move with the
+capacitance corner:
 
-| Figure (extracted array) | Limit | tt | slow | fast |
+| Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Largest weight error | 0.15 LSB | 0.121 | 0.106 | 0.139 |
-| Weight ratio R | 12 +- 0.1 | 12.073 | 12.064 | 12.084 |
-| Top-plate capacitance, with its loads | | 3.43 pF | 3.93 pF | 2.98 pF |
-| Bridge-node capacitance, with its loads | | 3.68 pF | 4.22 pF | 3.19 pF |
+| Largest weight error, signoff's extraction (the row) | 0.15 LSB | 0.020 | 0.018 | 0.023 |
+| Weight ratio R, signoff's extraction | 12 +- 0.1 | 12.012 | 12.011 | 12.014 |
+| Largest weight error, over-capm terms taken off | | 0.0045 | 0.0041 | 0.0053 |
+| Weight ratio R, over-capm terms taken off | | 12.003 | 12.003 | 12.003 |
+| Largest weight error, wiring 10 % above / below | | 0.021 / 0.019 | 0.019 / 0.017 | 0.024 / 0.021 |
+| Top-plate capacitance, with its loads | | 3.43 pF | 3.92 pF | 2.97 pF |
+| Bridge-node capacitance, with its loads | | 3.65 pF | 4.19 pF | 3.15 pF |
 
-These are from `signoff run signoff/cdac.toml` on 2026-12-25 at commit 34ed712 (its verdict is
-SIGNOFF OPEN). The row stands in `signoff/pending` because its loads have no layout yet, so
-signoff holds it on their schematics. The planted layout fault, the bridge spine drawn up the
-bridge column over the top plate's metal3, is caught at 0.22 to 0.29 LSB.
+These are from `signoff run signoff/cdac.toml` on 2026-12-25 on the redrawn array (RUNREF). The
+row stands in `signoff/pending` because the comparator and the bias cell that its bench holds have
+no layout yet, so signoff holds it on their schematics. The planted layout fault draws every bridge
+unit's capm 15 nm inside its square, which passes DRC and LVS; it is caught at 0.195, 0.190 and
+0.200 LSB, and still at 0.180, 0.177 and 0.182 LSB with the over-capm terms taken off.
 
 ## Model
 
