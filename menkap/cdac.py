@@ -1,13 +1,11 @@
 """Weights of the drawn array: on signoff's extraction, without the extraction's over-capm terms, and with the
 extracted wiring 10 % above and below nominal."""
 
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from .power import NUMBER, RunError, print_sources, printed_figures, run_ngspice
+from .power import NUMBER, RunError, printed_figures, run_bench, run_ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches/cdac.sp"
@@ -171,47 +169,40 @@ def run(folder, tag, header, netlist_text, wiring):
 
 
 def main():
+    return run_bench(measure, ["dir", "header", "netlist"])
+
+
+def measure(variables):
+    folder, header, netlist = Path(variables["dir"]), variables["header"], variables["netlist"]
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        print(f"error: {missing} is not set; run this as a signoff command bench", file=sys.stderr)
-        return 2
-    try:
-        print_sources()
-        try:
-            text = Path(netlist).read_text()
-        except OSError as error:
-            raise RunError(str(error)) from None
-        wiring = estimates()
-        terms = unit_terms()
-        print("top cell's wire estimates on the array's nodes: " + ", ".join(" ".join(line.split()[1::2]) for line in wiring))
-        print(f"over-capm terms of one unit (one-unit extraction by the layout script): top to bottom "
-              f"{terms['top-bottom'] * 1e15:.3f} fF, top to substrate {terms['top-substrate'] * 1e15:.3f} fF")
-        bare = without_over_capm(text, terms)
-        variants = [("extracted", text, ""), ("bare", bare, "_bare"),
-                    ("wiring_high", scaled(text, 1.1), "_wiring_high"), ("wiring_low", scaled(text, 0.9), "_wiring_low")]
-        described = {"extracted": "signoff's extraction", "bare": "the over-capm terms taken off",
-                     "wiring_high": "extracted wiring 10 % above nominal", "wiring_low": "extracted wiring 10 % below nominal"}
-        for tag, variant, suffix in variants:
-            figures = run(folder, tag, header, variant, wiring)
-            print(f"{described[tag]}: R = {figures['ratio_p']:.4f} and {figures['ratio_n']:.4f}, weight error "
-                  f"{figures['weight_error_lsb']:.4f} LSB, bridge nodes {figures['bridge_cap_ff_p']:.1f} and "
-                  f"{figures['bridge_cap_ff_n']:.1f} fF, top plates {figures['top_cap_ff_p']:.0f} and {figures['top_cap_ff_n']:.0f} fF")
-            if tag == "extracted":
-                for name in FIGURES:
-                    print(f"{name} = {figures[name]:.6g}")
-            else:
-                print(f"weight_error{suffix}_lsb = {figures['weight_error_lsb']:.6g}")
-                print(f"ratio{suffix}_p = {figures['ratio_p']:.6g}")
-                print(f"ratio{suffix}_n = {figures['ratio_n']:.6g}")
-        for side in "pn":
-            print(f"bypass_ff_{side} = {bypass(text, side) * 1e15:.4g}")
-            print(f"bypass_bare_ff_{side} = {bypass(bare, side) * 1e15:.4g}")
-    except (RunError, subprocess.TimeoutExpired) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise RunError(str(error)) from None
+    wiring = estimates()
+    terms = unit_terms()
+    print("top cell's wire estimates on the array's nodes: " + ", ".join(" ".join(line.split()[1::2]) for line in wiring))
+    print(f"over-capm terms of one unit (one-unit extraction by the layout script): top to bottom "
+          f"{terms['top-bottom'] * 1e15:.3f} fF, top to substrate {terms['top-substrate'] * 1e15:.3f} fF")
+    bare = without_over_capm(text, terms)
+    variants = [("extracted", text, ""), ("bare", bare, "_bare"),
+                ("wiring_high", scaled(text, 1.1), "_wiring_high"), ("wiring_low", scaled(text, 0.9), "_wiring_low")]
+    described = {"extracted": "signoff's extraction", "bare": "the over-capm terms taken off",
+                 "wiring_high": "extracted wiring 10 % above nominal", "wiring_low": "extracted wiring 10 % below nominal"}
+    for tag, variant, suffix in variants:
+        figures = run(folder, tag, header, variant, wiring)
+        print(f"{described[tag]}: R = {figures['ratio_p']:.4f} and {figures['ratio_n']:.4f}, weight error "
+              f"{figures['weight_error_lsb']:.4f} LSB, bridge nodes {figures['bridge_cap_ff_p']:.1f} and "
+              f"{figures['bridge_cap_ff_n']:.1f} fF, top plates {figures['top_cap_ff_p']:.0f} and {figures['top_cap_ff_n']:.0f} fF")
+        if tag == "extracted":
+            for name in FIGURES:
+                print(f"{name} = {figures[name]:.6g}")
+        else:
+            print(f"weight_error{suffix}_lsb = {figures['weight_error_lsb']:.6g}")
+            print(f"ratio{suffix}_p = {figures['ratio_p']:.6g}")
+            print(f"ratio{suffix}_n = {figures['ratio_n']:.6g}")
+    for side in "pn":
+        print(f"bypass_ff_{side} = {bypass(text, side) * 1e15:.4g}")
+        print(f"bypass_bare_ff_{side} = {bypass(bare, side) * 1e15:.4g}")
 
 
 if __name__ == "__main__":

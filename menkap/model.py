@@ -16,7 +16,7 @@ import numpy as np
 
 from . import codes as code_tools
 from . import spectrum
-from .power import NUMBER, RunError, print_sources, printed_figures, run_ngspice, write_deck
+from .power import NUMBER, RunError, printed_figures, run_bench, run_ngspice, write_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT = "combined/continuous"
@@ -604,78 +604,72 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("kind", choices=["sndr", "linearity", "agree"])
     args = parser.parse_args(argv)
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        corner, cap_corner, res_corner = os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_CAP"], os.environ["SIGNOFF_RES"]
-        vref, temperature = float(os.environ["SIGNOFF_VREF"]), float(os.environ["SIGNOFF_TEMP"]) + 273.15
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        print(f"error: {missing} is not set; run this as a signoff command bench", file=sys.stderr)
-        return 2
-    try:
-        print_sources()
-        mim = kit_mim(cap_corner, res_corner)
-        check_header(header, mim)
-        print(f"corner {corner}: SIGNOFF_CAP={cap_corner}, SIGNOFF_RES={res_corner}, header loads {mim.parameter_file}")
-        found, (width, length) = elements(Path(netlist).read_text(), (ROOT / "spice/menkap.spice").read_text())
-        figures, loads = corner_figures(folder, header, netlist, corner, vref, temperature, mim, width, length)
-        network = with_loads(halves(found, figures.unit_farads), loads)
-        parameters = write_parameters(folder / "model_parameters.txt", figures, network)
-        vvp = compile_model(folder)
-        _, printed = run_model(vvp, folder, parameters, [0.0], None, 1, "nominal")
-        print_network(printed, "nominal array with the extracted parasitics and the loads")
-        if args.kind != "agree":
-            print(f"{DRAWS} capacitor draws, each capacitor a unit normal of its own from numpy, seeded per draw "
-                  f"through numpy's SeedSequence from ({MISMATCH_SEED}, draw)")
+    names = ["dir", "corner", "cap", "res", "vref", "temp", "vdd", "header", "netlist"]
+    return run_bench(lambda variables: measure(args.kind, variables), names, (ValueError, KeyError))
 
-        if args.kind == "sndr":
-            cycles, frequency, inputs = sine(vref, frequency=float(os.environ.get("MENKAP_FIN", "1000")))
-            runs = run_draws(vvp, folder, parameters, inputs, "draw", WORKERS)
-            results = [spectrum.sndr_db(found_codes, cycles) for _, found_codes, _ in runs]
-            for (draw, _, printed), result in zip(runs, results):
-                print(f"draw {draw.number:2d}: SNDR {result:.2f} dB, R = {printed['ratio_p']:.4f} and {printed['ratio_n']:.4f}")
-            setting, value = second(results, "lowest")
-            power = spectrum.dbfs(runs[setting][1])
-            bins = "\n".join(f"{k * RATE / SAMPLES:.3f} {level:.3f}" for k, level in enumerate(power) if k > 0)
-            (folder / "spectrum.txt").write_text(f"# hertz dBFS, model draw {setting} (the second lowest, which sets the row)\n{bins}\n")
-            print(f"draw {setting} sets the row (the second lowest); its spectrum is in {folder / 'spectrum.txt'}")
-            print(f"input {frequency:.1f} Hz at -0.5 dBFS, {SAMPLES} samples at {RATE / 1e3:.0f} kS/s")
-            print(f"sndr_min_db = {min(results):.4g}")
-            print(f"sndr_median_db = {float(np.median(results)):.4g}")
-            print(f"sndr_db = {value:.4g}")
-        elif args.kind == "linearity":
-            inputs = ramp(vref)
-            runs = run_draws(vvp, folder, parameters, inputs, "ramp", WORKERS)
-            largest = [float(np.max(np.abs(spectrum.dnl(found_codes)))) for _, found_codes, _ in runs]
-            print(f"ramp of {len(inputs)} inputs from {inputs[0]:+.4f} to {inputs[-1]:+.4f} V on each of the sndr bench's draws")
-            for (draw, _, _), result in zip(runs, largest):
-                print(f"draw {draw.number:2d}: largest DNL {result:.4f} LSB")
-            setting, value = second(largest, "highest")
-            print(f"draw {setting} sets the row (the second worst); its codes are in {folder / f'model_ramp{setting}.out'}")
-            print(f"dnl_best_lsb = {min(largest):.4g}")
-            print(f"dnl_median_lsb = {float(np.median(largest)):.4g}")
-            print(f"dnl_worst_lsb = {max(largest):.4g}")
-            print(f"dnl_within_half_lsb = {sum(result <= 0.5 for result in largest)}")
-            print(f"dnl_lsb = {value:.4g}")
-        else:
-            # The convert deck's own duty and time step
-            settings = [line for line in (ROOT / "benches/convert.sp").read_text().split("\n") if line.startswith(".param")]
-            deck = write_deck(folder, "agree", header, netlist, ROOT / "build/rtl/sar_logic.vvp", "ramp.spice", settings)
-            run_ngspice(deck)
-            transistor = code_tools.conversions(code_tools.read_wrdata(folder / "codes.txt"), float(os.environ["SIGNOFF_VDD"]), vref)[1:9]
-            if len(transistor) != 8:
-                raise RunError(f"the transistor run gave {len(transistor)} codes after the first, not 8")
-            inputs = np.array([differential for _, _, differential, _ in transistor])
-            found_codes, _ = run_model(vvp, folder, parameters, inputs, None, 7, "agree")
-            difference = np.array([code for *_, code in transistor]) - found_codes
-            difference = difference - difference.mean()
-            for (_, _, differential, code), model_code in zip(transistor, found_codes):
-                print(f"input {differential:+.5f} V: transistors {code}, model {model_code}")
-            print(f"agree_lsb = {float(np.max(np.abs(difference))):.4g}")
-    except (RunError, ValueError, KeyError, subprocess.TimeoutExpired) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+
+def measure(kind, variables):
+    folder, corner, cap_corner, res_corner = Path(variables["dir"]), variables["corner"], variables["cap"], variables["res"]
+    vref, temperature = float(variables["vref"]), float(variables["temp"]) + 273.15
+    header, netlist = variables["header"], variables["netlist"]
+    mim = kit_mim(cap_corner, res_corner)
+    check_header(header, mim)
+    print(f"corner {corner}: SIGNOFF_CAP={cap_corner}, SIGNOFF_RES={res_corner}, header loads {mim.parameter_file}")
+    found, (width, length) = elements(Path(netlist).read_text(), (ROOT / "spice/menkap.spice").read_text())
+    figures, loads = corner_figures(folder, header, netlist, corner, vref, temperature, mim, width, length)
+    network = with_loads(halves(found, figures.unit_farads), loads)
+    parameters = write_parameters(folder / "model_parameters.txt", figures, network)
+    vvp = compile_model(folder)
+    _, printed = run_model(vvp, folder, parameters, [0.0], None, 1, "nominal")
+    print_network(printed, "nominal array with the extracted parasitics and the loads")
+    if kind != "agree":
+        print(f"{DRAWS} capacitor draws, each capacitor a unit normal of its own from numpy, seeded per draw "
+              f"through numpy's SeedSequence from ({MISMATCH_SEED}, draw)")
+
+    if kind == "sndr":
+        cycles, frequency, inputs = sine(vref, frequency=float(os.environ.get("MENKAP_FIN", "1000")))
+        runs = run_draws(vvp, folder, parameters, inputs, "draw", WORKERS)
+        results = [spectrum.sndr_db(found_codes, cycles) for _, found_codes, _ in runs]
+        for (draw, _, printed), result in zip(runs, results):
+            print(f"draw {draw.number:2d}: SNDR {result:.2f} dB, R = {printed['ratio_p']:.4f} and {printed['ratio_n']:.4f}")
+        setting, value = second(results, "lowest")
+        power = spectrum.dbfs(runs[setting][1])
+        bins = "\n".join(f"{k * RATE / SAMPLES:.3f} {level:.3f}" for k, level in enumerate(power) if k > 0)
+        (folder / "spectrum.txt").write_text(f"# hertz dBFS, model draw {setting} (the second lowest, which sets the row)\n{bins}\n")
+        print(f"draw {setting} sets the row (the second lowest); its spectrum is in {folder / 'spectrum.txt'}")
+        print(f"input {frequency:.1f} Hz at -0.5 dBFS, {SAMPLES} samples at {RATE / 1e3:.0f} kS/s")
+        print(f"sndr_min_db = {min(results):.4g}")
+        print(f"sndr_median_db = {float(np.median(results)):.4g}")
+        print(f"sndr_db = {value:.4g}")
+    elif kind == "linearity":
+        inputs = ramp(vref)
+        runs = run_draws(vvp, folder, parameters, inputs, "ramp", WORKERS)
+        largest = [float(np.max(np.abs(spectrum.dnl(found_codes)))) for _, found_codes, _ in runs]
+        print(f"ramp of {len(inputs)} inputs from {inputs[0]:+.4f} to {inputs[-1]:+.4f} V on each of the sndr bench's draws")
+        for (draw, _, _), result in zip(runs, largest):
+            print(f"draw {draw.number:2d}: largest DNL {result:.4f} LSB")
+        setting, value = second(largest, "highest")
+        print(f"draw {setting} sets the row (the second worst); its codes are in {folder / f'model_ramp{setting}.out'}")
+        print(f"dnl_best_lsb = {min(largest):.4g}")
+        print(f"dnl_median_lsb = {float(np.median(largest)):.4g}")
+        print(f"dnl_worst_lsb = {max(largest):.4g}")
+        print(f"dnl_within_half_lsb = {sum(result <= 0.5 for result in largest)}")
+        print(f"dnl_lsb = {value:.4g}")
+    else:
+        # The convert deck's own duty and time step
+        settings = [line for line in (ROOT / "benches/convert.sp").read_text().split("\n") if line.startswith(".param")]
+        deck = write_deck(folder, "agree", header, netlist, ROOT / "build/rtl/sar_logic.vvp", "ramp.spice", settings)
+        run_ngspice(deck)
+        transistor = code_tools.conversions(code_tools.read_wrdata(folder / "codes.txt"), float(variables["vdd"]), vref)[1:9]
+        if len(transistor) != 8:
+            raise RunError(f"the transistor run gave {len(transistor)} codes after the first, not 8")
+        inputs = np.array([differential for _, _, differential, _ in transistor])
+        found_codes, _ = run_model(vvp, folder, parameters, inputs, None, 7, "agree")
+        difference = np.array([code for *_, code in transistor]) - found_codes
+        difference = difference - difference.mean()
+        for (_, _, differential, code), model_code in zip(transistor, found_codes):
+            print(f"input {differential:+.5f} V: transistors {code}, model {model_code}")
+        print(f"agree_lsb = {float(np.max(np.abs(difference))):.4g}")
 
 
 if __name__ == "__main__":

@@ -29,6 +29,23 @@ def print_sources():
         print(f"source {path.relative_to(ROOT)} sha256 {hashlib.sha256(path.read_bytes()).hexdigest()}")
 
 
+def run_bench(body, names, errors=()):
+    """Exit status of a signoff command bench: body takes {name: value} of the variables SIGNOFF_NAME, and a run
+    that fails prints its error."""
+    try:
+        found = {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in names}
+    except KeyError as missing:
+        print(f"error: {missing} is not set; run this as a signoff command bench", file=sys.stderr)
+        return 2
+    try:
+        print_sources()
+        body(found)
+    except (RunError, subprocess.TimeoutExpired, *errors) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def liberty(corner):
     if corner not in LIBERTY_CORNER:
         raise RunError(f"no Liberty corner for {corner}")
@@ -131,38 +148,31 @@ def main(argv=None):
     if args.kind == "sources":
         print_sources()
         return 0
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        corner, vdd = os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        print(f"error: {missing} is not set; run this as a signoff command bench", file=sys.stderr)
-        return 2
-    try:
-        print_sources()
-        gates = ROOT / "build/rtl/sar_logic.v"
-        if args.kind == "pd_current":
-            deck = write_deck(folder, "pd_current", header, netlist, ROOT / "build/rtl/sar_logic.vvp")
-            analog = run_ngspice(deck, "analog_pd_ua")
-            _, leakage = sta_power(folder, corner, gates)
-            logic = leakage / vdd * 1e6
-            print(f"analog_pd_ua = {analog:.4g}")
-            print(f"logic_leakage_ua = {logic:.4g}")
-            print(f"pd_current_ua = {analog + logic:.4g}")
-        else:
-            deck = write_deck(folder, "power", header, netlist, ROOT / "build/rtl/sar_logic_activity.vvp")
-            analog = run_ngspice(deck, "analog_power_uw")
-            vcd = folder / "activity.vcd"
-            if not vcd.exists():
-                raise RunError("the gate-level logic wrote no activity")
-            total, _ = sta_power(folder, corner, gates, vcd)
-            print(f"analog_power_uw = {analog:.4g}")
-            print(f"logic_power_uw = {total * 1e6:.4g}")
-            print(f"power_uw = {analog + total * 1e6:.4g}")
-    except (RunError, subprocess.TimeoutExpired) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return run_bench(lambda variables: measure(args.kind, variables), ["dir", "corner", "vdd", "header", "netlist"])
+
+
+def measure(kind, variables):
+    folder, corner, vdd = Path(variables["dir"]), variables["corner"], float(variables["vdd"])
+    header, netlist = variables["header"], variables["netlist"]
+    gates = ROOT / "build/rtl/sar_logic.v"
+    if kind == "pd_current":
+        deck = write_deck(folder, "pd_current", header, netlist, ROOT / "build/rtl/sar_logic.vvp")
+        analog = run_ngspice(deck, "analog_pd_ua")
+        _, leakage = sta_power(folder, corner, gates)
+        logic = leakage / vdd * 1e6
+        print(f"analog_pd_ua = {analog:.4g}")
+        print(f"logic_leakage_ua = {logic:.4g}")
+        print(f"pd_current_ua = {analog + logic:.4g}")
+    else:
+        deck = write_deck(folder, "power", header, netlist, ROOT / "build/rtl/sar_logic_activity.vvp")
+        analog = run_ngspice(deck, "analog_power_uw")
+        vcd = folder / "activity.vcd"
+        if not vcd.exists():
+            raise RunError("the gate-level logic wrote no activity")
+        total, _ = sta_power(folder, corner, gates, vcd)
+        print(f"analog_power_uw = {analog:.4g}")
+        print(f"logic_power_uw = {total * 1e6:.4g}")
+        print(f"power_uw = {analog + total * 1e6:.4g}")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,4 @@
-import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -8,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from .codes import RunError, crossings, read_wrdata
-from .power import print_sources, printed_figures, run_ngspice
+from .power import printed_figures, run_bench, run_ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches/sample_switch.sp"
@@ -400,40 +398,32 @@ def report(cell, gates, data, vdd, figures):
 
 
 def main():
+    return run_bench(measure, ["dir", "vdd", "header", "netlist"])
+
+
+def measure(variables):
+    folder, vdd, header, netlist = Path(variables["dir"]), float(variables["vdd"]), variables["header"], variables["netlist"]
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        print(f"error: {missing} is not set; run this as a signoff command bench", file=sys.stderr)
-        return 2
-    try:
-        print_sources()
-        try:
-            netlist_text, bench_text = Path(netlist).read_text(), BENCH.read_text()
-        except OSError as error:
-            raise RunError(str(error)) from None
-        cell = flatten(read_subcircuits(netlist_text), instance_nets(bench_text))
-        gates = switch_gates(cell)
-        names = needed_vectors(cell, gates)
-        deck = write_deck(folder, header, netlist, bench_text, names)
-        run_ngspice(deck)
-        log = (folder / "ngspice.log").read_text()
-        # run_ngspice passes an aborted transient, whose table then ends early
-        if re.search(r"(?i)simulation\(s\) aborted|timestep too small", log):
-            raise RunError(f"the transient of {deck} was aborted, see ngspice.log")
-        figures = printed_figures(log, DECK_FIGURES)
-        data = read_wrdata(folder / TABLE)
-        missing = [name for name in names if name not in data]
-        if missing:
-            raise RunError(f"the run wrote no {', '.join(missing)}")
-        print(f"{len(cell.devices)} devices, {len(data['time'])} time points, {len(names)} vectors, "
-              f"{(folder / TABLE).stat().st_size / 1e6:.1f} MB of {TABLE}")
-        report(cell, gates, data, vdd, figures)
-    except (RunError, subprocess.TimeoutExpired) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+        netlist_text, bench_text = Path(netlist).read_text(), BENCH.read_text()
+    except OSError as error:
+        raise RunError(str(error)) from None
+    cell = flatten(read_subcircuits(netlist_text), instance_nets(bench_text))
+    gates = switch_gates(cell)
+    names = needed_vectors(cell, gates)
+    deck = write_deck(folder, header, netlist, bench_text, names)
+    run_ngspice(deck)
+    log = (folder / "ngspice.log").read_text()
+    # run_ngspice passes an aborted transient, whose table then ends early
+    if re.search(r"(?i)simulation\(s\) aborted|timestep too small", log):
+        raise RunError(f"the transient of {deck} was aborted, see ngspice.log")
+    figures = printed_figures(log, DECK_FIGURES)
+    data = read_wrdata(folder / TABLE)
+    missing = [name for name in names if name not in data]
+    if missing:
+        raise RunError(f"the run wrote no {', '.join(missing)}")
+    print(f"{len(cell.devices)} devices, {len(data['time'])} time points, {len(names)} vectors, "
+          f"{(folder / TABLE).stat().st_size / 1e6:.1f} MB of {TABLE}")
+    report(cell, gates, data, vdd, figures)
 
 
 if __name__ == "__main__":

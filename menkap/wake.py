@@ -1,13 +1,10 @@
 """Wake-up time of the macro from power-down release, at two phases of the clock."""
 
-import os
-import subprocess
 import sys
 from pathlib import Path
 
 from . import codes
-from .codes import RunError
-from .power import print_sources, run_ngspice, write_deck
+from .power import run_bench, run_ngspice, write_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 # PD released 62.5 ns after a rising clock edge, and 3 ns after one, which the synchroniser just
@@ -28,27 +25,20 @@ def wake_run(folder, header, netlist, release, vdd, vref):
 
 
 def main(argv=None):
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd, vref = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VREF"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        print(f"error: {missing} is not set; run this as a signoff command bench", file=sys.stderr)
-        return 2
-    try:
-        print_sources()
-        worst = 0.0
-        for name, release in RELEASES.items():
-            wake, found = wake_run(folder / name, header, netlist, release, vdd, vref)
-            print(f"PD released at {release * 1e9:.1f} ns:")
-            codes.report(found, vref)
-            print(f"wake_{name}_us = {wake * 1e6:.4g}")
-            worst = max(worst, wake)
-        print(f"wake_us = {worst * 1e6:.4g}")
-    except (RunError, subprocess.TimeoutExpired) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return run_bench(measure, ["dir", "vdd", "vref", "header", "netlist"])
+
+
+def measure(variables):
+    folder, vdd, vref = Path(variables["dir"]), float(variables["vdd"]), float(variables["vref"])
+    header, netlist = variables["header"], variables["netlist"]
+    worst = 0.0
+    for name, release in RELEASES.items():
+        wake, found = wake_run(folder / name, header, netlist, release, vdd, vref)
+        print(f"PD released at {release * 1e9:.1f} ns:")
+        codes.report(found, vref)
+        print(f"wake_{name}_us = {wake * 1e6:.4g}")
+        worst = max(worst, wake)
+    print(f"wake_us = {worst * 1e6:.4g}")
 
 
 if __name__ == "__main__":

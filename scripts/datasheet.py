@@ -868,7 +868,8 @@ def document(root, runs, configs, values, shown):
         f"{', '.join(map(str, array['lsb_units']))}, a dummy of {array['dummy']} and a bridge of {array['bridge']} "
         f"({array['units_per_half']} units), for a weight ratio of {array['ratio']:g} across the bridge. A comparator of "
         "a preamplifier and a StrongARM latch takes twelve redundant decisions, and the logic sums their weights into "
-        "the code. The CDAC array is drawn and extracted, and the other analog cells are schematics.",
+        "the code. The CDAC array is drawn with its reset switches and extracted, and the other analog cells are "
+        "schematics.",
         "",
         "Every figure in this note comes from these runs:",
         "",
@@ -952,7 +953,7 @@ def document(root, runs, configs, values, shown):
         "- model: the real-number model, fed with the extracted array's capacitor network at the corner.",
         "- transistors: ngspice on the kit's devices, with the extracted CDAC where the bench holds the array and the "
         "other analog cells as schematics.",
-        "- extracted array alone: the drawn CDAC, loaded by the schematics of its reset switches and the comparator.",
+        "- extracted array alone: the drawn CDAC with its reset switches, loaded by the comparator's schematic.",
         "- logic: the RTL in Icarus, or the routed gates after the OpenROAD flow.",
         "",
         "The run's own table calls every row \"on the schematic\". The netlist that each run loaded (cells.spice in its "
