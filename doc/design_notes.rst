@@ -440,7 +440,9 @@ head of every sndr, linearity and agree log.
   twenty draws, and the row takes the second worst, as the sndr row does. At tt that is 0.656 LSB
   (draw 3; best 0.375, median 0.516, worst 0.781, 9 of 20 within 0.5 LSB; ``signoff sim
   signoff/menkap.toml linearity --corner tt``, 2026-12-25, extracted array), so the stretch row is
-  unmet and listed in ``signoff/pending``. The DNL is set by the MSB-side capacitors: a 12 LSB unit
+  unmet and listed in ``signoff/pending``. With the array redrawn and R within 0.014 of 12 the row
+  reads 0.594, 0.594 and 0.563 LSB at tt, slow and fast, 14 to 16 of 20 within 0.5 LSB, and the
+  sndr row 59.10, 59.08 and 59.09 dB (CI run at commit 1bcfee1). The DNL is set by the MSB-side capacitors: a 12 LSB unit
   at 0.47 % is 0.056 LSB, and a major transition differs by the errors of up to 39 such units,
   about 0.35 LSB rms. Halving it takes four times the unit area.
 - OpenSTA without ``-exit`` stayed at its prompt after an error in its script and returned 0, so a

@@ -407,9 +407,8 @@ Review of the drawn array's extraction
 --------------------------------------
 
 The drawn array was read again with its extraction, one unit extracted alone, and the macro's
-floorplan. Figures are from ``signoff run signoff/cdac.toml`` (the cdac run) of 2026-12-25 on the
-redrawn array, which the CI run of the commit that brought it repeats, unless a row names another
-run.
+floorplan. Figures are from ``signoff run signoff/cdac.toml`` (the cdac run) in the CI run at
+commit 1bcfee1, which redrew the array, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -466,7 +465,9 @@ run.
        the axis, the bridge pins and their resets sit over the outer LSB blocks, each half has a
        VSS pin, and the bottom-plate pins are on the lower edge. The top cell's top-plate estimate
        falls from 12 to 2 fF, and its bridge-node estimate goes.
-     - ``spice/menkap.spice``; the ramp, end-code, switch and sndr rows in the CI run of the commit.
+     - ``spice/menkap.spice``; in the CI run at 1bcfee1 the ramp rows gave 0, 0.875 and 0 LSB, the
+       end codes 0 LSB with the DAC nodes at least 0.041 V, switch_settling 0.0020, 0.0025 and 0.0042
+       LSB, and sndr 59.10, 59.08 and 59.09 dB at tt, slow and fast.
    * - cdac_weights could not be judged on drawn loads: the run from the bridge pin to its reset
        switch in another cell was never extracted, at 0.0057 LSB a fF at fast.
      - Serious
