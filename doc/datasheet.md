@@ -4,12 +4,12 @@
 
 Menkap is a 10-bit, 200 kS/s differential SAR ADC hard macro on SKY130 at 1.8 V, made for a wearable biopotential chip that shares it across 16 multiplexed electrodes. It samples on the bottom plates of a split capacitor DAC whose every capacitor, the bridge included, is a whole number of 6 um x 6 um cap_mim_m3_1 units. Redundant integer weights free the ratio across the bridge, so the DAC needs no calibration, no trim and no extra reference. The macro powers down between bursts and wakes to a defined first valid code.
 
-Each half of the array holds MSB units 17, 10, 6, 4, 2, LSB units 20, 11, 6, 3, 2, 1, a dummy of 1 and a bridge of 4 (87 units), for a weight ratio of 12 across the bridge. A comparator of a preamplifier and a StrongARM latch takes twelve redundant decisions, and the logic sums their weights into the code. The CDAC array is drawn and extracted, and the other analog cells are schematics.
+Each half of the array holds MSB units 17, 10, 6, 4, 2, LSB units 20, 11, 6, 3, 2, 1, a dummy of 1 and a bridge of 4 (87 units), for a weight ratio of 12 across the bridge. A comparator of a preamplifier and a StrongARM latch takes twelve redundant decisions, and the logic sums their weights into the code. The CDAC array is drawn with its reset switches and extracted, and the other analog cells are schematics.
 
 Every figure in this note comes from these runs:
 
-- `signoff run signoff/menkap.toml`, report of 2026-12-25 12:17 UTC, verdict PASS. The project files among its inputs (13) are those of commit 95fc919, and the built files (7) match those in build/.
-- `signoff run signoff/cdac.toml`, report of 2026-12-25 12:02 UTC, verdict OPEN. The project files among its inputs (2) are those of commit 95fc919, and the built files (5) match those in build/.
+- `signoff run signoff/menkap.toml`, report of 2026-12-25 13:01 UTC, verdict PASS. The project files among its inputs (13) are those of commit 5495504, and the built files (7) match those in build/.
+- `signoff run signoff/cdac.toml`, report of 2026-12-25 12:48 UTC, verdict OPEN. The project files among its inputs (1) are those of commit 5495504, and the built files (4) match those in build/.
 
 A run records the hashes of its benches, netlists, layout and compiled logic, and each of its command benches prints the hashes of the sources it ran from: the model, the Python benches, the logic, the flow's settings and the configurations. The generator checks all of them against the working tree and refuses a run made from other sources.
 
@@ -70,7 +70,7 @@ A conversion takes 16 clock cycles. Edges are named by cycle k (0 to 15) and r (
 
 ![One conversion on transistors](conversion.png)
 
-The plot is drawn from the waveforms of the convert bench at tt in the sign-off run of signoff/menkap.toml of 2026-12-25 12:17 UTC (transistors, extracted CDAC, with the logic as RTL through d_cosim). It shows conversion 2 of the ramp. The latch outputs la and lb are the StrongARM nodes inside the comparator. That bench does not save sample and drive.
+The plot is drawn from the waveforms of the convert bench at tt in the sign-off run of signoff/menkap.toml of 2026-12-25 13:01 UTC (transistors, extracted CDAC, with the logic as RTL through d_cosim). It shows conversion 2 of the ramp. The latch outputs la and lb are the StrongARM nodes inside the comparator. That bench does not save sample and drive.
 
 ## Power-down and wake
 
@@ -80,7 +80,7 @@ The first code is valid and in specification 7.812 us after release at tt (wake_
 
 ![Wake on transistors](wake.png)
 
-The plot is drawn from the wake bench at tt in the sign-off run of signoff/menkap.toml of 2026-12-25 12:17 UTC (transistors, extracted CDAC), from the release at 940.5 ns, the worse of the bench's 2 releases. The input steps to a new level for every conversion, and each code is printed at its valid edge. The dashed line is the valid edge of the first code within 2 LSB of its ideal code, after which every code stays so.
+The plot is drawn from the wake bench at tt in the sign-off run of signoff/menkap.toml of 2026-12-25 13:01 UTC (transistors, extracted CDAC), from the release at 940.5 ns, the worse of the bench's 2 releases. The input steps to a new level for every conversion, and each code is printed at its valid edge. The dashed line is the valid edge of the first code within 2 LSB of its ideal code, after which every code stays so.
 
 ## Results
 
@@ -90,7 +90,7 @@ The From column names what made each figure:
 
 - model: the real-number model, fed with the extracted array's capacitor network at the corner.
 - transistors: ngspice on the kit's devices, with the extracted CDAC where the bench holds the array and the other analog cells as schematics.
-- extracted array alone: the drawn CDAC, loaded by the schematics of its reset switches and the comparator.
+- extracted array alone: the drawn CDAC with its reset switches, loaded by the comparator's schematic.
 - logic: the RTL in Icarus, or the routed gates after the OpenROAD flow.
 
 The run's own table calls every row "on the schematic". The netlist that each run loaded (cells.spice in its folder) shows which cells were extracted, and the From column follows it.
@@ -114,10 +114,10 @@ The run's own table calls every row "on the schematic". The netlist that each ru
 |  | slow |  | 1.443 us | 3.557 | met | transistors, no CDAC |
 |  | fast |  | 0.376 us | 4.624 | met | transistors, no CDAC |
 | `power_down_current` | fast | at most 5 | 2.33 uA | 2.67 | met | transistors, extracted CDAC, logic leakage from Liberty |
-| `active_power` | tt | at most 100 | 46.98 uW | 53.02 | met | transistors, extracted CDAC, logic power from OpenSTA (gate level) |
-| `sndr` | tt | at least 57 | 58.88 dB | 1.88 | met | model, extracted CDAC |
-|  | slow |  | 58.98 dB | 1.98 | met | model, extracted CDAC |
-|  | fast |  | 58.74 dB | 1.74 | met | model, extracted CDAC |
+| `active_power` | tt | at most 100 | 47.01 uW | 52.99 | met | transistors, extracted CDAC, logic power from OpenSTA (gate level) |
+| `sndr` | tt | at least 57 | 59.1 dB | 2.1 | met | model, extracted CDAC |
+|  | slow |  | 59.08 dB | 2.08 | met | model, extracted CDAC |
+|  | fast |  | 59.09 dB | 2.09 | met | model, extracted CDAC |
 | `model_agreement` | tt | at most 1 | 0.625 LSB | 0.375 | met | model and transistors, extracted CDAC |
 |  | slow |  | 0.75 LSB | 0.25 | met | model and transistors, extracted CDAC |
 |  | fast |  | 0.75 LSB | 0.25 | met | model and transistors, extracted CDAC |
@@ -126,37 +126,37 @@ The run's own table calls every row "on the schematic". The netlist that each ru
 | `logic_routing` | tt | at most 0 | 0 violations | 0 | met | logic, routed (OpenROAD) |
 | `logic_slack_slow` | tt | at least 0 | 0.5964 ns | 0.5964 | met | logic, routed (OpenROAD) |
 | `logic_slack_fast` | tt | at least 0 | 0.1726 ns | 0.1726 | met | logic, routed (OpenROAD) |
-| `dnl` | tt | at most 0.5 | 0.6564 LSB | -0.1564 | **unmet** (stretch) | model, extracted CDAC |
-|  | slow |  | 0.6564 LSB | -0.1564 | **unmet** (stretch) | model, extracted CDAC |
-|  | fast |  | 0.6876 LSB | -0.1876 | **unmet** (stretch) | model, extracted CDAC |
+| `dnl` | tt | at most 0.5 | 0.5939 LSB | -0.0939 | **unmet** (stretch) | model, extracted CDAC |
+|  | slow |  | 0.5939 LSB | -0.0939 | **unmet** (stretch) | model, extracted CDAC |
+|  | fast |  | 0.5625 LSB | -0.0625 | **unmet** (stretch) | model, extracted CDAC |
 | `settling_halved` | tt | at most 2 | 0 LSB | 2 | met (stretch) | transistors, extracted CDAC |
-| `switch_settling` | tt | at most 0.1 | 0.001707 LSB | 0.09829 | met | transistors, extracted CDAC |
-|  | slow |  | 0.002475 LSB | 0.09753 | met | transistors, extracted CDAC |
-|  | fast |  | 0.003115 LSB | 0.09688 | met | transistors, extracted CDAC |
+| `switch_settling` | tt | at most 0.1 | 0.002005 LSB | 0.09799 | met | transistors, extracted CDAC |
+|  | slow |  | 0.002517 LSB | 0.09748 | met | transistors, extracted CDAC |
+|  | fast |  | 0.004181 LSB | 0.09582 | met | transistors, extracted CDAC |
 | `switch_stress` | tt | at least 0 | 0.1753 V | 0.1753 | met | transistors, extracted CDAC |
-|  | slow |  | 0.1357 V | 0.1357 | met | transistors, extracted CDAC |
-|  | fast |  | 0.2256 V | 0.2256 | met | transistors, extracted CDAC |
-| `switch_kick` | tt | at most 0.5 | 0.07341 pC | 0.4266 | met | transistors, extracted CDAC |
-|  | slow |  | 0.06139 pC | 0.4386 | met | transistors, extracted CDAC |
-|  | fast |  | 0.1191 pC | 0.3809 | met | transistors, extracted CDAC |
-| `switch_gates_off` | tt | at least -0.1, at most 0.1 | -1.589e-07 V | 0.1 | met | transistors, extracted CDAC |
-|  | slow |  | -1.91e-07 V | 0.1 | met | transistors, extracted CDAC |
-|  | fast |  | 3.367e-06 V | 0.1 | met | transistors, extracted CDAC |
+|  | slow |  | 0.136 V | 0.136 | met | transistors, extracted CDAC |
+|  | fast |  | 0.2257 V | 0.2257 | met | transistors, extracted CDAC |
+| `switch_kick` | tt | at most 0.5 | 0.0731 pC | 0.4269 | met | transistors, extracted CDAC |
+|  | slow |  | 0.06116 pC | 0.4388 | met | transistors, extracted CDAC |
+|  | fast |  | 0.1186 pC | 0.3814 | met | transistors, extracted CDAC |
+| `switch_gates_off` | tt | at least -0.1, at most 0.1 | -7.773e-08 V | 0.1 | met | transistors, extracted CDAC |
+|  | slow |  | -9.08e-08 V | 0.1 | met | transistors, extracted CDAC |
+|  | fast |  | 3.129e-06 V | 0.1 | met | transistors, extracted CDAC |
 | `end_codes` | tt | at most 2 | 0 LSB | 2 | met | transistors, extracted CDAC |
 |  | slow |  | 0 LSB | 2 | met | transistors, extracted CDAC |
 |  | fast |  | 0 LSB | 2 | met | transistors, extracted CDAC |
-| `dac_nodes_above_ground` | tt | at least 0 | 0.06913 V | 0.06913 | met | transistors, extracted CDAC |
-|  | slow |  | 0.09469 V | 0.09469 | met | transistors, extracted CDAC |
-|  | fast |  | 0.04124 V | 0.04124 | met | transistors, extracted CDAC |
+| `dac_nodes_above_ground` | tt | at least 0 | 0.06946 V | 0.06946 | met | transistors, extracted CDAC |
+|  | slow |  | 0.095 V | 0.095 | met | transistors, extracted CDAC |
+|  | fast |  | 0.04148 V | 0.04148 | met | transistors, extracted CDAC |
 | `comparator_decision` | slow, worst of 30 samples | at most 20 | 9.736 ns | 10.26 | met | transistors, no CDAC |
 
 ### signoff/cdac.toml
 
 | Row | Corner | Limit | Value | Margin | Status | From |
 |---|---|---|---|---|---|---|
-| `cdac_weights` | tt | at most 0.15 | 0.1207 LSB | 0.02932 | met | extracted array alone |
-|  | slow |  | 0.1057 LSB | 0.0443 | met | extracted array alone |
-|  | fast |  | 0.1388 LSB | 0.01124 | met | extracted array alone |
+| `cdac_weights` | tt | at most 0.15 | 0.02003 LSB | 0.13 | met | extracted array alone |
+|  | slow |  | 0.01791 LSB | 0.1321 | met | extracted array alone |
+|  | fast |  | 0.02258 LSB | 0.1274 | met | extracted array alone |
 
 What each row measures:
 
@@ -190,19 +190,19 @@ What each row measures:
 
 ![Model output spectrum](spectrum.png)
 
-The spectrum is that of draw 16 of the sndr bench at fast, the corner where the sndr row is lowest, in the sign-off run of signoff/menkap.toml of 2026-12-25 12:17 UTC: the draw that sets the row, the second lowest of 20 (58.74 dB; the lowest is 58.55 dB and the median 59.33 dB). The input is 1025.4 Hz at -0.5 dBFS, 4096 samples at 200 kS/s, sampled coherently and shown with no window. It is a model figure, on the extracted array's network with the next stage's loads, with each capacitor drawn at the kit's larger mismatch figure, the DAC settling, offset and comparator noise of the corner's block runs (the noise a .noise estimate), and kT/C noise on the sampled nodes. Every capacitor of every draw is an independent normal draw, made in numpy from a generator seeded for that draw alone.
+The spectrum is that of draw 16 of the sndr bench at slow, the corner where the sndr row is lowest, in the sign-off run of signoff/menkap.toml of 2026-12-25 13:01 UTC: the draw that sets the row, the second lowest of 20 (59.08 dB; the lowest is 59.05 dB and the median 59.83 dB). The input is 1025.4 Hz at -0.5 dBFS, 4096 samples at 200 kS/s, sampled coherently and shown with no window. It is a model figure, on the extracted array's network with the next stage's loads, with each capacitor drawn at the kit's larger mismatch figure, the DAC settling, offset and comparator noise of the corner's block runs (the noise a .noise estimate), and kT/C noise on the sampled nodes. Every capacitor of every draw is an independent normal draw, made in numpy from a generator seeded for that draw alone.
 
 ### Linearity
 
 ![Model DNL and INL](linearity.png)
 
-DNL and INL come from the code density of the linearity bench at fast in the sign-off run of signoff/menkap.toml of 2026-12-25 12:17 UTC: a uniform ramp of 33408 points from -1.02 to +1.02 times vref through the model, once for each of the sndr bench's 20 capacitor draws. The plot is draw 3, the second worst, which sets the dnl row. The DNL of a code is its count over the mean count of the inner codes, less one. The INL is end point: the distance of each code transition from the straight line through the first and last transitions, in LSB of that line, which is the running sum of the DNL. Draw 3 has 0.688 LSB of DNL and 0.834 LSB of INL at most. Over the draws at that corner the largest DNL runs from 0.344 to 0.719 LSB, median 0.500 LSB, and 9 of 20 are within 0.5 LSB.
+DNL and INL come from the code density of the linearity bench at tt in the sign-off run of signoff/menkap.toml of 2026-12-25 13:01 UTC: a uniform ramp of 33408 points from -1.02 to +1.02 times vref through the model, once for each of the sndr bench's 20 capacitor draws. The plot is draw 19, the second worst, which sets the dnl row. The DNL of a code is its count over the mean count of the inner codes, less one. The INL is end point: the distance of each code transition from the straight line through the first and last transitions, in LSB of that line, which is the running sum of the DNL. Draw 19 has 0.594 LSB of DNL and 0.470 LSB of INL at most. Over the draws at that corner the largest DNL runs from 0.250 to 0.656 LSB, median 0.391 LSB, and 14 of 20 are within 0.5 LSB.
 
 ### Comparator offset
 
 ![Comparator offset histogram](comparator_offset.png)
 
-The histogram holds the 30 mismatch samples of the comp_offset bench at tt in the sign-off run of signoff/menkap.toml of 2026-12-25 12:17 UTC (transistors, no CDAC). The sigma is the sample standard deviation, and the dashed lines are the mean plus and minus 3 sigma (-9.68 and +8.38 mV), which the comparator_offset row holds.
+The histogram holds the 30 mismatch samples of the comp_offset bench at tt in the sign-off run of signoff/menkap.toml of 2026-12-25 13:01 UTC (transistors, no CDAC). The sigma is the sample standard deviation, and the dashed lines are the mean plus and minus 3 sigma (-9.68 and +8.38 mV), which the comparator_offset row holds.
 
 ### Drawn array
 
@@ -216,24 +216,24 @@ The picture is rendered from the drawn layout by `make doc/cdac_layout.png`, not
 |---|---|---|---|
 | menkap | lock | pass | 0 of 6 locked files are missing or changed; 0 locked limits files of this name are not included |
 | menkap | spec | pass | 22 rows judged, as tabled under Results |
-| menkap | faults | pass | caught by spec:logic_bench: 185 failures (at most 0) at tt; caught by spec:bias_startup: 20 us (at most 5) at tt; 3 values from 20 to 20, 3 outside; caught by spec:switch_stress: -1.068 V (at least 0) at slow; 3 values from -1.068 to -0.9442, 3 outside; caught by spec:sndr: 38.1 dB (at least 57) at fast; 3 values from 38.1 to 38.14, 3 outside |
+| menkap | faults | pass | caught by spec:logic_bench: 185 failures (at most 0) at tt; caught by spec:bias_startup: 20 us (at most 5) at tt; 3 values from 20 to 20, 3 outside; caught by spec:switch_stress: -1.068 V (at least 0) at slow; 3 values from -1.068 to -0.9432, 3 outside; caught by spec:sndr: 38.22 dB (at least 57) at slow; 3 values from 38.22 to 38.23, 3 outside |
 | cdac | lock | pass | 0 of 6 locked files are missing or changed; 0 locked limits files of this name are not included |
 | cdac | drc | pass | no violation |
-| cdac | lvs | pass | 176 devices and 29 ports match |
-| cdac | pex | pass | 1029 fF and 0 resistors of wiring in build/signoff/cdac/netlists/cdac.spice |
+| cdac | lvs | pass | 180 devices and 31 ports match |
+| cdac | pex | pass | 1036 fF and 0 resistors of wiring in build/signoff/cdac/netlists/cdac.spice |
 | cdac | spec | open | 3 rows judged, as tabled under Results |
-| cdac | faults | pass | caught by spec:cdac_weights/schematic: 0.287358 LSB (at most 0.15) at fast; 3 values from 0.21612 to 0.28736, 3 outside |
+| cdac | faults | pass | caught by spec:cdac_weights/schematic: 0.19993 LSB (at most 0.15) at fast; 3 values from 0.19041 to 0.19993, 3 outside |
 
 ## Open items
 
 These items stand open in the project's pending list, and no release is cut while one does:
 
-- `cdac:spec:cdac_weights`: not met as drawn: the reset switches and the comparator input that load the extracted array in its bench have no layout yet, so the row holds on their schematics only: 0.121, 0.106 and 0.139 LSB at tt, slow and fast against 0.15, R = 12.073, 12.064 and 12.084 (signoff run signoff/cdac.toml, 2026-12-25, commit 34ed712)
-- `crossings_open`: one crossing misses a row: at sf_high (sf, 1.98 V, 25 C) a bridge node goes to -1.95 mV in the end-of-scale conversions, so dac_nodes_above_ground misses there while every end code is exact; -14.1 mV with the former switch (make crossings, 2026-12-25, commit bb606e3; design notes, Crossings). Every other block, row and crossing held
-- `switch_junctions`: the plan asks that no junction of the sampling switch be forward biased beyond the input's own excursion (0.07 to 0.08 V): sample_b goes 0.10 to 0.12 V below ground for about 120 ps at the hold edge, en stands 0.14 to 0.18 V above the boost well for up to 5 ns as the base falls, and the 1-unit bottom plates dip to -0.14 to -0.19 V when the drivers release them (junction_forward_v 0.166, 0.153 and 0.193 V and lowest_inner_v -0.103, -0.122 and -0.117 V against input_lowest_v -0.075, -0.069 and -0.080 V at tt, slow and fast in the sample_switch bench of signoff run signoff/menkap.toml, 2026-12-25, commit 7ac8352, and -0.10 to -0.14 V at the nine crossings of make crossings, commit bb606e3; design notes, Sampling switch)
+- `cdac:spec:cdac_weights`: not met as drawn: the comparator and the bias cell that the bench holds (the comparator's input on the top plates, vcm and its current from the bias cell) have no layout yet, so signoff holds the row on their schematics. On the extracted array with its reset switches: 0.020, 0.018 and 0.023 LSB at tt, slow and fast against 0.15, R = 12.012, 12.011 and 12.014; 0.0045, 0.0041 and 0.0053 LSB with Magic's over-capm terms taken off, and at most 0.024 LSB with the extracted wiring 10 % above or below nominal (signoff run signoff/cdac.toml in the CI run at commit 1bcfee1)
+- `crossings_open`: one crossing misses a row: at sf_high (sf, 1.98 V, 25 C) a bridge node goes to -1.95 mV in the end-of-scale conversions, so dac_nodes_above_ground misses there while every end code is exact; -14.1 mV with the former switch (make crossings, 2026-12-25, commit bb606e3, on the former array and before the resets moved into it; design notes, Crossings). Every other block, row and crossing held
+- `switch_junctions`: the plan asks that no junction of the sampling switch be forward biased beyond the input's own excursion (0.07 to 0.08 V): sample_b goes 0.12 to 0.13 V below ground for about 120 ps at the hold edge, en stands 0.14 to 0.18 V above the boost well for up to 5 ns as the base falls, and the 1-unit bottom plates dip to -0.13 to -0.19 V when the drivers release them (junction_forward_v 0.165, 0.154 and 0.193 V and lowest_inner_v -0.125, -0.122 and -0.120 V against input_lowest_v -0.075, -0.069 and -0.080 V at tt, slow and fast in the sample_switch bench of signoff run signoff/menkap.toml in the CI run at commit 1bcfee1, and -0.10 to -0.14 V at the nine crossings of make crossings, commit bb606e3, on the former array; design notes, Sampling switch)
 - `dac_settle_tau`: the DAC settling time constant fitted by benches/dac_settle.sp for the model jumps with the overshoot of a kicked plate, 0.91 to 12.47 ns over the crossings against 4.93 to 5.83 ns at the corners, while the residual at the strobe stays under 1e-4 of the step (make crossings, commit bb606e3; design notes, Crossings)
 - `comparator_drawn`: not built: the comparator has no layout, and signoff/comparator.limits.toml (comparator_offset on the extracted comparator) has no configuration yet
 - `bias_drawn`: not built: the bias cell has no layout, and signoff/bias.limits.toml (bias_startup on the extracted cell) has no configuration yet
 - `dac_driver_drawn`: not built: the DAC drivers have no layout, and signoff/dac_driver.limits.toml has no configuration yet
 - `sample_switch_drawn`: not built: the sampling switch has no layout, and signoff/sample_switch.limits.toml has no configuration yet; its bench reads devices and nets from the schematic netlist
-- `dnl_second_worst`: the dnl stretch row (at most 0.5 LSB) is unmet now that it takes the second worst of the sndr bench's twenty independent draws: 0.656 LSB at tt (draw 3; best 0.375, median 0.516, worst 0.781, 9 of 20 within 0.5 LSB; signoff sim signoff/menkap.toml linearity --corner tt, 2026-12-25, extracted array). It is set by the MSB-side units (0.056 LSB each at 0.47 %, up to 39 of them at a major transition, about 0.35 LSB rms); halving it takes four times the unit area (design notes, Model)
+- `dnl_second_worst`: the dnl stretch row (at most 0.5 LSB) is unmet: the second worst of the sndr bench's twenty independent draws is 0.594, 0.594 and 0.563 LSB at tt, slow and fast (worst 0.656, 0.656 and 0.688, median 0.39 to 0.41, and 14, 15 and 16 of 20 within 0.5 LSB; signoff run signoff/menkap.toml in the CI run at commit 1bcfee1). It is set by the MSB-side units (0.056 LSB each at 0.47 %, up to 39 of them at a major transition, about 0.35 LSB rms); halving it takes four times the unit area (design notes, Model)
