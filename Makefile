@@ -7,7 +7,7 @@ CORNER ?= tt
 FIN ?= 1000
 PYTHON ?= python3
 
-.PHONY: all netlists layout rtl generated test convert convert-fine wake noise cdac model sndr datasheet signoff clean logic-bench check
+.PHONY: all netlists layout rtl generated test convert convert-fine wake noise cdac comparator model sndr datasheet signoff clean logic-bench check
 
 all: netlists layout rtl
 
@@ -32,15 +32,20 @@ build/xschem/sample_switch.spice: xschem/bootstrap.sch xschem/bootstrap.sym
 # LAYOUT
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/cdac.gds
+layout: build/layout/cdac.gds build/layout/comparator.gds
 
 build/layout/cdac.gds: xschem/cdac_layout.tcl menkap/weights.json
 	@mkdir -p build/layout
 	$(MAGIC) xschem/cdac_layout.tcl > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
 	@grep '^cdac:' build/layout.log
 
-# the committed picture of the drawn array
-doc/cdac_layout.png: build/layout/cdac.gds scripts/plot_layout.py
+build/layout/comparator.gds: xschem/comparator_layout.tcl
+	@mkdir -p build/layout
+	$(MAGIC) xschem/comparator_layout.tcl > build/comparator_layout.log 2>&1 || (tail -20 build/comparator_layout.log; exit 1)
+	@grep '^comparator:' build/comparator_layout.log
+
+# the committed pictures of the drawn cells
+doc/%_layout.png: build/layout/%.gds scripts/plot_layout.py
 	$(PYTHON) scripts/plot_layout.py $< $@
 
 # LOGIC
@@ -74,6 +79,9 @@ noise: all
 cdac: all
 	signoff run signoff/cdac.toml
 
+comparator: all
+	signoff run signoff/comparator.toml
+
 model: all
 	signoff sim $(CONFIG) linearity --corner $(CORNER)
 
@@ -86,6 +94,7 @@ datasheet:
 
 signoff: all
 	signoff run signoff/cdac.toml
+	signoff run signoff/comparator.toml
 	signoff run $(CONFIG)
 
 clean:

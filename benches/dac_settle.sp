@@ -74,8 +74,8 @@ xcomp top_p top_n strobe ibias outp outn vdd 0 comparator
 .nodeset v(xcomp.qa)={vdd} v(xcomp.qb)=0
 
 * WIRE ESTIMATES OF THE TOP CELL
-cw_top_p top_p 0 2f
-cw_top_n top_n 0 2f
+cw_top_p top_p 0 0.5f
+cw_top_n top_n 0 0.5f
 cw_bp_p0 bp_p0 0 1.5f
 cw_bp_p1 bp_p1 0 1.5f
 cw_bp_p2 bp_p2 0 1.5f

@@ -159,6 +159,31 @@ Comparator
   30 samples give 3-sigma bounds of -9.7 and +8.4 mV at tt.
 - The offset deck measured against ``v(vdd)`` without saving it, so every run failed its first
   measure. The deck now saves the supply.
+- The comparator is drawn by ``xschem/comparator_layout.tcl``, 22.4 x 35.4 um (793 um^2). The input
+  pair is split into 3 um fingers in two rows, ABBA over BAAB, with a shorted dummy finger at each end
+  of each row and a p-tap ring round it; inp and inn enter at the bottom edge 6.8 um either side of
+  the cell's axis, straight above the array's top-plate pins, with equal metal3 runs. The PMOS loads
+  are in two rows of 2.25 um fingers, ABDCAB over BACDBA (the diode loads four fingers each, the
+  cross-coupled ones two), with dummies in an n-tap ring. The bias diode sits on the axis between
+  the two halves of the tail, and the StrongARM latch, the buffers and the SR latch are mirrored
+  about the axis. The extraction is close to symmetric (inp 11.13 and inn 11.01 fF, om 26.4 and op
+  26.2 fF, la and lb 3.51 and 3.50 fF); the SR latch's crossover runs at two heights, so qa has
+  4.59 fF against 4.27 fF on qb. The tail is drawn as two devices of 7 um, which LVS merges into
+  the schematic's seven fingers of 2 um.
+- The schematic's estimates of 5 fF on om and op and 2 fF on la and lb left it when the cell was
+  drawn: the extraction holds the real wiring, and an ideal capacitor fails LVS. The preamplifier
+  outputs carry 26 fF of wiring and junction, five times the estimate, which narrows the
+  preamplifier's band. The .noise estimate of the extracted comparator is 172, 159 and 201 uV at tt,
+  slow and fast against 258, 254 and 278 uV on the schematic, the latch's share falling most (122
+  against 217 uV at tt): the wider window (0.49 against 0.44 ns at tt) and the narrower preamplifier
+  band both cut what the latch adds. Its nominal offset, the systematic part that the layout adds,
+  is +0.54, -0.09 and -0.09 mV, and 30 samples at tt give 3-sigma bounds of -7.30 and +7.88 mV
+  (``signoff run signoff/comparator.toml``, 2026-12-25).
+- The former schematic was a grid of labelled devices. The sheet is now drawn with wires,
+  preamplifier, latch and SR latch left to right with the pair on the preamplifier's axis; its
+  coordinates were placed once by a throwaway script from the former sheet, and the sheet itself
+  is the source from then on. A comparison of both netlists, device by device and pin by pin, found
+  the same 39 devices on the same nets.
 
 Sampling switch
 ---------------

@@ -22,7 +22,8 @@ sys.path.insert(0, str(ROOT))
 
 from menkap import codes, model, power, spectrum  # noqa: E402
 
-CONFIGS = ["menkap", "cdac"]
+CONFIGS = ["menkap", "cdac", "comparator"]
+DRAWN = {"cdac": "CDAC", "comparator": "comparator"}  # cells that a run may simulate extracted
 BITS = 10
 RAMP_POINTS = len(model.ramp(1.2))
 RAMP_SPAN = 1 + 20 / (1 << BITS)  # of vref, each way, as the linearity bench runs it
@@ -379,7 +380,8 @@ def provenance(spec, bench, corner):
     sources = dict(seen.pop())
     if not sources:
         raise DatasheetError(f"{spec}/{bench}/{corner}/cells.spice names no cell")
-    cdac = {"extracted": "extracted CDAC", "schematic": "schematic CDAC", None: "no CDAC"}[sources.get("cdac")]
+    extracted = [label for cell, label in DRAWN.items() if sources.get(cell) == "extracted"]
+    cdac = f"extracted {' and '.join(extracted)}" if extracted else "schematics only"
     if kind == "array":
         if sources.get("cdac") != "extracted":
             raise DatasheetError(f"{spec}/{bench} did not simulate the extracted array")
@@ -868,8 +870,8 @@ def document(root, runs, configs, values, shown):
         f"{', '.join(map(str, array['lsb_units']))}, a dummy of {array['dummy']} and a bridge of {array['bridge']} "
         f"({array['units_per_half']} units), for a weight ratio of {array['ratio']:g} across the bridge. A comparator of "
         "a preamplifier and a StrongARM latch takes twelve redundant decisions, and the logic sums their weights into "
-        "the code. The CDAC array is drawn with its reset switches and extracted, and the other analog cells are "
-        "schematics.",
+        "the code. The CDAC array (with its reset switches) and the comparator are drawn and extracted, and the other "
+        "analog cells are schematics.",
         "",
         "Every figure in this note comes from these runs:",
         "",
@@ -951,9 +953,9 @@ def document(root, runs, configs, values, shown):
         "The From column names what made each figure:",
         "",
         "- model: the real-number model, fed with the extracted array's capacitor network at the corner.",
-        "- transistors: ngspice on the kit's devices, with the extracted CDAC where the bench holds the array and the "
-        "other analog cells as schematics.",
-        "- extracted array alone: the drawn CDAC with its reset switches, loaded by the comparator's schematic.",
+        "- transistors: ngspice on the kit's devices, with the drawn cells that the bench holds extracted (named in "
+        "the column) and the other analog cells as schematics.",
+        "- extracted array alone: the drawn CDAC with its reset switches, loaded by the extracted comparator.",
         "- logic: the RTL in Icarus, or the routed gates after the OpenROAD flow.",
         "",
         "The run's own table calls every row \"on the schematic\". The netlist that each run loaded (cells.spice in its "
@@ -1011,7 +1013,12 @@ def document(root, runs, configs, values, shown):
         "",
         "![The drawn CDAC, both halves](cdac_layout.png)",
         "",
-        "The picture is rendered from the drawn layout by `make doc/cdac_layout.png`, not by this generator.",
+        "### Drawn comparator",
+        "",
+        "![The drawn comparator](comparator_layout.png)",
+        "",
+        "The pictures are rendered from the drawn layouts by `make doc/cdac_layout.png doc/comparator_layout.png`, not by "
+        "this generator.",
         "",
         "## Sign-off checks",
         "",

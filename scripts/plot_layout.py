@@ -12,7 +12,8 @@ HOLLOW = 1
 METALS = [69, 70, 71, 72]
 PURPOSES = [20, 16, 5]
 CUTS = [(89, 44), (70, 44)]
-SHOWN = set(BOUNDARY + CUTS + [(metal, purpose) for metal in METALS for purpose in PURPOSES])
+DEVICES = [(64, 20), (65, 20), (66, 20), (67, 20), (68, 20)]  # nwell, diffusion, poly, local interconnect, metal1
+SHOWN = set(BOUNDARY + CUTS + DEVICES + [(metal, purpose) for metal in METALS for purpose in PURPOSES])
 LARGEST = 1200
 MARGIN = 0.05
 

@@ -87,12 +87,12 @@ xbuf_code0 l_code0 VSS VSS VDD VDD code[0] sky130_fd_sc_hd__buf_2
 xbuf_valid l_valid VSS VSS VDD VDD valid sky130_fd_sc_hd__buf_2
 
 * WIRE ESTIMATES
-* The array is drawn with its resets, and its extraction holds its own wiring. The runs from its pins
-* to the cells that are not drawn keep estimates at 0.1 fF/um: top plates 20 um from their pins beside
-* the axis to the comparator's inputs above, bottom plates 15 um down to their drivers and input
-* switches below the array. The bridge nodes leave the cell only as probes.
-cw_top_p top_p VSS 2f
-cw_top_n top_n VSS 2f
+* The array (with its resets) and the comparator are drawn, and their extractions hold their own
+* wiring. The runs between cells keep estimates at 0.1 fF/um: top plates 5 um from their pins beside
+* the axis straight up to the comparator's inputs, which sit over them, and bottom plates 15 um down
+* to their drivers and input switches below the array. The bridge nodes leave the array only as probes.
+cw_top_p top_p VSS 0.5f
+cw_top_n top_n VSS 0.5f
 cw_bp_p0 bp_p[0] VSS 1.5f
 cw_bp_p1 bp_p[1] VSS 1.5f
 cw_bp_p2 bp_p[2] VSS 1.5f

@@ -4,57 +4,384 @@ K {}
 V {}
 S {}
 E {}
-T {PREAMPLIFIER} -40 -1160 0 0 0.5 0.5 {}
-T {STRONGARM LATCH} 1160 -1160 0 0 0.5 0.5 {}
-T {SR LATCH AND OUTPUTS} -40 -460 0 0 0.5 0.5 {}
-T {diode load, 18 um^2} 60 -1060 0 0 0.2 0.2 {}
-T {half of M5, 9 um^2: gain gm3/(gm5 - gm7) = 2 gm3/gm5} 360 -1060 0 0 0.2 0.2 {}
-T {same as M7} 660 -1060 0 0 0.2 0.2 {}
-T {same as M5} 960 -1060 0 0 0.2 0.2 {}
-T {12 um^2 for offset, near weak inversion} 360 -860 0 0 0.2 0.2 {}
-T {same as M3} 660 -860 0 0 0.2 0.2 {}
-T {bias diode, 2 uA in} 360 -660 0 0 0.2 0.2 {}
-T {seven units of M1, 14 uA} 660 -660 0 0 0.2 0.2 {}
-T {precharge} 1260 -1060 0 0 0.2 0.2 {}
-T {cross-coupled pair} 1560 -1060 0 0 0.2 0.2 {}
-T {same as M15} 1860 -1060 0 0 0.2 0.2 {}
-T {precharge} 2160 -1060 0 0 0.2 0.2 {}
-T {precharge} 1260 -860 0 0 0.2 0.2 {}
-T {cross-coupled pair, 1 um: small Cgs, so the falling x node kicks the far output little} 1560 -860 0 0 0.2 0.2 {}
-T {same as M11} 1860 -860 0 0 0.2 0.2 {}
-T {precharge} 2160 -860 0 0 0.2 0.2 {}
-T {1 um^2 for offset} 1560 -660 0 0 0.2 0.2 {}
-T {same as M9} 1860 -660 0 0 0.2 0.2 {}
-T {clocked tail, weak (L = 1): the x nodes fall slowly, so the input pair, not Cgs kick, sets the race} 1710 -460 0 0 0.2 0.2 {}
-T {NAND, minimum size} 60 -360 0 0 0.2 0.2 {}
-T {NAND, minimum size} 360 -360 0 0 0.2 0.2 {}
-T {NAND, minimum size} 60 -160 0 0 0.2 0.2 {}
-T {NAND, minimum size} 360 -160 0 0 0.2 0.2 {}
-T {NAND, minimum size} 660 -360 0 0 0.2 0.2 {}
-T {NAND, minimum size} 960 -360 0 0 0.2 0.2 {}
-T {NAND, minimum size} 660 -160 0 0 0.2 0.2 {}
-T {NAND, minimum size} 960 -160 0 0 0.2 0.2 {}
-T {output inverter} 1260 -360 0 0 0.2 0.2 {}
-T {output inverter} 1260 -160 0 0 0.2 0.2 {}
-T {output inverter} 1560 -360 0 0 0.2 0.2 {}
-T {output inverter} 1560 -160 0 0 0.2 0.2 {}
-T {first buffer: the same load on la whatever the SR latch holds} 1860 -360 0 0 0.2 0.2 {}
-T {second buffer, restores the polarity of la} 2160 -360 0 0 0.2 0.2 {}
-T {first buffer: the same load on lb whatever the SR latch holds} 2460 -360 0 0 0.2 0.2 {}
-T {second buffer, restores the polarity of lb} 2760 -360 0 0 0.2 0.2 {}
-T {wire estimate} 1060 -860 0 0 0.2 0.2 {}
-T {wire estimate} 1060 -660 0 0 0.2 0.2 {}
-T {wire estimate} 2460 -1060 0 0 0.2 0.2 {}
-T {wire estimate} 2460 -860 0 0 0.2 0.2 {}
-C {devices/ipin.sym} -300 -1300 0 0 {name=p1 lab=inp}
-C {devices/ipin.sym} -300 -1260 0 0 {name=p2 lab=inn}
-C {devices/ipin.sym} -300 -1220 0 0 {name=p3 lab=strobe}
-C {devices/ipin.sym} -300 -1180 0 0 {name=p4 lab=ibias}
-C {devices/opin.sym} -100 -1140 0 0 {name=p5 lab=outp}
-C {devices/opin.sym} -100 -1100 0 0 {name=p6 lab=outn}
-C {devices/iopin.sym} -300 -1060 0 0 {name=p7 lab=VDD}
-C {devices/iopin.sym} -300 -1020 0 0 {name=p8 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -1000 0 0 {name=M5
+T {PREAMPLIFIER} 200 -1220 0 0 0.5 0.5 {}
+T {STRONGARM LATCH} 1540 -1220 0 0 0.5 0.5 {}
+T {SR LATCH AND OUTPUTS} 3120 -1220 0 0 0.5 0.5 {}
+T {diode load, 18 um^2} 170 -930 0 0 0.2 0.2 {}
+T {half of M5, 9 um^2:
+gain gm3/(gm5 - gm7) = 2 gm3/gm5} 510 -930 0 1 0.2 0.2 {}
+T {same as M7} 1010 -930 0 0 0.2 0.2 {}
+T {same as M5} 1350 -930 0 1 0.2 0.2 {}
+T {12 um^2 for offset,
+near weak inversion} 530 -630 0 0 0.2 0.2 {}
+T {same as M3} 990 -630 0 1 0.2 0.2 {}
+T {bias diode, 2 uA in} 530 -230 0 1 0.2 0.2 {}
+T {seven units of M1, 14 uA} 770 -230 0 0 0.2 0.2 {}
+T {precharge} 1870 -930 0 0 0.2 0.2 {}
+T {cross-coupled pair} 2070 -930 0 0 0.2 0.2 {}
+T {same as M15} 2530 -930 0 1 0.2 0.2 {}
+T {precharge} 2730 -930 0 1 0.2 0.2 {}
+T {precharge} 1750 -680 0 0 0.2 0.2 {}
+T {cross-coupled pair, 1 um: small Cgs,
+so the falling x node kicks
+the far output little} 2070 -730 0 0 0.2 0.2 {}
+T {same as M11} 2530 -730 0 1 0.2 0.2 {}
+T {precharge} 2850 -680 0 1 0.2 0.2 {}
+T {1 um^2 for offset} 2070 -490 0 0 0.2 0.2 {}
+T {same as M9} 2530 -490 0 1 0.2 0.2 {}
+T {clocked tail, weak (L = 1): the x nodes
+fall slowly, so the input pair, not Cgs
+kick, sets the race} 2420 -300 0 0 0.2 0.2 {}
+T {NAND, minimum size} 3930 -930 0 0 0.2 0.2 {}
+T {NAND, minimum size} 4210 -930 0 1 0.2 0.2 {}
+T {NAND, minimum size} 3930 -750 0 0 0.2 0.2 {}
+T {NAND, minimum size} 3910 -620 0 1 0.2 0.2 {}
+T {NAND, minimum size} 3930 -370 0 0 0.2 0.2 {}
+T {NAND, minimum size} 4210 -370 0 1 0.2 0.2 {}
+T {NAND, minimum size} 3930 -190 0 0 0.2 0.2 {}
+T {NAND, minimum size} 3910 -60 0 1 0.2 0.2 {}
+T {output inverter} 4530 -930 0 0 0.2 0.2 {}
+T {output inverter} 4530 -620 0 0 0.2 0.2 {}
+T {output inverter} 4530 -370 0 0 0.2 0.2 {}
+T {output inverter} 4530 -60 0 0 0.2 0.2 {}
+T {first buffer: the same load on la
+whatever the SR latch holds} 3350 -930 0 0 0.2 0.2 {}
+T {second buffer, restores
+the polarity of la} 3650 -930 0 0 0.2 0.2 {}
+T {first buffer: the same load on lb
+whatever the SR latch holds} 3350 -370 0 0 0.2 0.2 {}
+T {second buffer, restores
+the polarity of lb} 3650 -370 0 0 0.2 0.2 {}
+N 0 -1100 160 -1100 {}
+N 160 -1100 340 -1100 {}
+N 340 -1100 520 -1100 {}
+N 520 -1100 1000 -1100 {}
+N 1000 -1100 1180 -1100 {}
+N 1180 -1100 1360 -1100 {}
+N 1360 -1100 1740 -1100 {}
+N 1740 -1100 1860 -1100 {}
+N 1860 -1100 1970 -1100 {}
+N 1970 -1100 2060 -1100 {}
+N 2060 -1100 2300 -1100 {}
+N 2300 -1100 2540 -1100 {}
+N 2540 -1100 2630 -1100 {}
+N 2630 -1100 2740 -1100 {}
+N 2740 -1100 2860 -1100 {}
+N 2860 -1100 3340 -1100 {}
+N 3340 -1100 3460 -1100 {}
+N 3460 -1100 3640 -1100 {}
+N 3640 -1100 3760 -1100 {}
+N 3760 -1100 3920 -1100 {}
+N 3920 -1100 4070 -1100 {}
+N 4070 -1100 4220 -1100 {}
+N 4220 -1100 4520 -1100 {}
+N 4520 -1100 4640 -1100 {}
+N 4640 -1100 4800 -1100 {}
+N 0 0 420 0 {}
+N 420 0 540 0 {}
+N 540 0 760 0 {}
+N 760 0 860 0 {}
+N 860 0 2300 0 {}
+N 2300 0 2400 0 {}
+N 2400 0 3120 0 {}
+N 3120 0 3340 0 {}
+N 3340 0 3460 0 {}
+N 3460 0 3640 0 {}
+N 3640 0 3760 0 {}
+N 3760 0 3800 0 {}
+N 3800 0 3920 0 {}
+N 3920 0 4040 0 {}
+N 4040 0 4520 0 {}
+N 4520 0 4640 0 {}
+N 160 -990 160 -1100 {}
+N 520 -990 520 -1100 {}
+N 1000 -990 1000 -1100 {}
+N 1360 -990 1360 -1100 {}
+N 160 -960 340 -960 {}
+N 340 -960 520 -960 {}
+N 340 -960 340 -1100 {}
+N 1360 -960 1180 -960 {}
+N 1180 -960 1000 -960 {}
+N 1180 -960 1180 -1100 {}
+N 120 -960 120 -880 {}
+N 120 -880 160 -880 {}
+N 160 -930 160 -880 {}
+N 160 -880 220 -880 {}
+N 220 -880 520 -880 {}
+N 1400 -960 1400 -880 {}
+N 1400 -880 1360 -880 {}
+N 1360 -930 1360 -880 {}
+N 1360 -880 1220 -880 {}
+N 1220 -880 1000 -880 {}
+N 520 -930 520 -880 {}
+N 520 -880 520 -850 {}
+N 520 -850 520 -690 {}
+N 1000 -930 1000 -880 {}
+N 1000 -880 1000 -820 {}
+N 1000 -820 1000 -690 {}
+N 560 -960 640 -960 {}
+N 640 -960 640 -820 {}
+N 640 -820 1000 -820 {}
+N 960 -960 880 -960 {}
+N 880 -960 880 -850 {}
+N 880 -850 520 -850 {}
+N 520 -630 520 -560 {}
+N 520 -560 600 -560 {}
+N 600 -560 760 -560 {}
+N 760 -560 1000 -560 {}
+N 1000 -560 1000 -630 {}
+N 760 -560 760 -290 {}
+N 520 -660 860 -660 {}
+N 860 -660 1000 -660 {}
+N 860 -660 860 -260 {}
+N 860 -260 860 0 {}
+N 760 -260 860 -260 {}
+N 760 -230 760 0 {}
+N 580 -260 620 -260 {}
+N 620 -260 720 -260 {}
+N 540 -290 540 -340 {}
+N 540 -340 620 -340 {}
+N 620 -340 620 -260 {}
+N 540 -230 540 0 {}
+N 540 -260 420 -260 {}
+N 420 -260 420 0 {}
+N 1860 -990 1860 -1100 {}
+N 2060 -990 2060 -1100 {}
+N 2540 -990 2540 -1100 {}
+N 2740 -990 2740 -1100 {}
+N 1740 -740 1740 -770 {}
+N 1740 -770 1740 -1100 {}
+N 2860 -740 2860 -770 {}
+N 2860 -770 2860 -1100 {}
+N 1860 -960 1970 -960 {}
+N 1970 -960 1970 -1100 {}
+N 2740 -960 2630 -960 {}
+N 2630 -960 2630 -1100 {}
+N 2060 -960 2300 -960 {}
+N 2300 -960 2540 -960 {}
+N 2300 -960 2300 -1100 {}
+N 1740 -710 1840 -710 {}
+N 1840 -710 1840 -770 {}
+N 1840 -770 1740 -770 {}
+N 2860 -710 2760 -710 {}
+N 2760 -710 2760 -770 {}
+N 2760 -770 2860 -770 {}
+N 1860 -930 1860 -900 {}
+N 1860 -900 1900 -900 {}
+N 1900 -900 2060 -900 {}
+N 2740 -930 2740 -900 {}
+N 2740 -900 2600 -900 {}
+N 2600 -900 2540 -900 {}
+N 2020 -960 2020 -870 {}
+N 2020 -870 2020 -760 {}
+N 2580 -960 2580 -840 {}
+N 2580 -840 2580 -760 {}
+N 2060 -930 2060 -900 {}
+N 2060 -900 2060 -840 {}
+N 2060 -840 2060 -790 {}
+N 2540 -930 2540 -900 {}
+N 2540 -900 2540 -870 {}
+N 2540 -870 2540 -790 {}
+N 2020 -870 2540 -870 {}
+N 2580 -840 2060 -840 {}
+N 2060 -760 2300 -760 {}
+N 2300 -760 2540 -760 {}
+N 2300 -760 2300 -520 {}
+N 2060 -730 2060 -680 {}
+N 2060 -680 2060 -550 {}
+N 2540 -730 2540 -680 {}
+N 2540 -680 2540 -550 {}
+N 1740 -680 1880 -680 {}
+N 1880 -680 2060 -680 {}
+N 2860 -680 2600 -680 {}
+N 2600 -680 2540 -680 {}
+N 2020 -520 1920 -520 {}
+N 2580 -520 2680 -520 {}
+N 2060 -520 2300 -520 {}
+N 2300 -520 2400 -520 {}
+N 2400 -520 2540 -520 {}
+N 2400 -520 2400 -300 {}
+N 2400 -300 2400 0 {}
+N 2060 -490 2060 -430 {}
+N 2060 -430 2140 -430 {}
+N 2140 -430 2300 -430 {}
+N 2300 -430 2540 -430 {}
+N 2540 -430 2540 -490 {}
+N 2300 -430 2300 -330 {}
+N 2300 -270 2300 0 {}
+N 2300 -300 2400 -300 {}
+N 1540 -180 1620 -180 {}
+N 1620 -180 2260 -180 {}
+N 2260 -180 2980 -180 {}
+N 2260 -300 2260 -180 {}
+N 1620 -180 1620 -710 {}
+N 1620 -710 1620 -960 {}
+N 1620 -960 1820 -960 {}
+N 2980 -180 2980 -710 {}
+N 2980 -710 2980 -960 {}
+N 2980 -960 2780 -960 {}
+N 1620 -710 1700 -710 {}
+N 2980 -710 2900 -710 {}
+N 3300 -960 3300 -805 {}
+N 3300 -805 3300 -650 {}
+N 3340 -930 3340 -805 {}
+N 3340 -805 3340 -680 {}
+N 3340 -990 3340 -1100 {}
+N 3340 -620 3340 -560 {}
+N 3340 -960 3460 -960 {}
+N 3460 -960 3460 -1100 {}
+N 3340 -650 3460 -650 {}
+N 3460 -650 3460 -560 {}
+N 3600 -960 3600 -805 {}
+N 3600 -805 3600 -650 {}
+N 3640 -930 3640 -870 {}
+N 3640 -870 3640 -680 {}
+N 3640 -990 3640 -1100 {}
+N 3640 -620 3640 -560 {}
+N 3640 -960 3760 -960 {}
+N 3760 -960 3760 -1100 {}
+N 3640 -650 3760 -650 {}
+N 3760 -650 3760 -560 {}
+N 4480 -960 4480 -850 {}
+N 4480 -850 4480 -650 {}
+N 4520 -930 4520 -805 {}
+N 4520 -805 4520 -680 {}
+N 4520 -990 4520 -1100 {}
+N 4520 -620 4520 -560 {}
+N 4520 -960 4640 -960 {}
+N 4640 -960 4640 -1100 {}
+N 4520 -650 4640 -650 {}
+N 4640 -650 4640 -560 {}
+N 3200 -805 3300 -805 {}
+N 3340 -805 3420 -805 {}
+N 3420 -805 3600 -805 {}
+N 3640 -870 3720 -870 {}
+N 3720 -870 3880 -870 {}
+N 3880 -960 3880 -870 {}
+N 3880 -870 3880 -780 {}
+N 3920 -930 3920 -890 {}
+N 3920 -890 3920 -850 {}
+N 3920 -850 3920 -810 {}
+N 4220 -930 4220 -890 {}
+N 4220 -890 3920 -890 {}
+N 3920 -990 3920 -1100 {}
+N 4220 -990 4220 -1100 {}
+N 3920 -960 4070 -960 {}
+N 4070 -960 4220 -960 {}
+N 4070 -960 4070 -1100 {}
+N 3920 -750 3920 -715 {}
+N 3920 -715 3920 -680 {}
+N 3920 -620 3920 -560 {}
+N 3920 -780 4040 -780 {}
+N 4040 -780 4040 -560 {}
+N 3920 -650 3800 -650 {}
+N 3800 -650 3800 -560 {}
+N 4260 -960 4300 -960 {}
+N 4300 -960 4300 -650 {}
+N 3960 -650 4300 -650 {}
+N 3920 -850 3980 -850 {}
+N 3980 -850 4380 -850 {}
+N 4380 -850 4480 -850 {}
+N 4520 -805 4660 -805 {}
+N 3300 -400 3300 -245 {}
+N 3300 -245 3300 -90 {}
+N 3340 -370 3340 -245 {}
+N 3340 -245 3340 -120 {}
+N 3340 -430 3340 -500 {}
+N 3340 -60 3340 0 {}
+N 3340 -400 3460 -400 {}
+N 3460 -400 3460 -500 {}
+N 3340 -90 3460 -90 {}
+N 3460 -90 3460 0 {}
+N 3600 -400 3600 -245 {}
+N 3600 -245 3600 -90 {}
+N 3640 -370 3640 -310 {}
+N 3640 -310 3640 -120 {}
+N 3640 -430 3640 -500 {}
+N 3640 -60 3640 0 {}
+N 3640 -400 3760 -400 {}
+N 3760 -400 3760 -500 {}
+N 3640 -90 3760 -90 {}
+N 3760 -90 3760 0 {}
+N 4480 -400 4480 -290 {}
+N 4480 -290 4480 -90 {}
+N 4520 -370 4520 -245 {}
+N 4520 -245 4520 -120 {}
+N 4520 -430 4520 -500 {}
+N 4520 -60 4520 0 {}
+N 4520 -400 4640 -400 {}
+N 4640 -400 4640 -500 {}
+N 4520 -90 4640 -90 {}
+N 4640 -90 4640 0 {}
+N 3200 -245 3300 -245 {}
+N 3340 -245 3420 -245 {}
+N 3420 -245 3600 -245 {}
+N 3640 -310 3720 -310 {}
+N 3720 -310 3880 -310 {}
+N 3880 -400 3880 -310 {}
+N 3880 -310 3880 -220 {}
+N 3920 -370 3920 -330 {}
+N 3920 -330 3920 -290 {}
+N 3920 -290 3920 -250 {}
+N 4220 -370 4220 -330 {}
+N 4220 -330 3920 -330 {}
+N 3920 -430 3920 -500 {}
+N 4220 -430 4220 -500 {}
+N 3920 -400 4070 -400 {}
+N 4070 -400 4220 -400 {}
+N 4070 -400 4070 -500 {}
+N 3920 -190 3920 -155 {}
+N 3920 -155 3920 -120 {}
+N 3920 -60 3920 0 {}
+N 3920 -220 4040 -220 {}
+N 4040 -220 4040 0 {}
+N 3920 -90 3800 -90 {}
+N 3800 -90 3800 0 {}
+N 4260 -400 4300 -400 {}
+N 4300 -400 4300 -90 {}
+N 3960 -90 4300 -90 {}
+N 3920 -290 3980 -290 {}
+N 3980 -290 4340 -290 {}
+N 4340 -290 4480 -290 {}
+N 4520 -245 4660 -245 {}
+N 3120 -560 3340 -560 {}
+N 3340 -560 3460 -560 {}
+N 3460 -560 3640 -560 {}
+N 3640 -560 3760 -560 {}
+N 3760 -560 3800 -560 {}
+N 3800 -560 3920 -560 {}
+N 3920 -560 4040 -560 {}
+N 4040 -560 4520 -560 {}
+N 4520 -560 4640 -560 {}
+N 3120 -560 3120 0 {}
+N 3340 -500 3460 -500 {}
+N 3460 -500 3640 -500 {}
+N 3640 -500 3760 -500 {}
+N 3760 -500 3920 -500 {}
+N 3920 -500 4070 -500 {}
+N 4070 -500 4220 -500 {}
+N 4220 -500 4520 -500 {}
+N 4520 -500 4640 -500 {}
+N 4640 -500 4800 -500 {}
+N 4800 -500 4800 -1100 {}
+N 4380 -850 4380 -440 {}
+N 4380 -440 4300 -440 {}
+N 4300 -440 4300 -400 {}
+N 4340 -290 4340 -620 {}
+N 4340 -620 4300 -620 {}
+N 4300 -620 4300 -650 {}
+N 360 -660 480 -660 {}
+N 1160 -660 1040 -660 {}
+N 360 -340 540 -340 {}
+C {devices/ipin.sym} 360 -660 0 0 {name=p1 lab=inp}
+C {devices/ipin.sym} 1160 -660 0 1 {name=p2 lab=inn}
+C {devices/ipin.sym} 1540 -180 0 0 {name=p3 lab=strobe}
+C {devices/ipin.sym} 360 -340 0 0 {name=p4 lab=ibias}
+C {devices/opin.sym} 4660 -245 0 0 {name=p5 lab=outp}
+C {devices/opin.sym} 4660 -805 0 0 {name=p6 lab=outn}
+C {devices/iopin.sym} 0 -1100 0 1 {name=p7 lab=VDD}
+C {devices/iopin.sym} 0 0 0 1 {name=p8 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 140 -960 0 0 {name=M5
 W=9
 L=2
 nf=2
@@ -68,11 +395,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -1030 0 1 {name=l1 lab=VDD}
-C {devices/lab_pin.sym} -20 -1000 0 0 {name=l2 lab=om}
-C {devices/lab_pin.sym} 20 -970 0 1 {name=l3 lab=om}
-C {devices/lab_pin.sym} 20 -1000 0 1 {name=l4 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -1000 0 0 {name=M7
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 540 -960 0 1 {name=M7
 W=4.5
 L=2
 nf=1
@@ -86,11 +409,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 -1030 0 1 {name=l5 lab=VDD}
-C {devices/lab_pin.sym} 280 -1000 0 0 {name=l6 lab=op}
-C {devices/lab_pin.sym} 320 -970 0 1 {name=l7 lab=om}
-C {devices/lab_pin.sym} 320 -1000 0 1 {name=l8 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -1000 0 0 {name=M8
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 -960 0 0 {name=M8
 W=4.5
 L=2
 nf=1
@@ -104,11 +423,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 -1030 0 1 {name=l9 lab=VDD}
-C {devices/lab_pin.sym} 580 -1000 0 0 {name=l10 lab=om}
-C {devices/lab_pin.sym} 620 -970 0 1 {name=l11 lab=op}
-C {devices/lab_pin.sym} 620 -1000 0 1 {name=l12 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -1000 0 0 {name=M6
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 -960 0 1 {name=M6
 W=9
 L=2
 nf=2
@@ -122,11 +437,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 -1030 0 1 {name=l13 lab=VDD}
-C {devices/lab_pin.sym} 880 -1000 0 0 {name=l14 lab=op}
-C {devices/lab_pin.sym} 920 -970 0 1 {name=l15 lab=op}
-C {devices/lab_pin.sym} 920 -1000 0 1 {name=l16 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -800 0 0 {name=M3
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -660 0 0 {name=M3
 W=12
 L=1
 nf=4
@@ -140,11 +451,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 -830 0 1 {name=l17 lab=om}
-C {devices/lab_pin.sym} 280 -800 0 0 {name=l18 lab=inp}
-C {devices/lab_pin.sym} 320 -770 0 1 {name=l19 lab=tail}
-C {devices/lab_pin.sym} 320 -800 0 1 {name=l20 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -800 0 0 {name=M4
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1020 -660 0 1 {name=M4
 W=12
 L=1
 nf=4
@@ -158,29 +465,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 -830 0 1 {name=l21 lab=op}
-C {devices/lab_pin.sym} 580 -800 0 0 {name=l22 lab=inn}
-C {devices/lab_pin.sym} 620 -770 0 1 {name=l23 lab=tail}
-C {devices/lab_pin.sym} 620 -800 0 1 {name=l24 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -600 0 0 {name=M1
-W=2
-L=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 320 -630 0 1 {name=l25 lab=ibias}
-C {devices/lab_pin.sym} 280 -600 0 0 {name=l26 lab=ibias}
-C {devices/lab_pin.sym} 320 -570 0 1 {name=l27 lab=VSS}
-C {devices/lab_pin.sym} 320 -600 0 1 {name=l28 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -600 0 0 {name=M2
+C {sky130_fd_pr/nfet_01v8.sym} 740 -260 0 0 {name=M2
 W=14
 L=2
 nf=7
@@ -194,11 +479,24 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 -630 0 1 {name=l29 lab=tail}
-C {devices/lab_pin.sym} 580 -600 0 0 {name=l30 lab=ibias}
-C {devices/lab_pin.sym} 620 -570 0 1 {name=l31 lab=VSS}
-C {devices/lab_pin.sym} 620 -600 0 1 {name=l32 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -1000 0 0 {name=M13
+C {sky130_fd_pr/nfet_01v8.sym} 560 -260 0 1 {name=M1
+W=2
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_wire.sym} 220 -880 0 0 {name=l1 lab=om}
+C {devices/lab_wire.sym} 1220 -880 0 0 {name=l2 lab=op}
+C {devices/lab_wire.sym} 600 -560 0 0 {name=l3 lab=tail}
+C {sky130_fd_pr/pfet_01v8.sym} 1840 -960 0 0 {name=M13
 W=0.5
 L=0.15
 nf=1
@@ -212,11 +510,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 -1030 0 1 {name=l33 lab=VDD}
-C {devices/lab_pin.sym} 1180 -1000 0 0 {name=l34 lab=strobe}
-C {devices/lab_pin.sym} 1220 -970 0 1 {name=l35 lab=la}
-C {devices/lab_pin.sym} 1220 -1000 0 1 {name=l36 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -1000 0 0 {name=M15
+C {sky130_fd_pr/pfet_01v8.sym} 2040 -960 0 0 {name=M15
 W=1
 L=0.15
 nf=1
@@ -230,11 +524,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1520 -1030 0 1 {name=l37 lab=VDD}
-C {devices/lab_pin.sym} 1480 -1000 0 0 {name=l38 lab=lb}
-C {devices/lab_pin.sym} 1520 -970 0 1 {name=l39 lab=la}
-C {devices/lab_pin.sym} 1520 -1000 0 1 {name=l40 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -1000 0 0 {name=M16
+C {sky130_fd_pr/pfet_01v8.sym} 2560 -960 0 1 {name=M16
 W=1
 L=0.15
 nf=1
@@ -248,11 +538,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1820 -1030 0 1 {name=l41 lab=VDD}
-C {devices/lab_pin.sym} 1780 -1000 0 0 {name=l42 lab=la}
-C {devices/lab_pin.sym} 1820 -970 0 1 {name=l43 lab=lb}
-C {devices/lab_pin.sym} 1820 -1000 0 1 {name=l44 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 -1000 0 0 {name=M14
+C {sky130_fd_pr/pfet_01v8.sym} 2760 -960 0 1 {name=M14
 W=0.5
 L=0.15
 nf=1
@@ -266,11 +552,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2120 -1030 0 1 {name=l45 lab=VDD}
-C {devices/lab_pin.sym} 2080 -1000 0 0 {name=l46 lab=strobe}
-C {devices/lab_pin.sym} 2120 -970 0 1 {name=l47 lab=lb}
-C {devices/lab_pin.sym} 2120 -1000 0 1 {name=l48 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -800 0 0 {name=M17
+C {sky130_fd_pr/pfet_01v8.sym} 1720 -710 0 0 {name=M17
 W=0.5
 L=0.15
 nf=1
@@ -284,11 +566,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 -830 0 1 {name=l49 lab=VDD}
-C {devices/lab_pin.sym} 1180 -800 0 0 {name=l50 lab=strobe}
-C {devices/lab_pin.sym} 1220 -770 0 1 {name=l51 lab=xa}
-C {devices/lab_pin.sym} 1220 -800 0 1 {name=l52 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -800 0 0 {name=M11
+C {sky130_fd_pr/nfet_01v8.sym} 2040 -760 0 0 {name=M11
 W=1
 L=0.15
 nf=1
@@ -302,11 +580,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1520 -830 0 1 {name=l53 lab=la}
-C {devices/lab_pin.sym} 1480 -800 0 0 {name=l54 lab=lb}
-C {devices/lab_pin.sym} 1520 -770 0 1 {name=l55 lab=xa}
-C {devices/lab_pin.sym} 1520 -800 0 1 {name=l56 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 -800 0 0 {name=M12
+C {sky130_fd_pr/nfet_01v8.sym} 2560 -760 0 1 {name=M12
 W=1
 L=0.15
 nf=1
@@ -320,11 +594,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1820 -830 0 1 {name=l57 lab=lb}
-C {devices/lab_pin.sym} 1780 -800 0 0 {name=l58 lab=la}
-C {devices/lab_pin.sym} 1820 -770 0 1 {name=l59 lab=xb}
-C {devices/lab_pin.sym} 1820 -800 0 1 {name=l60 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 -800 0 0 {name=M18
+C {sky130_fd_pr/pfet_01v8.sym} 2880 -710 0 1 {name=M18
 W=0.5
 L=0.15
 nf=1
@@ -338,11 +608,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2120 -830 0 1 {name=l61 lab=VDD}
-C {devices/lab_pin.sym} 2080 -800 0 0 {name=l62 lab=strobe}
-C {devices/lab_pin.sym} 2120 -770 0 1 {name=l63 lab=xb}
-C {devices/lab_pin.sym} 2120 -800 0 1 {name=l64 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -600 0 0 {name=M9
+C {sky130_fd_pr/nfet_01v8.sym} 2040 -520 0 0 {name=M9
 W=2
 L=0.5
 nf=1
@@ -356,11 +622,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1520 -630 0 1 {name=l65 lab=xa}
-C {devices/lab_pin.sym} 1480 -600 0 0 {name=l66 lab=op}
-C {devices/lab_pin.sym} 1520 -570 0 1 {name=l67 lab=ltail}
-C {devices/lab_pin.sym} 1520 -600 0 1 {name=l68 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 -600 0 0 {name=M10
+C {sky130_fd_pr/nfet_01v8.sym} 2560 -520 0 1 {name=M10
 W=2
 L=0.5
 nf=1
@@ -374,11 +636,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1820 -630 0 1 {name=l69 lab=xb}
-C {devices/lab_pin.sym} 1780 -600 0 0 {name=l70 lab=om}
-C {devices/lab_pin.sym} 1820 -570 0 1 {name=l71 lab=ltail}
-C {devices/lab_pin.sym} 1820 -600 0 1 {name=l72 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1650 -400 0 0 {name=M19
+C {sky130_fd_pr/nfet_01v8.sym} 2280 -300 0 0 {name=M19
 W=0.42
 L=1
 nf=1
@@ -392,11 +650,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1670 -430 0 1 {name=l73 lab=ltail}
-C {devices/lab_pin.sym} 1630 -400 0 0 {name=l74 lab=strobe}
-C {devices/lab_pin.sym} 1670 -370 0 1 {name=l75 lab=VSS}
-C {devices/lab_pin.sym} 1670 -400 0 1 {name=l76 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=M20
+C {devices/lab_wire.sym} 1900 -900 0 0 {name=l4 lab=la}
+C {devices/lab_wire.sym} 2600 -900 0 0 {name=l5 lab=lb}
+C {devices/lab_wire.sym} 1880 -680 0 0 {name=l6 lab=xa}
+C {devices/lab_wire.sym} 2600 -680 0 0 {name=l7 lab=xb}
+C {devices/lab_pin.sym} 1920 -520 0 0 {name=l8 lab=op}
+C {devices/lab_pin.sym} 2680 -520 0 1 {name=l9 lab=om}
+C {devices/lab_wire.sym} 2140 -430 0 0 {name=l10 lab=ltail}
+C {sky130_fd_pr/pfet_01v8.sym} 3320 -960 0 0 {name=M32
 W=0.42
 L=0.15
 nf=1
@@ -410,11 +671,21 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -330 0 1 {name=l77 lab=VDD}
-C {devices/lab_pin.sym} -20 -300 0 0 {name=l78 lab=la_d}
-C {devices/lab_pin.sym} 20 -270 0 1 {name=l79 lab=qa}
-C {devices/lab_pin.sym} 20 -300 0 1 {name=l80 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=M21
+C {sky130_fd_pr/nfet_01v8.sym} 3320 -650 0 0 {name=M33
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 3620 -960 0 0 {name=M34
 W=0.42
 L=0.15
 nf=1
@@ -428,11 +699,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 -330 0 1 {name=l81 lab=VDD}
-C {devices/lab_pin.sym} 280 -300 0 0 {name=l82 lab=qb}
-C {devices/lab_pin.sym} 320 -270 0 1 {name=l83 lab=qa}
-C {devices/lab_pin.sym} 320 -300 0 1 {name=l84 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=M22
+C {sky130_fd_pr/nfet_01v8.sym} 3620 -650 0 0 {name=M35
 W=0.42
 L=0.15
 nf=1
@@ -446,101 +713,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -130 0 1 {name=l85 lab=qa}
-C {devices/lab_pin.sym} -20 -100 0 0 {name=l86 lab=la_d}
-C {devices/lab_pin.sym} 20 -70 0 1 {name=l87 lab=sa}
-C {devices/lab_pin.sym} 20 -100 0 1 {name=l88 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -100 0 0 {name=M23
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 320 -130 0 1 {name=l89 lab=sa}
-C {devices/lab_pin.sym} 280 -100 0 0 {name=l90 lab=qb}
-C {devices/lab_pin.sym} 320 -70 0 1 {name=l91 lab=VSS}
-C {devices/lab_pin.sym} 320 -100 0 1 {name=l92 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=M24
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 620 -330 0 1 {name=l93 lab=VDD}
-C {devices/lab_pin.sym} 580 -300 0 0 {name=l94 lab=lb_d}
-C {devices/lab_pin.sym} 620 -270 0 1 {name=l95 lab=qb}
-C {devices/lab_pin.sym} 620 -300 0 1 {name=l96 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -300 0 0 {name=M25
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 920 -330 0 1 {name=l97 lab=VDD}
-C {devices/lab_pin.sym} 880 -300 0 0 {name=l98 lab=qa}
-C {devices/lab_pin.sym} 920 -270 0 1 {name=l99 lab=qb}
-C {devices/lab_pin.sym} 920 -300 0 1 {name=l100 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -100 0 0 {name=M26
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 620 -130 0 1 {name=l101 lab=qb}
-C {devices/lab_pin.sym} 580 -100 0 0 {name=l102 lab=lb_d}
-C {devices/lab_pin.sym} 620 -70 0 1 {name=l103 lab=sb}
-C {devices/lab_pin.sym} 620 -100 0 1 {name=l104 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -100 0 0 {name=M27
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 920 -130 0 1 {name=l105 lab=sb}
-C {devices/lab_pin.sym} 880 -100 0 0 {name=l106 lab=qa}
-C {devices/lab_pin.sym} 920 -70 0 1 {name=l107 lab=VSS}
-C {devices/lab_pin.sym} 920 -100 0 1 {name=l108 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -300 0 0 {name=M28
+C {sky130_fd_pr/pfet_01v8.sym} 4500 -960 0 0 {name=M28
 W=0.84
 L=0.15
 nf=1
@@ -554,11 +727,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 -330 0 1 {name=l109 lab=VDD}
-C {devices/lab_pin.sym} 1180 -300 0 0 {name=l110 lab=qa}
-C {devices/lab_pin.sym} 1220 -270 0 1 {name=l111 lab=outn}
-C {devices/lab_pin.sym} 1220 -300 0 1 {name=l112 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -100 0 0 {name=M29
+C {sky130_fd_pr/nfet_01v8.sym} 4500 -650 0 0 {name=M29
 W=0.42
 L=0.15
 nf=1
@@ -572,11 +741,124 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 -130 0 1 {name=l113 lab=outn}
-C {devices/lab_pin.sym} 1180 -100 0 0 {name=l114 lab=qa}
-C {devices/lab_pin.sym} 1220 -70 0 1 {name=l115 lab=VSS}
-C {devices/lab_pin.sym} 1220 -100 0 1 {name=l116 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -300 0 0 {name=M30
+C {devices/lab_pin.sym} 3200 -805 0 0 {name=l11 lab=la}
+C {devices/lab_wire.sym} 3420 -805 0 0 {name=l12 lab=la_b}
+C {sky130_fd_pr/pfet_01v8.sym} 3900 -960 0 0 {name=M20
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 3900 -780 0 0 {name=M22
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 4240 -960 0 1 {name=M21
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 3940 -650 0 1 {name=M23
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_wire.sym} 3720 -870 0 0 {name=l13 lab=la_d}
+C {devices/lab_wire.sym} 3920 -715 0 0 {name=l14 lab=sa}
+C {devices/lab_wire.sym} 3980 -850 0 0 {name=l15 lab=qa}
+C {sky130_fd_pr/pfet_01v8.sym} 3320 -400 0 0 {name=M36
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 3320 -90 0 0 {name=M37
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 3620 -400 0 0 {name=M38
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 3620 -90 0 0 {name=M39
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 4500 -400 0 0 {name=M30
 W=0.84
 L=0.15
 nf=1
@@ -590,11 +872,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1520 -330 0 1 {name=l117 lab=VDD}
-C {devices/lab_pin.sym} 1480 -300 0 0 {name=l118 lab=qb}
-C {devices/lab_pin.sym} 1520 -270 0 1 {name=l119 lab=outp}
-C {devices/lab_pin.sym} 1520 -300 0 1 {name=l120 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -100 0 0 {name=M31
+C {sky130_fd_pr/nfet_01v8.sym} 4500 -90 0 0 {name=M31
 W=0.42
 L=0.15
 nf=1
@@ -608,23 +886,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1520 -130 0 1 {name=l121 lab=outp}
-C {devices/lab_pin.sym} 1480 -100 0 0 {name=l122 lab=qb}
-C {devices/lab_pin.sym} 1520 -70 0 1 {name=l123 lab=VSS}
-C {devices/lab_pin.sym} 1520 -100 0 1 {name=l124 lab=VSS}
-C {devices/capa.sym} 1000 -800 0 0 {name=C1 m=1 value=5f}
-C {devices/lab_pin.sym} 1000 -830 0 1 {name=l125 lab=om}
-C {devices/lab_pin.sym} 1000 -770 0 1 {name=l126 lab=VSS}
-C {devices/capa.sym} 1000 -600 0 0 {name=C2 m=1 value=5f}
-C {devices/lab_pin.sym} 1000 -630 0 1 {name=l127 lab=op}
-C {devices/lab_pin.sym} 1000 -570 0 1 {name=l128 lab=VSS}
-C {devices/capa.sym} 2400 -1000 0 0 {name=C3 m=1 value=2f}
-C {devices/lab_pin.sym} 2400 -1030 0 1 {name=l129 lab=la}
-C {devices/lab_pin.sym} 2400 -970 0 1 {name=l130 lab=VSS}
-C {devices/capa.sym} 2400 -800 0 0 {name=C4 m=1 value=2f}
-C {devices/lab_pin.sym} 2400 -830 0 1 {name=l131 lab=lb}
-C {devices/lab_pin.sym} 2400 -770 0 1 {name=l132 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -300 0 0 {name=M32
+C {devices/lab_pin.sym} 3200 -245 0 0 {name=l16 lab=lb}
+C {devices/lab_wire.sym} 3420 -245 0 0 {name=l17 lab=lb_b}
+C {sky130_fd_pr/pfet_01v8.sym} 3900 -400 0 0 {name=M24
 W=0.42
 L=0.15
 nf=1
@@ -638,11 +902,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1820 -330 0 1 {name=l200 lab=VDD}
-C {devices/lab_pin.sym} 1780 -300 0 0 {name=l201 lab=la}
-C {devices/lab_pin.sym} 1820 -270 0 1 {name=l202 lab=la_b}
-C {devices/lab_pin.sym} 1820 -300 0 1 {name=l203 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 -100 0 0 {name=M33
+C {sky130_fd_pr/nfet_01v8.sym} 3900 -220 0 0 {name=M26
 W=0.42
 L=0.15
 nf=1
@@ -656,11 +916,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1820 -130 0 1 {name=l204 lab=la_b}
-C {devices/lab_pin.sym} 1780 -100 0 0 {name=l205 lab=la}
-C {devices/lab_pin.sym} 1820 -70 0 1 {name=l206 lab=VSS}
-C {devices/lab_pin.sym} 1820 -100 0 1 {name=l207 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 -300 0 0 {name=M34
+C {sky130_fd_pr/pfet_01v8.sym} 4240 -400 0 1 {name=M25
 W=0.42
 L=0.15
 nf=1
@@ -674,11 +930,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2120 -330 0 1 {name=l208 lab=VDD}
-C {devices/lab_pin.sym} 2080 -300 0 0 {name=l209 lab=la_b}
-C {devices/lab_pin.sym} 2120 -270 0 1 {name=l210 lab=la_d}
-C {devices/lab_pin.sym} 2120 -300 0 1 {name=l211 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 -100 0 0 {name=M35
+C {sky130_fd_pr/nfet_01v8.sym} 3940 -90 0 1 {name=M27
 W=0.42
 L=0.15
 nf=1
@@ -692,79 +944,6 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2120 -130 0 1 {name=l212 lab=la_d}
-C {devices/lab_pin.sym} 2080 -100 0 0 {name=l213 lab=la_b}
-C {devices/lab_pin.sym} 2120 -70 0 1 {name=l214 lab=VSS}
-C {devices/lab_pin.sym} 2120 -100 0 1 {name=l215 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -300 0 0 {name=M36
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2420 -330 0 1 {name=l216 lab=VDD}
-C {devices/lab_pin.sym} 2380 -300 0 0 {name=l217 lab=lb}
-C {devices/lab_pin.sym} 2420 -270 0 1 {name=l218 lab=lb_b}
-C {devices/lab_pin.sym} 2420 -300 0 1 {name=l219 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 -100 0 0 {name=M37
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2420 -130 0 1 {name=l220 lab=lb_b}
-C {devices/lab_pin.sym} 2380 -100 0 0 {name=l221 lab=lb}
-C {devices/lab_pin.sym} 2420 -70 0 1 {name=l222 lab=VSS}
-C {devices/lab_pin.sym} 2420 -100 0 1 {name=l223 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 -300 0 0 {name=M38
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2720 -330 0 1 {name=l224 lab=VDD}
-C {devices/lab_pin.sym} 2680 -300 0 0 {name=l225 lab=lb_b}
-C {devices/lab_pin.sym} 2720 -270 0 1 {name=l226 lab=lb_d}
-C {devices/lab_pin.sym} 2720 -300 0 1 {name=l227 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 -100 0 0 {name=M39
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2720 -130 0 1 {name=l228 lab=lb_d}
-C {devices/lab_pin.sym} 2680 -100 0 0 {name=l229 lab=lb_b}
-C {devices/lab_pin.sym} 2720 -70 0 1 {name=l230 lab=VSS}
-C {devices/lab_pin.sym} 2720 -100 0 1 {name=l231 lab=VSS}
+C {devices/lab_wire.sym} 3720 -310 0 0 {name=l18 lab=lb_d}
+C {devices/lab_wire.sym} 3920 -155 0 0 {name=l19 lab=sb}
+C {devices/lab_wire.sym} 3980 -290 0 0 {name=l20 lab=qb}

@@ -46,7 +46,8 @@ top cell above them; `rtl/sar_logic.sv` is the logic. The CDAC, dac_driver and s
 schematics are typed out by the scripts beside them in `scripts/`, from the weights that
 `menkap/weights.py` finds and writes to `menkap/weights.json` and `rtl/menkap_weights.svh`. The
 switch's bootstrap core, `xschem/bootstrap.sch`, is drawn by hand; the generated switch schematic
-places it twice beside the input switches.
+places it twice beside the input switches. The comparator's sheet is drawn with wires, preamplifier,
+StrongARM latch and SR latch left to right.
 
 The array: MSB units 17, 10, 6, 4, 2; LSB units 20, 11, 6, 3, 2, 1; dummy 1; bridge 4 units; 87
 units a half, weight ratio 12. The unit is a 6 um x 6 um cap_mim_m3_1 (75.6 fF at typical, 65.3 and
@@ -65,8 +66,7 @@ all ringed by dummy units on one grounded metal3 frame that is closed on every s
 spare slot holds a filler unit from the top plate to VSS. The units of each pair of rows share a
 metal4 strap in the gap between them, each unit reaching it through one via and a short stub.
 Bottom plates reach metal3 pins on the bottom edge through wiring channels between the rows. The top
-plates leave in metal5 at pins 6.8 um either side of the axis, where the comparator's inputs will
-sit, and the bridge nodes leave in metal5 over the outer LSB blocks. The reset switches are in the
+plates leave in metal5 at pins 6.8 um either side of the axis, under the comparator's inputs, and the bridge nodes leave in metal5 over the outer LSB blocks. The reset switches are in the
 cell: a 9 um NMOS at each top-plate exit and a 2 um low-Vt NMOS beside each bridge spine, with the
 reset_top and vcm lines along the top edge to pins on the axis. Each half has a VSS pin. A finger of
 the bridge strap beside the top-plate riser, 1.45 fF, balances the bridge node's own load to ground
@@ -77,7 +77,7 @@ run signoff/cdac.toml`), with DRC clean in KLayout's deck and Magic's full rules
 
 `signoff/cdac.toml` signs the array off alone. Its bench, `python3 -m menkap.cdac` around
 `benches/cdac.sp`, measures every plate's share of the top plate on the extracted cell with its
-reset switches, loaded by the comparator input (schematic) and the top cell's wire estimates on the
+reset switches, loaded by the extracted comparator's input and the top cell's wire estimates on the
 same nodes, and compares it with the integer weight the logic sums after a best-fit gain. The row
 takes the figure on signoff's extraction. Beside it the bench prints the same figure without the
 terms that Magic's rules add where metal4 crosses a unit's own capm (which the capm shields in
@@ -96,10 +96,30 @@ capacitance corner:
 | Bridge-node capacitance, with its loads | | 3.65 pF | 4.19 pF | 3.15 pF |
 
 These are from `signoff run signoff/cdac.toml` on 2026-12-25 at commit 1bcfee1, in its CI run. The
-row stands in `signoff/pending` because the comparator and the bias cell that its bench holds have
-no layout yet, so signoff holds it on their schematics. The planted layout fault draws every bridge
+row stands in `signoff/pending` because the bias cell that sets vcm and the comparator's current has
+no layout yet, so signoff holds it on its schematic. The planted layout fault draws every bridge
 unit's capm 15 nm inside its square, which passes DRC and LVS; it is caught at 0.195, 0.190 and
 0.200 LSB, and still at 0.180, 0.177 and 0.182 LSB with the over-capm terms taken off.
+
+`xschem/comparator_layout.tcl` draws the comparator, 22.4 um x 35.4 um, 793 um^2 (comparator.area_um2),
+with its axis on the macro's: the input pair in two rows of fingers in common centroid (ABBA over
+BAAB) with dummies and a guard ring, the PMOS loads likewise in their n-well, the tail and bias
+devices on the axis, and the StrongARM and SR latches mirrored about it. Its inputs enter at the
+bottom edge 6.8 um either side of the axis, straight over the array's top-plate pins.
+`signoff/comparator.toml` signs it off alone, with the bias cell's schematic setting its current and
+vcm; DRC is clean in both decks and LVS matches.
+
+![The drawn comparator](doc/comparator_layout.png)
+
+| Figure (extracted comparator) | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| Offset, 3 sigma bounds of 30 samples | 12 mV | -7.30 / +7.88 | | |
+| Offset of the nominal comparator | 3 mV | +0.54 | -0.09 | -0.09 |
+| Decision of the nominal comparator, under 0.625 mV | 20 ns | 1.20 | 5.36 | 2.23 |
+| Input-referred noise (.noise estimate) | 500 uV | 172 | 159 | 201 |
+
+These are from `signoff run signoff/comparator.toml` on 2026-12-25 (RUNREF). Its rows stand in
+`signoff/pending` until the bias cell is drawn.
 
 ## Model
 
@@ -254,9 +274,11 @@ calls this):
     make check
 
 Other daily targets: `make wake`, `make noise`, `make model` (the model's linearity), `make sndr
-FIN=1000` (the model's SNDR at that input frequency, with the median draw's spectrum in
-`spectrum.txt` of its run folder), each one bench at one corner (`CORNER=` where it applies), `make
-cdac`, which draws the array and runs `signoff run signoff/cdac.toml`, `make convert-fine`, the ramp
+FIN=1000` (the model's SNDR at that input frequency, with the spectrum of the draw that sets the row
+in `spectrum.txt` of its run folder), each one bench at one corner (`CORNER=` where it applies), `make
+cdac` and `make comparator`, which draw the cells and run `signoff run signoff/cdac.toml` and
+`signoff/comparator.toml`, `make doc/cdac_layout.png doc/comparator_layout.png`, the pictures of the
+drawn cells, `make convert-fine`, the ramp
 at a tenfold finer maximum step that checks the benches' time step, and `make datasheet`, which
 writes the datasheet and its plots from the last sign-off run (after `make signoff`).
 
