@@ -178,7 +178,9 @@ Comparator
   against 217 uV at tt): the wider window (0.49 against 0.44 ns at tt) and the narrower preamplifier
   band both cut what the latch adds. Its nominal offset, the systematic part that the layout adds,
   is +0.54, -0.09 and -0.09 mV, and 30 samples at tt give 3-sigma bounds of -7.30 and +7.88 mV
-  (``signoff run signoff/comparator.toml``, 2026-12-25).
+  (``signoff run signoff/comparator.toml`` in the CI run at commit ce3564b). In the macro's sign-off
+  run of the same commit the preamplifier's share is 121, 120 and 131 uV and the latch's 122, 104 and
+  152 uV at tt, slow and fast.
 - The former schematic was a grid of labelled devices. The sheet is now drawn with wires,
   preamplifier, latch and SR latch left to right with the pair on the preamplifier's axis; its
   coordinates were placed once by a throwaway script from the former sheet, and the sheet itself

@@ -4,12 +4,13 @@
 
 Menkap is a 10-bit, 200 kS/s differential SAR ADC hard macro on SKY130 at 1.8 V, made for a wearable biopotential chip that shares it across 16 multiplexed electrodes. It samples on the bottom plates of a split capacitor DAC whose every capacitor, the bridge included, is a whole number of 6 um x 6 um cap_mim_m3_1 units. Redundant integer weights free the ratio across the bridge, so the DAC needs no calibration, no trim and no extra reference. The macro powers down between bursts and wakes to a defined first valid code.
 
-Each half of the array holds MSB units 17, 10, 6, 4, 2, LSB units 20, 11, 6, 3, 2, 1, a dummy of 1 and a bridge of 4 (87 units), for a weight ratio of 12 across the bridge. A comparator of a preamplifier and a StrongARM latch takes twelve redundant decisions, and the logic sums their weights into the code. The CDAC array is drawn with its reset switches and extracted, and the other analog cells are schematics.
+Each half of the array holds MSB units 17, 10, 6, 4, 2, LSB units 20, 11, 6, 3, 2, 1, a dummy of 1 and a bridge of 4 (87 units), for a weight ratio of 12 across the bridge. A comparator of a preamplifier and a StrongARM latch takes twelve redundant decisions, and the logic sums their weights into the code. The CDAC array (with its reset switches) and the comparator are drawn and extracted, and the other analog cells are schematics.
 
 Every figure in this note comes from these runs:
 
-- `signoff run signoff/menkap.toml`, report of 2026-12-25 13:01 UTC, verdict PASS. The project files among its inputs (13) are those of commit 5495504, and the built files (7) match those in build/.
-- `signoff run signoff/cdac.toml`, report of 2026-12-25 12:48 UTC, verdict OPEN. The project files among its inputs (1) are those of commit 5495504, and the built files (4) match those in build/.
+- `signoff run signoff/menkap.toml`, report of 2026-12-25 13:27 UTC, verdict PASS. The project files among its inputs (13) are those of commit ce3564b, and the built files (8) match those in build/.
+- `signoff run signoff/cdac.toml`, report of 2026-12-25 13:12 UTC, verdict OPEN. The project files among its inputs (1) are those of commit ce3564b, and the built files (5) match those in build/.
+- `signoff run signoff/comparator.toml`, report of 2026-12-25 13:13 UTC, verdict OPEN. The project files among its inputs (2) are those of commit ce3564b, and the built files (3) match those in build/.
 
 A run records the hashes of its benches, netlists, layout and compiled logic, and each of its command benches prints the hashes of the sources it ran from: the model, the Python benches, the logic, the flow's settings and the configurations. The generator checks all of them against the working tree and refuses a run made from other sources.
 
@@ -70,7 +71,7 @@ A conversion takes 16 clock cycles. Edges are named by cycle k (0 to 15) and r (
 
 ![One conversion on transistors](conversion.png)
 
-The plot is drawn from the waveforms of the convert bench at tt in the sign-off run of signoff/menkap.toml of 2026-12-25 13:01 UTC (transistors, extracted CDAC, with the logic as RTL through d_cosim). It shows conversion 2 of the ramp. The latch outputs la and lb are the StrongARM nodes inside the comparator. That bench does not save sample and drive.
+The plot is drawn from the waveforms of the convert bench at tt in the sign-off run of signoff/menkap.toml of 2026-12-25 13:27 UTC (transistors, extracted CDAC and comparator, with the logic as RTL through d_cosim). It shows conversion 2 of the ramp. The latch outputs la and lb are the StrongARM nodes inside the comparator. That bench does not save sample and drive.
 
 ## Power-down and wake
 
@@ -80,7 +81,7 @@ The first code is valid and in specification 7.812 us after release at tt (wake_
 
 ![Wake on transistors](wake.png)
 
-The plot is drawn from the wake bench at tt in the sign-off run of signoff/menkap.toml of 2026-12-25 13:01 UTC (transistors, extracted CDAC), from the release at 940.5 ns, the worse of the bench's 2 releases. The input steps to a new level for every conversion, and each code is printed at its valid edge. The dashed line is the valid edge of the first code within 2 LSB of its ideal code, after which every code stays so.
+The plot is drawn from the wake bench at tt in the sign-off run of signoff/menkap.toml of 2026-12-25 13:27 UTC (transistors, extracted CDAC and comparator), from the release at 940.5 ns, the worse of the bench's 2 releases. The input steps to a new level for every conversion, and each code is printed at its valid edge. The dashed line is the valid edge of the first code within 2 LSB of its ideal code, after which every code stays so.
 
 ## Results
 
@@ -89,8 +90,8 @@ The tables give every row of both configurations at each corner where the row is
 The From column names what made each figure:
 
 - model: the real-number model, fed with the extracted array's capacitor network at the corner.
-- transistors: ngspice on the kit's devices, with the extracted CDAC where the bench holds the array and the other analog cells as schematics.
-- extracted array alone: the drawn CDAC with its reset switches, loaded by the comparator's schematic.
+- transistors: ngspice on the kit's devices, with the drawn cells that the bench holds extracted (named in the column) and the other analog cells as schematics.
+- extracted array alone: the drawn CDAC with its reset switches, loaded by the extracted comparator.
 - logic: the RTL in Icarus, or the routed gates after the OpenROAD flow.
 
 The run's own table calls every row "on the schematic". The netlist that each run loaded (cells.spice in its folder) shows which cells were extracted, and the From column follows it.
@@ -99,64 +100,79 @@ The run's own table calls every row "on the schematic". The netlist that each ru
 
 | Row | Corner | Limit | Value | Margin | Status | From |
 |---|---|---|---|---|---|---|
-| `ramp_codes_typical` | tt | at most 2 | 0 LSB | 2 | met | transistors, extracted CDAC |
-| `ramp_codes` | tt | at most 2 | 0 LSB | 2 | met | transistors, extracted CDAC |
-|  | slow |  | 0.875 LSB | 1.125 | met | transistors, extracted CDAC |
-|  | fast |  | 0 LSB | 2 | met | transistors, extracted CDAC |
-| `comparator_noise` | tt | at most 500 | 257.6 uV | 242.4 | met | transistors, no CDAC |
-|  | slow |  | 254.4 uV | 245.6 | met | transistors, no CDAC |
-|  | fast |  | 277.8 uV | 222.2 | met | transistors, no CDAC |
-| `comparator_offset` | tt, 3sigma of 30 samples | at least -12, at most 12 | -9.681 / 8.381 mV | 2.319 | met | transistors, no CDAC |
-| `wake_time` | tt | at most 10 | 7.812 us | 2.188 | met | transistors, extracted CDAC |
-|  | slow |  | 7.812 us | 2.188 | met | transistors, extracted CDAC |
-|  | fast |  | 7.812 us | 2.188 | met | transistors, extracted CDAC |
-| `bias_startup` | tt | at most 5 | 0.8395 us | 4.16 | met | transistors, no CDAC |
-|  | slow |  | 1.443 us | 3.557 | met | transistors, no CDAC |
-|  | fast |  | 0.376 us | 4.624 | met | transistors, no CDAC |
-| `power_down_current` | fast | at most 5 | 2.33 uA | 2.67 | met | transistors, extracted CDAC, logic leakage from Liberty |
-| `active_power` | tt | at most 100 | 47.01 uW | 52.99 | met | transistors, extracted CDAC, logic power from OpenSTA (gate level) |
-| `sndr` | tt | at least 57 | 59.1 dB | 2.1 | met | model, extracted CDAC |
-|  | slow |  | 59.08 dB | 2.08 | met | model, extracted CDAC |
-|  | fast |  | 59.09 dB | 2.09 | met | model, extracted CDAC |
-| `model_agreement` | tt | at most 1 | 0.625 LSB | 0.375 | met | model and transistors, extracted CDAC |
-|  | slow |  | 0.75 LSB | 0.25 | met | model and transistors, extracted CDAC |
-|  | fast |  | 0.75 LSB | 0.25 | met | model and transistors, extracted CDAC |
+| `ramp_codes_typical` | tt | at most 2 | 0.75 LSB | 1.25 | met | transistors, extracted CDAC and comparator |
+| `ramp_codes` | tt | at most 2 | 0.75 LSB | 1.25 | met | transistors, extracted CDAC and comparator |
+|  | slow |  | 0.75 LSB | 1.25 | met | transistors, extracted CDAC and comparator |
+|  | fast |  | 0 LSB | 2 | met | transistors, extracted CDAC and comparator |
+| `comparator_noise` | tt | at most 500 | 171.7 uV | 328.3 | met | transistors, extracted comparator |
+|  | slow |  | 158.9 uV | 341.1 | met | transistors, extracted comparator |
+|  | fast |  | 200.8 uV | 299.2 | met | transistors, extracted comparator |
+| `comparator_offset` | tt, 3sigma of 30 samples | at least -12, at most 12 | -7.783 / 7.941 mV | 4.059 | met | transistors, extracted comparator |
+| `wake_time` | tt | at most 10 | 7.812 us | 2.188 | met | transistors, extracted CDAC and comparator |
+|  | slow |  | 7.812 us | 2.188 | met | transistors, extracted CDAC and comparator |
+|  | fast |  | 7.812 us | 2.188 | met | transistors, extracted CDAC and comparator |
+| `bias_startup` | tt | at most 5 | 0.8395 us | 4.16 | met | transistors, schematics only |
+|  | slow |  | 1.443 us | 3.557 | met | transistors, schematics only |
+|  | fast |  | 0.376 us | 4.624 | met | transistors, schematics only |
+| `power_down_current` | fast | at most 5 | 2.33 uA | 2.67 | met | transistors, extracted CDAC and comparator, logic leakage from Liberty |
+| `active_power` | tt | at most 100 | 51.55 uW | 48.45 | met | transistors, extracted CDAC and comparator, logic power from OpenSTA (gate level) |
+| `sndr` | tt | at least 57 | 59.44 dB | 2.44 | met | model, extracted CDAC and comparator |
+|  | slow |  | 59.43 dB | 2.43 | met | model, extracted CDAC and comparator |
+|  | fast |  | 59.28 dB | 2.28 | met | model, extracted CDAC and comparator |
+| `model_agreement` | tt | at most 1 | 0.625 LSB | 0.375 | met | model and transistors, extracted CDAC and comparator |
+|  | slow |  | 0.625 LSB | 0.375 | met | model and transistors, extracted CDAC and comparator |
+|  | fast |  | 0.625 LSB | 0.375 | met | model and transistors, extracted CDAC and comparator |
 | `logic_bench` | tt | at most 0 | 0 failures | 0 | met | logic, RTL in Icarus |
 | `logic_reset` | tt | at most 0 | 0 outputs | 0 | met | logic, RTL in Icarus |
 | `logic_routing` | tt | at most 0 | 0 violations | 0 | met | logic, routed (OpenROAD) |
 | `logic_slack_slow` | tt | at least 0 | 0.5964 ns | 0.5964 | met | logic, routed (OpenROAD) |
 | `logic_slack_fast` | tt | at least 0 | 0.1726 ns | 0.1726 | met | logic, routed (OpenROAD) |
-| `dnl` | tt | at most 0.5 | 0.5939 LSB | -0.0939 | **unmet** (stretch) | model, extracted CDAC |
-|  | slow |  | 0.5939 LSB | -0.0939 | **unmet** (stretch) | model, extracted CDAC |
-|  | fast |  | 0.5625 LSB | -0.0625 | **unmet** (stretch) | model, extracted CDAC |
-| `settling_halved` | tt | at most 2 | 0 LSB | 2 | met (stretch) | transistors, extracted CDAC |
-| `switch_settling` | tt | at most 0.1 | 0.002005 LSB | 0.09799 | met | transistors, extracted CDAC |
-|  | slow |  | 0.002517 LSB | 0.09748 | met | transistors, extracted CDAC |
-|  | fast |  | 0.004181 LSB | 0.09582 | met | transistors, extracted CDAC |
-| `switch_stress` | tt | at least 0 | 0.1753 V | 0.1753 | met | transistors, extracted CDAC |
-|  | slow |  | 0.136 V | 0.136 | met | transistors, extracted CDAC |
-|  | fast |  | 0.2257 V | 0.2257 | met | transistors, extracted CDAC |
-| `switch_kick` | tt | at most 0.5 | 0.0731 pC | 0.4269 | met | transistors, extracted CDAC |
-|  | slow |  | 0.06116 pC | 0.4388 | met | transistors, extracted CDAC |
-|  | fast |  | 0.1186 pC | 0.3814 | met | transistors, extracted CDAC |
-| `switch_gates_off` | tt | at least -0.1, at most 0.1 | -7.773e-08 V | 0.1 | met | transistors, extracted CDAC |
-|  | slow |  | -9.08e-08 V | 0.1 | met | transistors, extracted CDAC |
-|  | fast |  | 3.129e-06 V | 0.1 | met | transistors, extracted CDAC |
-| `end_codes` | tt | at most 2 | 0 LSB | 2 | met | transistors, extracted CDAC |
-|  | slow |  | 0 LSB | 2 | met | transistors, extracted CDAC |
-|  | fast |  | 0 LSB | 2 | met | transistors, extracted CDAC |
-| `dac_nodes_above_ground` | tt | at least 0 | 0.06946 V | 0.06946 | met | transistors, extracted CDAC |
-|  | slow |  | 0.095 V | 0.095 | met | transistors, extracted CDAC |
-|  | fast |  | 0.04148 V | 0.04148 | met | transistors, extracted CDAC |
-| `comparator_decision` | slow, worst of 30 samples | at most 20 | 9.736 ns | 10.26 | met | transistors, no CDAC |
+| `dnl` | tt | at most 0.5 | 0.5625 LSB | -0.0625 | **unmet** (stretch) | model, extracted CDAC and comparator |
+|  | slow |  | 0.625 LSB | -0.125 | **unmet** (stretch) | model, extracted CDAC and comparator |
+|  | fast |  | 0.5627 LSB | -0.0627 | **unmet** (stretch) | model, extracted CDAC and comparator |
+| `settling_halved` | tt | at most 2 | 0.75 LSB | 1.25 | met (stretch) | transistors, extracted CDAC and comparator |
+| `switch_settling` | tt | at most 0.1 | 0.002005 LSB | 0.09799 | met | transistors, extracted CDAC and comparator |
+|  | slow |  | 0.002517 LSB | 0.09748 | met | transistors, extracted CDAC and comparator |
+|  | fast |  | 0.004096 LSB | 0.0959 | met | transistors, extracted CDAC and comparator |
+| `switch_stress` | tt | at least 0 | 0.1753 V | 0.1753 | met | transistors, extracted CDAC and comparator |
+|  | slow |  | 0.1356 V | 0.1356 | met | transistors, extracted CDAC and comparator |
+|  | fast |  | 0.2256 V | 0.2256 | met | transistors, extracted CDAC and comparator |
+| `switch_kick` | tt | at most 0.5 | 0.07299 pC | 0.427 | met | transistors, extracted CDAC and comparator |
+|  | slow |  | 0.06113 pC | 0.4389 | met | transistors, extracted CDAC and comparator |
+|  | fast |  | 0.1184 pC | 0.3816 | met | transistors, extracted CDAC and comparator |
+| `switch_gates_off` | tt | at least -0.1, at most 0.1 | -1.11e-07 V | 0.1 | met | transistors, extracted CDAC and comparator |
+|  | slow |  | -1.291e-07 V | 0.1 | met | transistors, extracted CDAC and comparator |
+|  | fast |  | 2.895e-06 V | 0.1 | met | transistors, extracted CDAC and comparator |
+| `end_codes` | tt | at most 2 | 0 LSB | 2 | met | transistors, extracted CDAC and comparator |
+|  | slow |  | 0 LSB | 2 | met | transistors, extracted CDAC and comparator |
+|  | fast |  | 0 LSB | 2 | met | transistors, extracted CDAC and comparator |
+| `dac_nodes_above_ground` | tt | at least 0 | 0.06992 V | 0.06992 | met | transistors, extracted CDAC and comparator |
+|  | slow |  | 0.09533 V | 0.09533 | met | transistors, extracted CDAC and comparator |
+|  | fast |  | 0.04197 V | 0.04197 | met | transistors, extracted CDAC and comparator |
+| `comparator_decision` | slow, worst of 30 samples | at most 20 | 7.52 ns | 12.48 | met | transistors, extracted comparator |
 
 ### signoff/cdac.toml
 
 | Row | Corner | Limit | Value | Margin | Status | From |
 |---|---|---|---|---|---|---|
-| `cdac_weights` | tt | at most 0.15 | 0.02003 LSB | 0.13 | met | extracted array alone |
-|  | slow |  | 0.01791 LSB | 0.1321 | met | extracted array alone |
+| `cdac_weights` | tt | at most 0.15 | 0.02007 LSB | 0.1299 | met | extracted array alone |
+|  | slow |  | 0.01793 LSB | 0.1321 | met | extracted array alone |
 |  | fast |  | 0.02258 LSB | 0.1274 | met | extracted array alone |
+
+### signoff/comparator.toml
+
+| Row | Corner | Limit | Value | Margin | Status | From |
+|---|---|---|---|---|---|---|
+| `comparator_offset` | tt, 3sigma of 30 samples | at least -12, at most 12 | -7.302 / 7.877 mV | 4.123 | met | transistors, extracted comparator |
+| `comparator_offset_nominal` | tt | at least -3, at most 3 | 0.5375 mV | 2.462 | met | transistors, extracted comparator |
+|  | slow |  | -0.0875 mV | 2.913 | met | transistors, extracted comparator |
+|  | fast |  | -0.0875 mV | 2.913 | met | transistors, extracted comparator |
+| `comparator_decision_nominal` | tt | at most 20 | 1.2 ns | 18.8 | met | transistors, extracted comparator |
+|  | slow |  | 5.36 ns | 14.64 | met | transistors, extracted comparator |
+|  | fast |  | 2.23 ns | 17.77 | met | transistors, extracted comparator |
+| `comparator_noise_drawn` | tt | at most 500 | 171.7 uV | 328.3 | met | transistors, extracted comparator |
+|  | slow |  | 159 uV | 341 | met | transistors, extracted comparator |
+|  | fast |  | 200.8 uV | 299.2 | met | transistors, extracted comparator |
 
 What each row measures:
 
@@ -185,30 +201,38 @@ What each row measures:
 - `dac_nodes_above_ground`: Lowest voltage of the top plates and bridge nodes in the same conversions: below ground the reset switches' junctions conduct and leak charge off the array (architecture, Conversion: the neutral mask).
 - `comparator_decision`: Strobe to output at the decision nearest the threshold, under 0.625 mV of input, every mismatch sample (architecture, Blocks: comparator).
 - `cdac_weights`: Largest error of any DAC weight of the extracted array, either side, against the integer weight that the logic sums, after a best-fit gain (0.15 LSB is the weight ratio R within 0.1 of 12); from a simulation of the drawn cdac loaded by its reset switches and the comparator input. It holds the extracted bridge-node and top-plate parasitics, and every stray path that bypasses the bridge, to the weight ratio that the logic assumes.
+- `comparator_offset`: Comparator offset, mean plus and minus 3 sigma of a mismatch run on the extracted comparator, with its bias and common mode from the bias cell.
+- `comparator_offset_nominal`: Offset of the nominal extracted comparator, the systematic part that the layout adds: at most 3 mV, so that 9 mV of the offset row is left for 3 sigma of mismatch (architecture, Blocks: comparator).
+- `comparator_decision_nominal`: Strobe to output of the nominal extracted comparator at the decision nearest the threshold, under 0.625 mV of input (architecture, Blocks: comparator).
+- `comparator_noise_drawn`: Input-referred noise of the extracted comparator, rms, a .noise estimate with the latch in its integration phase.
 
 ### Spectrum
 
 ![Model output spectrum](spectrum.png)
 
-The spectrum is that of draw 16 of the sndr bench at slow, the corner where the sndr row is lowest, in the sign-off run of signoff/menkap.toml of 2026-12-25 13:01 UTC: the draw that sets the row, the second lowest of 20 (59.08 dB; the lowest is 59.05 dB and the median 59.83 dB). The input is 1025.4 Hz at -0.5 dBFS, 4096 samples at 200 kS/s, sampled coherently and shown with no window. It is a model figure, on the extracted array's network with the next stage's loads, with each capacitor drawn at the kit's larger mismatch figure, the DAC settling, offset and comparator noise of the corner's block runs (the noise a .noise estimate), and kT/C noise on the sampled nodes. Every capacitor of every draw is an independent normal draw, made in numpy from a generator seeded for that draw alone.
+The spectrum is that of draw 16 of the sndr bench at fast, the corner where the sndr row is lowest, in the sign-off run of signoff/menkap.toml of 2026-12-25 13:27 UTC: the draw that sets the row, the second lowest of 20 (59.28 dB; the lowest is 59.20 dB and the median 60.02 dB). The input is 1025.4 Hz at -0.5 dBFS, 4096 samples at 200 kS/s, sampled coherently and shown with no window. It is a model figure, on the extracted array's network with the next stage's loads, with each capacitor drawn at the kit's larger mismatch figure, the DAC settling, offset and comparator noise of the corner's block runs (the noise a .noise estimate), and kT/C noise on the sampled nodes. Every capacitor of every draw is an independent normal draw, made in numpy from a generator seeded for that draw alone.
 
 ### Linearity
 
 ![Model DNL and INL](linearity.png)
 
-DNL and INL come from the code density of the linearity bench at tt in the sign-off run of signoff/menkap.toml of 2026-12-25 13:01 UTC: a uniform ramp of 33408 points from -1.02 to +1.02 times vref through the model, once for each of the sndr bench's 20 capacitor draws. The plot is draw 19, the second worst, which sets the dnl row. The DNL of a code is its count over the mean count of the inner codes, less one. The INL is end point: the distance of each code transition from the straight line through the first and last transitions, in LSB of that line, which is the running sum of the DNL. Draw 19 has 0.594 LSB of DNL and 0.470 LSB of INL at most. Over the draws at that corner the largest DNL runs from 0.250 to 0.656 LSB, median 0.391 LSB, and 14 of 20 are within 0.5 LSB.
+DNL and INL come from the code density of the linearity bench at slow in the sign-off run of signoff/menkap.toml of 2026-12-25 13:27 UTC: a uniform ramp of 33408 points from -1.02 to +1.02 times vref through the model, once for each of the sndr bench's 20 capacitor draws. The plot is draw 15, the second worst, which sets the dnl row. The DNL of a code is its count over the mean count of the inner codes, less one. The INL is end point: the distance of each code transition from the straight line through the first and last transitions, in LSB of that line, which is the running sum of the DNL. Draw 15 has 0.625 LSB of DNL and 0.400 LSB of INL at most. Over the draws at that corner the largest DNL runs from 0.250 to 0.625 LSB, median 0.406 LSB, and 13 of 20 are within 0.5 LSB.
 
 ### Comparator offset
 
 ![Comparator offset histogram](comparator_offset.png)
 
-The histogram holds the 30 mismatch samples of the comp_offset bench at tt in the sign-off run of signoff/menkap.toml of 2026-12-25 13:01 UTC (transistors, no CDAC). The sigma is the sample standard deviation, and the dashed lines are the mean plus and minus 3 sigma (-9.68 and +8.38 mV), which the comparator_offset row holds.
+The histogram holds the 30 mismatch samples of the comp_offset bench at tt in the sign-off run of signoff/menkap.toml of 2026-12-25 13:27 UTC (transistors, extracted comparator). The sigma is the sample standard deviation, and the dashed lines are the mean plus and minus 3 sigma (-7.78 and +7.94 mV), which the comparator_offset row holds.
 
 ### Drawn array
 
 ![The drawn CDAC, both halves](cdac_layout.png)
 
-The picture is rendered from the drawn layout by `make doc/cdac_layout.png`, not by this generator.
+### Drawn comparator
+
+![The drawn comparator](comparator_layout.png)
+
+The pictures are rendered from the drawn layouts by `make doc/cdac_layout.png doc/comparator_layout.png`, not by this generator.
 
 ## Sign-off checks
 
@@ -216,13 +240,18 @@ The picture is rendered from the drawn layout by `make doc/cdac_layout.png`, not
 |---|---|---|---|
 | menkap | lock | pass | 0 of 6 locked files are missing or changed; 0 locked limits files of this name are not included |
 | menkap | spec | pass | 22 rows judged, as tabled under Results |
-| menkap | faults | pass | caught by spec:logic_bench: 185 failures (at most 0) at tt; caught by spec:bias_startup: 20 us (at most 5) at tt; 3 values from 20 to 20, 3 outside; caught by spec:switch_stress: -1.068 V (at least 0) at slow; 3 values from -1.068 to -0.9432, 3 outside; caught by spec:sndr: 38.22 dB (at least 57) at slow; 3 values from 38.22 to 38.23, 3 outside |
+| menkap | faults | pass | caught by spec:logic_bench: 185 failures (at most 0) at tt; caught by spec:bias_startup: 20 us (at most 5) at tt; 3 values from 20 to 20, 3 outside; caught by spec:switch_stress: -1.068 V (at least 0) at slow; 3 values from -1.068 to -0.9444, 3 outside; caught by spec:sndr: 38.23 dB (at least 57) at slow; 3 values from 38.23 to 38.24, 3 outside |
 | cdac | lock | pass | 0 of 6 locked files are missing or changed; 0 locked limits files of this name are not included |
-| cdac | drc | pass | no violation |
-| cdac | lvs | pass | 180 devices and 31 ports match |
-| cdac | pex | pass | 1036 fF and 0 resistors of wiring in build/signoff/cdac/netlists/cdac.spice |
+| cdac | drc | pass | no violation; no violation |
+| cdac | lvs | pass | 180 devices and 31 ports match; 39 devices and 8 ports match |
+| cdac | pex | pass | 1036 fF and 0 resistors of wiring in build/signoff/cdac/netlists/cdac.spice; 128.6 fF and 0 resistors of wiring in build/signoff/cdac/netlists/comparator.spice |
 | cdac | spec | open | 3 rows judged, as tabled under Results |
-| cdac | faults | pass | caught by spec:cdac_weights/schematic: 0.19993 LSB (at most 0.15) at fast; 3 values from 0.19041 to 0.19993, 3 outside |
+| cdac | faults | pass | caught by spec:cdac_weights/schematic: 0.199933 LSB (at most 0.15) at fast; 3 values from 0.19046 to 0.19993, 3 outside |
+| comparator | lock | pass | 0 of 6 locked files are missing or changed; 0 locked limits files of this name are not included |
+| comparator | drc | pass | no violation |
+| comparator | lvs | pass | 39 devices and 8 ports match |
+| comparator | pex | pass | 128.6 fF and 0 resistors of wiring in build/signoff/comparator/netlists/comparator.spice |
+| comparator | spec | open | 9 rows judged, as tabled under Results |
 
 ## Open items
 
@@ -232,7 +261,10 @@ These items stand open in the project's pending list, and no release is cut whil
 - `crossings_open`: one crossing misses a row: at sf_high (sf, 1.98 V, 25 C) a bridge node goes to -1.95 mV in the end-of-scale conversions, so dac_nodes_above_ground misses there while every end code is exact; -14.1 mV with the former switch (make crossings, 2026-12-25, commit bb606e3, on the former array and before the resets moved into it; design notes, Crossings). Every other block, row and crossing held
 - `switch_junctions`: the plan asks that no junction of the sampling switch be forward biased beyond the input's own excursion (0.07 to 0.08 V): sample_b goes 0.12 to 0.13 V below ground for about 120 ps at the hold edge, en stands 0.14 to 0.18 V above the boost well for up to 5 ns as the base falls, and the 1-unit bottom plates dip to -0.13 to -0.19 V when the drivers release them (junction_forward_v 0.165, 0.154 and 0.193 V and lowest_inner_v -0.125, -0.122 and -0.120 V against input_lowest_v -0.075, -0.069 and -0.080 V at tt, slow and fast in the sample_switch bench of signoff run signoff/menkap.toml in the CI run at commit 1bcfee1, and -0.10 to -0.14 V at the nine crossings of make crossings, commit bb606e3, on the former array; design notes, Sampling switch)
 - `dac_settle_tau`: the DAC settling time constant fitted by benches/dac_settle.sp for the model jumps with the overshoot of a kicked plate, 0.91 to 12.47 ns over the crossings against 4.93 to 5.83 ns at the corners, while the residual at the strobe stays under 1e-4 of the step (make crossings, commit bb606e3; design notes, Crossings)
-- `comparator_drawn`: not built: the comparator has no layout, and signoff/comparator.limits.toml (comparator_offset on the extracted comparator) has no configuration yet
+- `comparator:spec:comparator_offset`: not met as drawn: the bias cell that sets the comparator's tail current and vcm has no layout yet, so signoff holds the row on its schematic. On the extracted comparator the 3 sigma bounds of 30 samples are -7.30 and +7.88 mV against 12 (-9.68 and +8.38 mV on the schematic comparator) (signoff run signoff/comparator.toml, 2026-12-25, COMMIT)
+- `comparator:spec:comparator_offset_nominal`: not met as drawn, for the same reason: the nominal extracted comparator's offset is +0.54, -0.09 and -0.09 mV at tt, slow and fast against 3 mV (same run)
+- `comparator:spec:comparator_decision_nominal`: not met as drawn, for the same reason: the nominal extracted comparator decides in 1.20, 5.36 and 2.23 ns at tt, slow and fast against 20 ns (same run)
+- `comparator:spec:comparator_noise_drawn`: not met as drawn, for the same reason: the .noise estimate of the extracted comparator is 172, 159 and 201 uV rms at tt, slow and fast against 500 uV (same run)
 - `bias_drawn`: not built: the bias cell has no layout, and signoff/bias.limits.toml (bias_startup on the extracted cell) has no configuration yet
 - `dac_driver_drawn`: not built: the DAC drivers have no layout, and signoff/dac_driver.limits.toml has no configuration yet
 - `sample_switch_drawn`: not built: the sampling switch has no layout, and signoff/sample_switch.limits.toml has no configuration yet; its bench reads devices and nets from the schematic netlist
