@@ -32,7 +32,7 @@ build/xschem/sample_switch.spice: xschem/bootstrap.sch xschem/bootstrap.sym
 # LAYOUT
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/cdac.gds build/layout/comparator.gds
+layout: build/layout/cdac.gds build/layout/comparator.gds build/layout/dac_driver.gds build/layout/bias.gds
 
 build/layout/cdac.gds: xschem/cdac_layout.tcl menkap/weights.json
 	@mkdir -p build/layout
@@ -43,6 +43,17 @@ build/layout/comparator.gds: xschem/comparator_layout.tcl
 	@mkdir -p build/layout
 	$(MAGIC) xschem/comparator_layout.tcl > build/comparator_layout.log 2>&1 || (tail -20 build/comparator_layout.log; exit 1)
 	@grep '^comparator:' build/comparator_layout.log
+
+# the drivers take their sizes from the netlist and their pin places from the drawn array
+build/layout/dac_driver.gds: xschem/dac_driver_layout.tcl build/xschem/dac_driver.spice build/layout/cdac.gds
+	@mkdir -p build/layout
+	$(MAGIC) xschem/dac_driver_layout.tcl > build/dac_driver_layout.log 2>&1 || (tail -20 build/dac_driver_layout.log; exit 1)
+	@grep '^dac_driver:' build/dac_driver_layout.log
+
+build/layout/bias.gds: xschem/bias_layout.tcl
+	@mkdir -p build/layout
+	$(MAGIC) xschem/bias_layout.tcl > build/bias_layout.log 2>&1 || (tail -20 build/bias_layout.log; exit 1)
+	@grep '^bias:' build/bias_layout.log
 
 # the committed pictures of the drawn cells
 doc/%_layout.png: build/layout/%.gds scripts/plot_layout.py
@@ -93,9 +104,7 @@ datasheet:
 	$(PYTHON) scripts/datasheet.py
 
 signoff: all
-	signoff run signoff/cdac.toml
-	signoff run signoff/comparator.toml
-	signoff run $(CONFIG)
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 
 clean:
 	rm -rf build

@@ -189,6 +189,8 @@ let dac_move_v = move
 let dac_tau_ns = (cross_1 - cross_10)/ln(10)*1e9
 let dac_delay_ns = (cross_10 - edge)*1e9
 let dac_residual_146ns = abs(after - at_check)/move
+* step 1 weighs 204 LSB (rtl/menkap_weights.svh)
+let dac_settle_error_lsb = abs(after - at_check)/(move/204)
 let dac_overshoot = overshoot
 let max_step_ps = $&max_step*1e12
 echo "maximum time step $&max_step_ps ps"
@@ -197,6 +199,7 @@ echo "dac_move_v = $&dac_move_v"
 echo "dac_tau_ns = $&dac_tau_ns"
 echo "dac_delay_ns = $&dac_delay_ns"
 echo "dac_residual_146ns = $&dac_residual_146ns"
+echo "dac_settle_error_lsb = $&dac_settle_error_lsb"
 echo "dac_overshoot = $&dac_overshoot"
 .endc
 .end

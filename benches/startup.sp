@@ -32,8 +32,10 @@ save i(vtail) v(vcm)
 op
 let irun = i(vtail)
 let bias_ua = irun*1e6
+let vcm_v = v(vcm)
 set irun = "$&irun"
 set bias_ua = "$&bias_ua"
+set vcm_v = "$&vcm_v"
 
 * CASES
 * Each run ends 20 us after its timing origin: PD falling at 1 us, or VDD reaching its corner value.
@@ -102,6 +104,7 @@ end
 let startup_us = $worst*1e6
 echo "startup_us = $&startup_us"
 echo "bias_ua = $bias_ua"
+echo "vcm_v = $vcm_v"
 .endc
 
 .end

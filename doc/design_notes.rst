@@ -71,6 +71,23 @@ DAC drivers
   pull-downs are enabled one inverter after the pull-ups. The lowest node is then +0.068 V at tt
   and +0.040 V at fast, and every end code is exact (``signoff sim signoff/menkap.toml ends
   --corner fast,tt``, schematic). The ramp codes at tt stayed within 0.875 LSB.
+- The drivers are drawn by ``xschem/dac_driver_layout.tcl`` as one row under the array, 413.6 x 14.7
+  um (6,080 um^2), the width and axis of the array. The script reads every device size from the
+  schematic's netlist and the x of each bottom-plate pin from the drawn array, and puts each output
+  pin on its top edge at exactly that x. The MSB-side slices sit next to the two enable inverters at
+  the axis and fan outward in pin order; the LSB-side slices sit at the outer ends with the dummy's
+  neutral driver last. VREF enters through a 3 um pad at the axis onto a 1.6 um strap in metal1 and
+  metal2 that runs under every pull-up's source row. The first draw put the routing channel's top
+  vias within 1.34 um of the array's lowest MIM units when the two cells abut (capm.11 in Magic's full
+  rules, run on the two placed together); the cell's top edge was raised, which is why it is 14.7 um
+  tall. Each slice reaches its pin through a single via from metal1 to metal3; a second cut was not
+  tried.
+- ``signoff/dac_driver.toml`` judges the drivers' own row, dac_settled: the largest step (step 1,
+  204 LSB) of ``benches/dac_settle.sp`` on the extracted drivers, array, comparator and bias cell,
+  its distance from the final level at the strobe, 146 ns after the logic edge. It reads 0.00009,
+  0.0021 and 0 LSB at tt, slow and fast (the fast run printed a residual of exactly 0), against
+  0.1 LSB. The row stays in ``signoff/pending`` until the sampling switch, whose input switches load
+  the plates in that bench, is drawn.
 
 Logic and co-simulation
 -----------------------
@@ -374,6 +391,33 @@ four units or more in each row.
 - The plan routes bottom plates in metal3 away from the top-plate wires. Here they leave their
   plates in metal3 but run in metal2 along the channels, under nothing of the top plate, so that
   the tabs of one row can cross the wires of another.
+
+Bias cell
+---------
+
+The bias cell is a beta multiplier with a start-up circuit, a vcm buffer and power-down clamps, drawn
+by ``xschem/bias_layout.tcl``, 120.5 x 34.2 um (4,121 um^2). The six 100 um segments of the
+high-resistance poly resistor (the kit's xhrpoly, 0.69 um wide) run side by side along the bottom,
+joined in series at alternate ends; Magic extracts them as sky130_fd_pr__res_high_po_0p69 and LVS
+takes them as the schematic's res_high_po. The PMOS mirror is nine fingers of 8 um in an n-well
+with its n-tap ring, dummy, XM5, XM4, XM5, XM3, XM5, XM6, XM5, dummy, so that XM3 and XM5 share the
+centre; XM4 and XM6, one finger each, sit two fingers either side of it. The NMOS pair is dummy, two
+XM2 fingers, XM1, two XM2 fingers, dummy, all 5 um, inside a p-tap guard ring. The vcm decoupling
+(two 25 um MIM squares) and the 8 um vgp capacitor sit beside the transistors, and the start-up
+devices XM13 to XM17 are one block of the script, which the planted start-up fault leaves out
+together with their schematic. The schematic is now drawn with wires, core, start-up, vcm buffer
+and power-down groups, the same 35 devices on the same nets as the former grid of labelled devices
+(compared device by device and pin by pin).
+
+- The tool notes warn that a poly resistor can lose its noise in ngspice. A .noise run on the
+  extracted cell at tt, with a 2 um diode load on ibias, gave 35.7 nV/rtHz from the six segments at
+  ibias, against 35.8 nV/rtHz on the schematic, 1.2 % of the output's noise power.
+- On the extracted cell ``signoff run signoff/bias.toml`` gives a start-up of 0.78, 1.71 and 0.31 us
+  at tt, slow and fast, worst of PD release and the 10 us and 1 ms supply ramps, against 5 us, with
+  a running current of 1.98, 1.64 and 2.44 uA and vcm at 0.758, 0.775 and 0.730 V. The schematic
+  gave 0.84, 1.44 and 0.38 us. The planted start-up fault fails the row.
+- XM3, XM4 and XM6 are single fingers, so the mirror is interdigitated rather than fully in common
+  centroid; splitting every device into 4 um fingers would centre XM4 and XM6 as well.
 
 Wake
 ----

@@ -22,8 +22,8 @@ sys.path.insert(0, str(ROOT))
 
 from menkap import codes, model, power, spectrum  # noqa: E402
 
-CONFIGS = ["menkap", "cdac", "comparator"]
-DRAWN = {"cdac": "CDAC", "comparator": "comparator"}  # cells that a run may simulate extracted
+CONFIGS = ["menkap", "cdac", "comparator", "bias", "dac_driver"]
+DRAWN = {"cdac": "CDAC", "comparator": "comparator", "dac_driver": "drivers", "bias": "bias cell"}  # cells that a run may simulate extracted
 BITS = 10
 RAMP_POINTS = len(model.ramp(1.2))
 RAMP_SPAN = 1 + 20 / (1 << BITS)  # of vref, each way, as the linearity bench runs it
@@ -45,6 +45,7 @@ SOURCES = {
     "comp_noise": "transistors",
     "comp_offset": "transistors",
     "startup": "transistors",
+    "dac_settle": "transistors",
     "pd_current": "transistors and Liberty",
     "power": "transistors and OpenSTA",
     "sndr": "model",
@@ -381,7 +382,8 @@ def provenance(spec, bench, corner):
     if not sources:
         raise DatasheetError(f"{spec}/{bench}/{corner}/cells.spice names no cell")
     extracted = [label for cell, label in DRAWN.items() if sources.get(cell) == "extracted"]
-    cdac = f"extracted {' and '.join(extracted)}" if extracted else "schematics only"
+    named = ", ".join(extracted[:-1]) + " and " + extracted[-1] if len(extracted) > 1 else "".join(extracted)
+    cdac = f"extracted {named}" if extracted else "schematics only"
     if kind == "array":
         if sources.get("cdac") != "extracted":
             raise DatasheetError(f"{spec}/{bench} did not simulate the extracted array")
@@ -870,8 +872,8 @@ def document(root, runs, configs, values, shown):
         f"{', '.join(map(str, array['lsb_units']))}, a dummy of {array['dummy']} and a bridge of {array['bridge']} "
         f"({array['units_per_half']} units), for a weight ratio of {array['ratio']:g} across the bridge. A comparator of "
         "a preamplifier and a StrongARM latch takes twelve redundant decisions, and the logic sums their weights into "
-        "the code. The CDAC array (with its reset switches) and the comparator are drawn and extracted, and the other "
-        "analog cells are schematics.",
+        "the code. The CDAC array (with its reset switches), the comparator, the drivers and the bias cell are drawn "
+        "and extracted, and the sampling switch is a schematic.",
         "",
         "Every figure in this note comes from these runs:",
         "",
@@ -1017,8 +1019,13 @@ def document(root, runs, configs, values, shown):
         "",
         "![The drawn comparator](comparator_layout.png)",
         "",
-        "The pictures are rendered from the drawn layouts by `make doc/cdac_layout.png doc/comparator_layout.png`, not by "
-        "this generator.",
+        "### Drawn bias cell and drivers",
+        "",
+        "![The drawn bias cell](bias_layout.png)",
+        "",
+        "![The drawn drivers](dac_driver_layout.png)",
+        "",
+        "The pictures are rendered from the drawn layouts by `make doc/NAME_layout.png`, not by this generator.",
         "",
         "## Sign-off checks",
         "",

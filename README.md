@@ -46,8 +46,9 @@ top cell above them; `rtl/sar_logic.sv` is the logic. The CDAC, dac_driver and s
 schematics are typed out by the scripts beside them in `scripts/`, from the weights that
 `menkap/weights.py` finds and writes to `menkap/weights.json` and `rtl/menkap_weights.svh`. The
 switch's bootstrap core, `xschem/bootstrap.sch`, is drawn by hand; the generated switch schematic
-places it twice beside the input switches. The comparator's sheet is drawn with wires, preamplifier,
-StrongARM latch and SR latch left to right.
+places it twice beside the input switches. The comparator's and the bias cell's sheets are drawn with
+wires, as preamplifier, StrongARM latch and SR latch left to right, and as core, start-up, vcm buffer
+and power-down groups.
 
 The array: MSB units 17, 10, 6, 4, 2; LSB units 20, 11, 6, 3, 2, 1; dummy 1; bridge 4 units; 87
 units a half, weight ratio 12. The unit is a 6 um x 6 um cap_mim_m3_1 (75.6 fF at typical, 65.3 and
@@ -119,8 +120,31 @@ vcm; DRC is clean in both decks and LVS matches.
 | Decision of the nominal comparator, under 0.625 mV | 20 ns | 1.20 | 5.36 | 2.23 |
 | Input-referred noise (.noise estimate) | 500 uV | 172 | 159 | 201 |
 
-These are from `signoff run signoff/comparator.toml` on 2026-12-25 at commit ce3564b, in its CI run.
-Its rows stand in `signoff/pending` until the bias cell is drawn.
+These are from `signoff run signoff/comparator.toml` on 2026-12-25 at commit ce3564b, in its CI run,
+with the bias cell's schematic. With the drawn bias cell the offset row reads RUNCMP (below).
+
+`xschem/bias_layout.tcl` draws the bias cell, 120.5 um x 34.2 um, 4,121 um^2: the six 100 um
+segments of the high-resistance poly resistor side by side along the bottom, the PMOS mirror
+interdigitated with dummies in its n-well, the NMOS pair with dummies in a guard ring, the start-up
+and power-down devices, and the vcm and vgp decoupling capacitors beside them. `signoff/bias.toml`
+signs it off alone with the specification's start-up row; its planted fault leaves the start-up
+devices out of the schematic and the layout alike. `xschem/dac_driver_layout.tcl` draws the drivers
+as one row under the array, 413.6 um x 14.7 um, 6,080 um^2, each output on its top edge under the
+array's pin of the same name and VREF entering at the axis; `signoff/dac_driver.toml` holds its own
+row, the largest DAC step settled within 0.1 LSB at the strobe.
+
+![The drawn bias cell](doc/bias_layout.png)
+
+![The drawn drivers](doc/dac_driver_layout.png)
+
+| Figure (drawn block) | Limit | tt | slow | fast |
+|---|---|---|---|---|
+RUNTABLE
+
+These are from the CI run at commit RUNCOMMIT. DRC is clean in KLayout's deck and Magic's full rules
+and LVS matches for every drawn cell. dac_settled stands in `signoff/pending` until the sampling
+switch, whose input switches load the plates in its bench, is drawn; the other rows are met on drawn
+cells alone.
 
 ## Model
 
@@ -283,8 +307,8 @@ Other daily targets: `make wake`, `make noise`, `make model` (the model's linear
 FIN=1000` (the model's SNDR at that input frequency, with the spectrum of the draw that sets the row
 in `spectrum.txt` of its run folder), each one bench at one corner (`CORNER=` where it applies), `make
 cdac` and `make comparator`, which draw the cells and run `signoff run signoff/cdac.toml` and
-`signoff/comparator.toml`, `make doc/cdac_layout.png doc/comparator_layout.png`, the pictures of the
-drawn cells, `make convert-fine`, the ramp
+`signoff/comparator.toml` (`signoff run signoff/bias.toml` and `signoff/dac_driver.toml` after `make
+layout` for the other drawn cells), `make doc/NAME_layout.png`, the picture of a drawn cell, `make convert-fine`, the ramp
 at a tenfold finer maximum step that checks the benches' time step, and `make datasheet`, which
 writes the datasheet and its plots from the last sign-off run (after `make signoff`).
 
