@@ -100,7 +100,7 @@ cw_bp_n8 bp_n8 0 1.5f
 cw_bp_n9 bp_n9 0 1.5f
 cw_bp_n10 bp_n10 0 1.5f
 cw_bp_n11 bp_n11 0 1.5f
-cw_vcm vcm 0 45f
+cw_vcm vcm 0 8f
 cw_sample sample 0 30f
 cw_reset reset_top 0 20f
 cw_drive drive 0 30f

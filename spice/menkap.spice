@@ -87,10 +87,13 @@ xbuf_code0 l_code0 VSS VSS VDD VDD code[0] sky130_fd_sc_hd__buf_2
 xbuf_valid l_valid VSS VSS VDD VDD valid sky130_fd_sc_hd__buf_2
 
 * WIRE ESTIMATES
-* The array (with its resets) and the comparator are drawn, and their extractions hold their own
-* wiring. The runs between cells keep estimates at 0.1 fF/um: top plates 5 um from their pins beside
-* the axis straight up to the comparator's inputs, which sit over them, and bottom plates 15 um down
-* to their drivers and input switches below the array. The bridge nodes leave the array only as probes.
+* The array (with its resets), the comparator, the drivers and the bias cell are drawn, and their
+* extractions hold their own wiring. The runs between cells keep estimates at 0.1 fF/um, for this
+* placement: the comparator on the axis straight over the array's top-plate pins (5 um), the drivers
+* abutting the array's bottom-plate pins, the input switches 15 um further down under the drivers, and
+* the bias cell over the P half's MSB block, 2 um left of the comparator, so that its vcm pin is 80 um
+* from the array's vcm pin on the axis and its ibias pin 90 um from the comparator's. The bridge nodes
+* leave the array only as probes.
 cw_top_p top_p VSS 0.5f
 cw_top_n top_n VSS 0.5f
 cw_bp_p0 bp_p[0] VSS 1.5f
@@ -117,8 +120,8 @@ cw_bp_n8 bp_n[8] VSS 1.5f
 cw_bp_n9 bp_n[9] VSS 1.5f
 cw_bp_n10 bp_n[10] VSS 1.5f
 cw_bp_n11 bp_n[11] VSS 1.5f
-cw_vcm vcm VSS 45f
-cw_ibias ibias VSS 10f
+cw_vcm vcm VSS 8f
+cw_ibias ibias VSS 9f
 cw_outp outp VSS 5f
 cw_outn outn VSS 5f
 cw_strobe strobe VSS 15f
