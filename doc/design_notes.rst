@@ -85,8 +85,7 @@ DAC drivers
 - ``signoff/dac_driver.toml`` judges the drivers' own row, dac_settled: the largest step (step 1,
   204 LSB) of ``benches/dac_settle.sp`` on the extracted drivers, array, comparator and bias cell,
   its distance from the final level at the strobe, 146 ns after the logic edge. It reads 0.00009,
-  0.0021 and 0 LSB at tt, slow and fast (the fast run printed a residual of exactly 0), against
-  0.1 LSB. The row stays in ``signoff/pending`` until the sampling switch, whose input switches load
+  0.0021 and 0.00005 LSB at tt, slow and fast against 0.1 LSB (CI run at commit 74bb079). The row stays in ``signoff/pending`` until the sampling switch, whose input switches load
   the plates in that bench, is drawn.
 
 Logic and co-simulation
@@ -412,7 +411,7 @@ and power-down groups, the same 35 devices on the same nets as the former grid o
 - The tool notes warn that a poly resistor can lose its noise in ngspice. A .noise run on the
   extracted cell at tt, with a 2 um diode load on ibias, gave 35.7 nV/rtHz from the six segments at
   ibias, against 35.8 nV/rtHz on the schematic, 1.2 % of the output's noise power.
-- On the extracted cell ``signoff run signoff/bias.toml`` gives a start-up of 0.78, 1.71 and 0.31 us
+- On the extracted cell ``signoff run signoff/bias.toml`` (CI run at commit 74bb079) gives a start-up of 0.78, 1.71 and 0.31 us
   at tt, slow and fast, worst of PD release and the 10 us and 1 ms supply ramps, against 5 us, with
   a running current of 1.98, 1.64 and 2.44 uA and vcm at 0.758, 0.775 and 0.730 V. The schematic
   gave 0.84, 1.44 and 0.38 us. The planted start-up fault fails the row.

@@ -121,7 +121,7 @@ vcm; DRC is clean in both decks and LVS matches.
 | Input-referred noise (.noise estimate) | 500 uV | 172 | 159 | 201 |
 
 These are from `signoff run signoff/comparator.toml` on 2026-12-25 at commit ce3564b, in its CI run,
-with the bias cell's schematic. With the drawn bias cell the offset row reads RUNCMP (below).
+with the bias cell's schematic. With the drawn bias cell the offset row reads -7.89 / +6.97 mV (below).
 
 `xschem/bias_layout.tcl` draws the bias cell, 120.5 um x 34.2 um, 4,121 um^2: the six 100 um
 segments of the high-resistance poly resistor side by side along the bottom, the PMOS mirror
@@ -139,9 +139,13 @@ row, the largest DAC step settled within 0.1 LSB at the strobe.
 
 | Figure (drawn block) | Limit | tt | slow | fast |
 |---|---|---|---|---|
-RUNTABLE
+| Comparator offset, 3 sigma bounds of 30 samples, drawn bias cell | 12 mV | -7.89 / +6.97 | | |
+| Bias start-up, worst of PD release and 10 us and 1 ms supply ramps | 5 us | 0.78 | 1.71 | 0.31 |
+| Bias running current into a 2 um diode / vcm | | 1.98 uA / 0.758 V | 1.64 uA / 0.775 V | 2.44 uA / 0.730 V |
+| Largest DAC step from its final level at the strobe (drivers' own row) | 0.1 LSB | 0.00009 | 0.0021 | 0.00005 |
+| Largest weight error, array with drawn loads | 0.15 LSB | 0.020 | 0.018 | 0.023 |
 
-These are from the CI run at commit RUNCOMMIT. DRC is clean in KLayout's deck and Magic's full rules
+These are from `signoff run` of signoff/comparator.toml, bias.toml, dac_driver.toml and cdac.toml in the CI run at commit 74bb079. DRC is clean in KLayout's deck and Magic's full rules
 and LVS matches for every drawn cell. dac_settled stands in `signoff/pending` until the sampling
 switch, whose input switches load the plates in its bench, is drawn; the other rows are met on drawn
 cells alone.
@@ -177,62 +181,65 @@ sources it ran from, and the datasheet refuses a run whose sources differ from t
 
 ## Results
 
-All figures are from `signoff run signoff/menkap.toml` on 2026-12-25 at commit ce3564b, with the
-array (and its reset switches) and the comparator drawn and extracted, as `.ci/run` ran it in a clean
-clone with an empty HOME (its table is `build/signoff/menkap/spec/table.md` after a run), except where
-a row names another run. The datasheet, `doc/datasheet.md`, is generated from the same run by `make
-datasheet`, with its plots: the model's spectrum, DNL and INL, one conversion and the wake on
-transistors, the comparator's offset histogram and the drawn cells. The other analog cells (the
-sampling switch, the drivers and the bias cell) are schematics with estimated wire loads, and the
-runs between cells keep estimates sized from the drawn pin positions (`spice/menkap.spice`).
-"Extracted" in the table means transistors with the extracted array and comparator around the other
-cells' schematics; "model" means the real-number model in `model/`, fed from the extracted array and
-the block runs at the same corner (see Model). The last column gives the figure on the former
-schematic comparator with the redrawn array (CI run at 1bcfee1) at the corner where the row is
-lowest in margin.
+All figures are from `signoff run signoff/menkap.toml` on 2026-12-25 at commit 74bb079, with the
+array (and its reset switches), the comparator, the drivers and the bias cell drawn and extracted, as
+`.ci/run` ran it in a clean clone with an empty HOME (its table is `build/signoff/menkap/spec/table.md`
+after a run), except where a row names another run. The datasheet, `doc/datasheet.md`, is generated
+from the same run by `make datasheet`, with its plots: the model's spectrum, DNL and INL, one
+conversion and the wake on transistors, the comparator's offset histogram and the drawn cells. The
+sampling switch is the one analog cell still a schematic, and the runs between cells keep estimates
+sized for the placement of the drawn cells (`spice/menkap.spice`). "Extracted" in the table means
+transistors with the four drawn cells extracted around the switch's schematic; "model" means the
+real-number model in `model/`, fed from the extracted array and the block runs at the same corner
+(see Model). The last column gives the figure with the bias cell and drivers still schematics (CI
+run at ce3564b) at the corner where the row has least margin.
 
-| Row | Limit | tt | slow | fast | From | Schematic comparator |
+| Row | Limit | tt | slow | fast | From | Bias and drivers schematic |
 |---|---|---|---|---|---|---|
-| Eight ramp codes, worst error after the mean offset | 2 LSB | 0.75 | 0.75 | 0 | extracted | 0.875 |
+| Eight ramp codes, worst error after the mean offset | 2 LSB | 0.75 | 0.625 | 0 | extracted | 0.75 |
 | Codes at 98% of full scale, 0.6 and 0.7 V common mode | 2 LSB | 0 | 0 | 0 | extracted | 0 |
-| Lowest top-plate or bridge-node voltage, same runs | at least 0 V | 0.070 | 0.095 | 0.042 | extracted | 0.041 |
-| Comparator noise, input-referred (.noise estimate) | 500 uV | 172 | 159 | 201 | extracted | 278 |
-| Comparator offset, 3 sigma bounds of 30 samples | 12 mV | -7.8 / +7.9 | | | extracted | -9.7 / +8.4 |
-| Comparator decision, strobe to output, 30 samples | 20 ns | | 7.5 | | extracted | 9.7 |
+| Lowest top-plate or bridge-node voltage, same runs | at least 0 V | 0.075 | 0.104 | 0.047 | extracted | 0.042 |
+| Comparator noise, input-referred (.noise estimate) | 500 uV | 172 | 159 | 201 | extracted | 201 |
+| Comparator offset, 3 sigma bounds of 30 samples | 12 mV | -9.3 / +8.3 | | | extracted | -7.8 / +7.9 |
+| Comparator decision, strobe to output, 30 samples | 20 ns | | 5.5 | | extracted | 7.5 |
 | Wake, PD release to the first in-spec code | 10 us | 7.81 | 7.81 | 7.81 | extracted | 7.81 |
-| Bias start-up (running current) | 5 us | 0.84 | 1.44 | 0.38 | schematic | 1.44 |
-| Power-down current, analog + logic leakage | 5 uA | | | 2.33 | extracted + Liberty | 2.33 |
-| Active power, analog + logic | 100 uW | 51.6 | | | extracted + OpenSTA | 47.0 |
-| SNDR at 1 kHz, second lowest of 20 draws | 57 dB | 59.44 | 59.43 | 59.28 | model | 59.08 |
-| Model against transistor codes | 1 LSB | 0.625 | 0.625 | 0.625 | model and extracted | 0.75 |
-| DNL (stretch), second worst of the same 20 draws | 0.5 LSB | 0.563 | 0.625 | 0.563 | model (unmet) | 0.594 |
-| Ramp codes with settling halved (stretch) | 2 LSB | 0.75 | | | extracted | 0 |
-| Switch settling at the sampling instant | 0.1 LSB | 0.0020 | 0.0025 | 0.0041 | extracted | 0.0042 |
-| Switch stress margin, every device against its own rating | 0 V | 0.175 | 0.136 | 0.226 | extracted | 0.136 |
-| Charge a hold edge returns to an input pin | 0.5 pC | 0.073 | 0.061 | 0.118 | extracted | 0.119 |
+| Bias start-up (running current) | 5 us | 0.78 | 1.71 | 0.31 | extracted | 1.44 |
+| Power-down current, analog + logic leakage | 5 uA | | | 2.34 | extracted + Liberty | 2.33 |
+| Active power, analog + logic | 100 uW | 51.4 | | | extracted + OpenSTA | 51.6 |
+| SNDR at 1 kHz, second lowest of 20 draws | 57 dB | 59.38 | 59.42 | 59.28 | model | 59.28 |
+| Model against transistor codes | 1 LSB | 0 | 0.5 | 0.625 | model and extracted | 0.625 |
+| DNL (stretch), second worst of the same 20 draws | 0.5 LSB | 0.594 | 0.625 | 0.563 | model (unmet) | 0.625 |
+| Ramp codes with settling halved (stretch) | 2 LSB | 0.75 | | | extracted | 0.75 |
+| Switch settling at the sampling instant | 0.1 LSB | 0.0014 | 0.0020 | 0.0032 | extracted | 0.0041 |
+| Switch stress margin, every device against its own rating | 0 V | 0.175 | 0.136 | 0.225 | extracted | 0.136 |
+| Charge a hold edge returns to an input pin | 0.5 pC | 0.072 | 0.061 | 0.118 | extracted | 0.118 |
 | Switch gates at the end of every hold | within 0.1 V of ground | 0.000 | 0.000 | 0.000 | extracted | 0.000 |
 | Logic bench: failures, unknown outputs after reset | 0 | 0, 0 | | | Icarus | 0, 0 |
 | Logic flow: violations, slack slow / fast (5% derate) | 0 | 0; 0.60 ns / 0.17 ns | | | OpenROAD, extracted | same |
 
-The offset row is run at tt and the decision row at slow, where the rows are set. With the drawn
-comparator two of the eight ramp codes at tt come out one above the ideal (420 and 701 for 419 and
-700): its nominal offset, +1.16 mV in the model's block run at tt, moves every threshold by half an
-LSB, and the row removes only the mean. Active power rose by 4.5 uW with the comparator's extracted
-wiring, which the preamplifier outputs (26 fF each) and the latch nodes charge at every decision.
+The offset row is run at tt and the decision row at slow, where the rows are set. The comparator's
+offset row here (30 samples on the extracted comparator and bias cell in the macro's bench) reads
+-9.29 / +8.28 mV, and -7.89 / +6.97 mV in the comparator's own configuration: the two draw other
+mismatch samples. With the drawn comparator two of the eight ramp codes at tt come out one above the
+ideal (420 and 701 for 419 and 700): its nominal offset, about +1 mV in the model's block run at tt,
+moves every threshold by half an LSB, and the row removes only the mean. Active power rose from 47.0
+to 51.6 uW when the comparator was drawn, with its extracted wiring, which the preamplifier outputs
+(26 fF each) and the latch nodes charge at every decision.
 
-The verdict of that run is SIGNOFF PASS, and `signoff run signoff/cdac.toml` and `signoff run
-signoff/comparator.toml` in the same CI run end SIGNOFF OPEN on their rows, which signoff holds on the
-bias cell's schematic until it is drawn, listed with their reasons in `signoff/pending` beside the
-project's own open items (the junctions of the switch at its edges, one crossing, the model's
-settling fit and the blocks not drawn yet). The model draws each capacitor with 0.47 %
+The verdict of that run is SIGNOFF PASS. In the same CI run `signoff run` ends SIGNOFF PASS for
+signoff/cdac.toml, comparator.toml and bias.toml, whose rows now hold on drawn cells alone, and
+SIGNOFF OPEN for signoff/dac_driver.toml, whose row signoff holds on the sampling switch's schematic;
+it and the project's own open items (the junctions of the switch at its edges, one crossing, the
+model's settling fit, the DNL stretch row and the switch not drawn yet) are listed with their
+reasons in `signoff/pending`. The model draws each capacitor with 0.47 %
 per unit, the larger of the kit's two figures at 6 um; the other, 0.076 %, is printed beside it.
 The sndr and linearity benches run the same twenty independent capacitor draws, and each row takes
-the second worst. The lowest SNDR of the twenty is 59.32, 59.38 and 59.20 dB at tt, slow and fast,
-and the median 60.15, 60.09 and 60.02 dB. The largest DNL runs from 0.25 to 0.59, 0.25 to 0.63 and
-0.25 to 0.66 LSB, median 0.41 LSB, and 14, 13 and 13 of the 20 draws are within 0.5 LSB, so the DNL
-stretch row is unmet and listed in `signoff/pending`. On the former array, whose R sat 0.07 to 0.09
-above 12, the same draws gave 58.88, 58.98 and 58.74 dB and 0.656, 0.656 and 0.688 LSB (CI run at
-commit 95fc919). The flow's slack is timed
+the second worst. The lowest SNDR of the twenty is 59.31, 59.38 and 59.20 dB at tt, slow and fast,
+and the median 60.06, 60.09 and 60.02 dB. The largest DNL runs from 0.22 to 0.69, 0.25 to 0.63 and
+0.25 to 0.66 LSB, median 0.39 to 0.41 LSB, and 14, 13 and 13 of the 20 draws are within 0.5 LSB, so
+the DNL stretch row is unmet and listed in `signoff/pending`. On the former array, whose R sat 0.07 to
+0.09 above 12, the same draws gave 58.88, 58.98 and 58.74 dB and 0.656, 0.656 and 0.688 LSB (CI run
+at commit 95fc919). The flow's slack is timed
 on its own extraction of the routed design (OpenRCX); the estimates that it used before gave 0.61 and
 0.18 ns.
 Four planted faults are caught: the bias start-up device left out (bias_startup, 20 us), an
@@ -261,7 +268,7 @@ pass device drawn in thin oxide (switch_stress, -1.068 V at slow).
   and 1.2 to 1.4 fF on each bridge node. Each top plate carries 3.47, 3.96 and 3.01 pF and samples
   34.8, 31.2 and 41.0 uV rms of kT/C noise. The DAC settles with a time constant of 4.70, 5.48 and
   4.96 ns, under 1e-5 of a step left at the strobe, and the nominal comparator's offset in the
-  model's block runs is +1.16, -0.09 and -0.71 mV.
+  model's block runs is +1.16, -0.09 and -0.71 mV (CI run at ce3564b, bias cell and drivers schematic).
 - **The 12-bit test arrays** (reference thesis, section 3.5), over 40 independent draws: the
   binary array with 1 % on each unit gives 11.64 ENOB against the thesis's 11.46. The 5/6 split
   (binary weights, a one-unit bridge) gives 9.61, 11.51 and 11.94 ENOB for the MSB side, the bridge
@@ -272,7 +279,7 @@ pass device drawn in thin oxide (switch_stress, -1.068 V at slow).
   (122, 104 and 152 uV at tt, slow and fast) and the preamplifier (121, 120 and 131 uV, with a gain of
   5.9 to 6.5). On the schematic the latch's share was 217 to 236 uV: the extracted preamplifier
   outputs carry 26 fF, five times the schematic's estimate, which narrows the band that reaches the
-  latch (design notes, Comparator).
+  latch (design notes, Comparator; CI run at ce3564b).
 - **The sampling switch** keeps every device within its own rating: the least margin is an input
   switch's gate-drain at the hold edge, 1.625 V against 1.8 V at tt, and the thick-oxide devices of
   the bootstrap core see at most 3.01 V against 5 V (fast). Each hold edge returns 0.061 to 0.119 pC

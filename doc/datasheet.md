@@ -4,13 +4,15 @@
 
 Menkap is a 10-bit, 200 kS/s differential SAR ADC hard macro on SKY130 at 1.8 V, made for a wearable biopotential chip that shares it across 16 multiplexed electrodes. It samples on the bottom plates of a split capacitor DAC whose every capacitor, the bridge included, is a whole number of 6 um x 6 um cap_mim_m3_1 units. Redundant integer weights free the ratio across the bridge, so the DAC needs no calibration, no trim and no extra reference. The macro powers down between bursts and wakes to a defined first valid code.
 
-Each half of the array holds MSB units 17, 10, 6, 4, 2, LSB units 20, 11, 6, 3, 2, 1, a dummy of 1 and a bridge of 4 (87 units), for a weight ratio of 12 across the bridge. A comparator of a preamplifier and a StrongARM latch takes twelve redundant decisions, and the logic sums their weights into the code. The CDAC array (with its reset switches) and the comparator are drawn and extracted, and the other analog cells are schematics.
+Each half of the array holds MSB units 17, 10, 6, 4, 2, LSB units 20, 11, 6, 3, 2, 1, a dummy of 1 and a bridge of 4 (87 units), for a weight ratio of 12 across the bridge. A comparator of a preamplifier and a StrongARM latch takes twelve redundant decisions, and the logic sums their weights into the code. The CDAC array (with its reset switches), the comparator, the drivers and the bias cell are drawn and extracted, and the sampling switch is a schematic.
 
 Every figure in this note comes from these runs:
 
-- `signoff run signoff/menkap.toml`, report of 2026-12-25 13:27 UTC, verdict PASS. The project files among its inputs (13) are those of commit ce3564b, and the built files (8) match those in build/.
-- `signoff run signoff/cdac.toml`, report of 2026-12-25 13:12 UTC, verdict OPEN. The project files among its inputs (1) are those of commit ce3564b, and the built files (5) match those in build/.
-- `signoff run signoff/comparator.toml`, report of 2026-12-25 13:13 UTC, verdict OPEN. The project files among its inputs (2) are those of commit ce3564b, and the built files (3) match those in build/.
+- `signoff run signoff/menkap.toml`, report of 2026-12-25 14:20 UTC, verdict PASS. The project files among its inputs (13) are those of commit 74bb079, and the built files (10) match those in build/.
+- `signoff run signoff/cdac.toml`, report of 2026-12-25 14:03 UTC, verdict PASS. The project files among its inputs (1) are those of commit 74bb079, and the built files (6) match those in build/.
+- `signoff run signoff/comparator.toml`, report of 2026-12-25 14:04 UTC, verdict PASS. The project files among its inputs (2) are those of commit 74bb079, and the built files (4) match those in build/.
+- `signoff run signoff/bias.toml`, report of 2026-12-25 14:02 UTC, verdict PASS. The project files among its inputs (2) are those of commit 74bb079, and the built files (2) match those in build/.
+- `signoff run signoff/dac_driver.toml`, report of 2026-12-25 14:05 UTC, verdict OPEN. The project files among its inputs (1) are those of commit 74bb079, and the built files (9) match those in build/.
 
 A run records the hashes of its benches, netlists, layout and compiled logic, and each of its command benches prints the hashes of the sources it ran from: the model, the Python benches, the logic, the flow's settings and the configurations. The generator checks all of them against the working tree and refuses a run made from other sources.
 
@@ -71,17 +73,17 @@ A conversion takes 16 clock cycles. Edges are named by cycle k (0 to 15) and r (
 
 ![One conversion on transistors](conversion.png)
 
-The plot is drawn from the waveforms of the convert bench at tt in the sign-off run of signoff/menkap.toml of 2026-12-25 13:27 UTC (transistors, extracted CDAC and comparator, with the logic as RTL through d_cosim). It shows conversion 2 of the ramp. The latch outputs la and lb are the StrongARM nodes inside the comparator. That bench does not save sample and drive.
+The plot is drawn from the waveforms of the convert bench at tt in the sign-off run of signoff/menkap.toml of 2026-12-25 14:20 UTC (transistors, extracted CDAC, comparator, drivers and bias cell, with the logic as RTL through d_cosim). It shows conversion 2 of the ramp. The latch outputs la and lb are the StrongARM nodes inside the comparator. That bench does not save sample and drive.
 
 ## Power-down and wake
 
 While pd is high the bias draws no current and pulls vcm to VSS, drive stays high with every bottom plate at GND, sample is low and reset_top is high, so every node of the DAC is held. The clock may keep running. After release the synchroniser takes two clock cycles, and a wake counter holds reset_top for 8 cycles while the bias and vcm settle. Its last cycle acts as a cycle 15, so drive falls half a cycle before the first sample rises, and the first conversion then starts at cycle 0.
 
-The first code is valid and in specification 7.812 us after release at tt (wake_time row). The power-down current is 2.33 uA at the fast corner.
+The first code is valid and in specification 7.812 us after release at tt (wake_time row). The power-down current is 2.339 uA at the fast corner.
 
 ![Wake on transistors](wake.png)
 
-The plot is drawn from the wake bench at tt in the sign-off run of signoff/menkap.toml of 2026-12-25 13:27 UTC (transistors, extracted CDAC and comparator), from the release at 940.5 ns, the worse of the bench's 2 releases. The input steps to a new level for every conversion, and each code is printed at its valid edge. The dashed line is the valid edge of the first code within 2 LSB of its ideal code, after which every code stays so.
+The plot is drawn from the wake bench at tt in the sign-off run of signoff/menkap.toml of 2026-12-25 14:20 UTC (transistors, extracted CDAC, comparator, drivers and bias cell), from the release at 940.5 ns, the worse of the bench's 2 releases. The input steps to a new level for every conversion, and each code is printed at its valid edge. The dashed line is the valid edge of the first code within 2 LSB of its ideal code, after which every code stays so.
 
 ## Results
 
@@ -100,79 +102,95 @@ The run's own table calls every row "on the schematic". The netlist that each ru
 
 | Row | Corner | Limit | Value | Margin | Status | From |
 |---|---|---|---|---|---|---|
-| `ramp_codes_typical` | tt | at most 2 | 0.75 LSB | 1.25 | met | transistors, extracted CDAC and comparator |
-| `ramp_codes` | tt | at most 2 | 0.75 LSB | 1.25 | met | transistors, extracted CDAC and comparator |
-|  | slow |  | 0.75 LSB | 1.25 | met | transistors, extracted CDAC and comparator |
-|  | fast |  | 0 LSB | 2 | met | transistors, extracted CDAC and comparator |
-| `comparator_noise` | tt | at most 500 | 171.7 uV | 328.3 | met | transistors, extracted comparator |
-|  | slow |  | 158.9 uV | 341.1 | met | transistors, extracted comparator |
-|  | fast |  | 200.8 uV | 299.2 | met | transistors, extracted comparator |
-| `comparator_offset` | tt, 3sigma of 30 samples | at least -12, at most 12 | -7.783 / 7.941 mV | 4.059 | met | transistors, extracted comparator |
-| `wake_time` | tt | at most 10 | 7.812 us | 2.188 | met | transistors, extracted CDAC and comparator |
-|  | slow |  | 7.812 us | 2.188 | met | transistors, extracted CDAC and comparator |
-|  | fast |  | 7.812 us | 2.188 | met | transistors, extracted CDAC and comparator |
-| `bias_startup` | tt | at most 5 | 0.8395 us | 4.16 | met | transistors, schematics only |
-|  | slow |  | 1.443 us | 3.557 | met | transistors, schematics only |
-|  | fast |  | 0.376 us | 4.624 | met | transistors, schematics only |
-| `power_down_current` | fast | at most 5 | 2.33 uA | 2.67 | met | transistors, extracted CDAC and comparator, logic leakage from Liberty |
-| `active_power` | tt | at most 100 | 51.55 uW | 48.45 | met | transistors, extracted CDAC and comparator, logic power from OpenSTA (gate level) |
-| `sndr` | tt | at least 57 | 59.44 dB | 2.44 | met | model, extracted CDAC and comparator |
-|  | slow |  | 59.43 dB | 2.43 | met | model, extracted CDAC and comparator |
-|  | fast |  | 59.28 dB | 2.28 | met | model, extracted CDAC and comparator |
-| `model_agreement` | tt | at most 1 | 0.625 LSB | 0.375 | met | model and transistors, extracted CDAC and comparator |
-|  | slow |  | 0.625 LSB | 0.375 | met | model and transistors, extracted CDAC and comparator |
-|  | fast |  | 0.625 LSB | 0.375 | met | model and transistors, extracted CDAC and comparator |
+| `ramp_codes_typical` | tt | at most 2 | 0.75 LSB | 1.25 | met | transistors, extracted CDAC, comparator, drivers and bias cell |
+| `ramp_codes` | tt | at most 2 | 0.75 LSB | 1.25 | met | transistors, extracted CDAC, comparator, drivers and bias cell |
+|  | slow |  | 0.625 LSB | 1.375 | met | transistors, extracted CDAC, comparator, drivers and bias cell |
+|  | fast |  | 0 LSB | 2 | met | transistors, extracted CDAC, comparator, drivers and bias cell |
+| `comparator_noise` | tt | at most 500 | 171.6 uV | 328.4 | met | transistors, extracted comparator and bias cell |
+|  | slow |  | 159.3 uV | 340.7 | met | transistors, extracted comparator and bias cell |
+|  | fast |  | 200.6 uV | 299.4 | met | transistors, extracted comparator and bias cell |
+| `comparator_offset` | tt, 3sigma of 30 samples | at least -12, at most 12 | -9.29 / 8.281 mV | 2.71 | met | transistors, extracted comparator and bias cell |
+| `wake_time` | tt | at most 10 | 7.812 us | 2.188 | met | transistors, extracted CDAC, comparator, drivers and bias cell |
+|  | slow |  | 7.812 us | 2.188 | met | transistors, extracted CDAC, comparator, drivers and bias cell |
+|  | fast |  | 7.812 us | 2.188 | met | transistors, extracted CDAC, comparator, drivers and bias cell |
+| `bias_startup` | tt | at most 5 | 0.7792 us | 4.221 | met | transistors, extracted bias cell |
+|  | slow |  | 1.71 us | 3.29 | met | transistors, extracted bias cell |
+|  | fast |  | 0.3085 us | 4.692 | met | transistors, extracted bias cell |
+| `power_down_current` | fast | at most 5 | 2.339 uA | 2.661 | met | transistors, extracted CDAC, comparator, drivers and bias cell, logic leakage from Liberty |
+| `active_power` | tt | at most 100 | 51.35 uW | 48.65 | met | transistors, extracted CDAC, comparator, drivers and bias cell, logic power from OpenSTA (gate level) |
+| `sndr` | tt | at least 57 | 59.38 dB | 2.38 | met | model, extracted CDAC, comparator, drivers and bias cell |
+|  | slow |  | 59.42 dB | 2.42 | met | model, extracted CDAC, comparator, drivers and bias cell |
+|  | fast |  | 59.28 dB | 2.28 | met | model, extracted CDAC, comparator, drivers and bias cell |
+| `model_agreement` | tt | at most 1 | 0 LSB | 1 | met | model and transistors, extracted CDAC, comparator, drivers and bias cell |
+|  | slow |  | 0.5 LSB | 0.5 | met | model and transistors, extracted CDAC, comparator, drivers and bias cell |
+|  | fast |  | 0.625 LSB | 0.375 | met | model and transistors, extracted CDAC, comparator, drivers and bias cell |
 | `logic_bench` | tt | at most 0 | 0 failures | 0 | met | logic, RTL in Icarus |
 | `logic_reset` | tt | at most 0 | 0 outputs | 0 | met | logic, RTL in Icarus |
 | `logic_routing` | tt | at most 0 | 0 violations | 0 | met | logic, routed (OpenROAD) |
 | `logic_slack_slow` | tt | at least 0 | 0.5964 ns | 0.5964 | met | logic, routed (OpenROAD) |
 | `logic_slack_fast` | tt | at least 0 | 0.1726 ns | 0.1726 | met | logic, routed (OpenROAD) |
-| `dnl` | tt | at most 0.5 | 0.5625 LSB | -0.0625 | **unmet** (stretch) | model, extracted CDAC and comparator |
-|  | slow |  | 0.625 LSB | -0.125 | **unmet** (stretch) | model, extracted CDAC and comparator |
-|  | fast |  | 0.5627 LSB | -0.0627 | **unmet** (stretch) | model, extracted CDAC and comparator |
-| `settling_halved` | tt | at most 2 | 0.75 LSB | 1.25 | met (stretch) | transistors, extracted CDAC and comparator |
-| `switch_settling` | tt | at most 0.1 | 0.002005 LSB | 0.09799 | met | transistors, extracted CDAC and comparator |
-|  | slow |  | 0.002517 LSB | 0.09748 | met | transistors, extracted CDAC and comparator |
-|  | fast |  | 0.004096 LSB | 0.0959 | met | transistors, extracted CDAC and comparator |
-| `switch_stress` | tt | at least 0 | 0.1753 V | 0.1753 | met | transistors, extracted CDAC and comparator |
-|  | slow |  | 0.1356 V | 0.1356 | met | transistors, extracted CDAC and comparator |
-|  | fast |  | 0.2256 V | 0.2256 | met | transistors, extracted CDAC and comparator |
-| `switch_kick` | tt | at most 0.5 | 0.07299 pC | 0.427 | met | transistors, extracted CDAC and comparator |
-|  | slow |  | 0.06113 pC | 0.4389 | met | transistors, extracted CDAC and comparator |
-|  | fast |  | 0.1184 pC | 0.3816 | met | transistors, extracted CDAC and comparator |
-| `switch_gates_off` | tt | at least -0.1, at most 0.1 | -1.11e-07 V | 0.1 | met | transistors, extracted CDAC and comparator |
-|  | slow |  | -1.291e-07 V | 0.1 | met | transistors, extracted CDAC and comparator |
-|  | fast |  | 2.895e-06 V | 0.1 | met | transistors, extracted CDAC and comparator |
-| `end_codes` | tt | at most 2 | 0 LSB | 2 | met | transistors, extracted CDAC and comparator |
-|  | slow |  | 0 LSB | 2 | met | transistors, extracted CDAC and comparator |
-|  | fast |  | 0 LSB | 2 | met | transistors, extracted CDAC and comparator |
-| `dac_nodes_above_ground` | tt | at least 0 | 0.06992 V | 0.06992 | met | transistors, extracted CDAC and comparator |
-|  | slow |  | 0.09533 V | 0.09533 | met | transistors, extracted CDAC and comparator |
-|  | fast |  | 0.04197 V | 0.04197 | met | transistors, extracted CDAC and comparator |
-| `comparator_decision` | slow, worst of 30 samples | at most 20 | 7.52 ns | 12.48 | met | transistors, extracted comparator |
+| `dnl` | tt | at most 0.5 | 0.5937 LSB | -0.0937 | **unmet** (stretch) | model, extracted CDAC, comparator, drivers and bias cell |
+|  | slow |  | 0.625 LSB | -0.125 | **unmet** (stretch) | model, extracted CDAC, comparator, drivers and bias cell |
+|  | fast |  | 0.5627 LSB | -0.0627 | **unmet** (stretch) | model, extracted CDAC, comparator, drivers and bias cell |
+| `settling_halved` | tt | at most 2 | 0.75 LSB | 1.25 | met (stretch) | transistors, extracted CDAC, comparator, drivers and bias cell |
+| `switch_settling` | tt | at most 0.1 | 0.001408 LSB | 0.09859 | met | transistors, extracted CDAC, comparator, drivers and bias cell |
+|  | slow |  | 0.002005 LSB | 0.09799 | met | transistors, extracted CDAC, comparator, drivers and bias cell |
+|  | fast |  | 0.0032 LSB | 0.0968 | met | transistors, extracted CDAC, comparator, drivers and bias cell |
+| `switch_stress` | tt | at least 0 | 0.175 V | 0.175 | met | transistors, extracted CDAC, comparator, drivers and bias cell |
+|  | slow |  | 0.1359 V | 0.1359 | met | transistors, extracted CDAC, comparator, drivers and bias cell |
+|  | fast |  | 0.2253 V | 0.2253 | met | transistors, extracted CDAC, comparator, drivers and bias cell |
+| `switch_kick` | tt | at most 0.5 | 0.07234 pC | 0.4277 | met | transistors, extracted CDAC, comparator, drivers and bias cell |
+|  | slow |  | 0.06076 pC | 0.4392 | met | transistors, extracted CDAC, comparator, drivers and bias cell |
+|  | fast |  | 0.1176 pC | 0.3824 | met | transistors, extracted CDAC, comparator, drivers and bias cell |
+| `switch_gates_off` | tt | at least -0.1, at most 0.1 | -7.365e-08 V | 0.1 | met | transistors, extracted CDAC, comparator, drivers and bias cell |
+|  | slow |  | -8.5e-08 V | 0.1 | met | transistors, extracted CDAC, comparator, drivers and bias cell |
+|  | fast |  | 3.26e-06 V | 0.1 | met | transistors, extracted CDAC, comparator, drivers and bias cell |
+| `end_codes` | tt | at most 2 | 0 LSB | 2 | met | transistors, extracted CDAC, comparator, drivers and bias cell |
+|  | slow |  | 0 LSB | 2 | met | transistors, extracted CDAC, comparator, drivers and bias cell |
+|  | fast |  | 0 LSB | 2 | met | transistors, extracted CDAC, comparator, drivers and bias cell |
+| `dac_nodes_above_ground` | tt | at least 0 | 0.07468 V | 0.07468 | met | transistors, extracted CDAC, comparator, drivers and bias cell |
+|  | slow |  | 0.1038 V | 0.1038 | met | transistors, extracted CDAC, comparator, drivers and bias cell |
+|  | fast |  | 0.0469 V | 0.0469 | met | transistors, extracted CDAC, comparator, drivers and bias cell |
+| `comparator_decision` | slow, worst of 30 samples | at most 20 | 5.501 ns | 14.5 | met | transistors, extracted comparator and bias cell |
 
 ### signoff/cdac.toml
 
 | Row | Corner | Limit | Value | Margin | Status | From |
 |---|---|---|---|---|---|---|
-| `cdac_weights` | tt | at most 0.15 | 0.02007 LSB | 0.1299 | met | extracted array alone |
-|  | slow |  | 0.01793 LSB | 0.1321 | met | extracted array alone |
-|  | fast |  | 0.02258 LSB | 0.1274 | met | extracted array alone |
+| `cdac_weights` | tt | at most 0.15 | 0.02004 LSB | 0.13 | met | extracted array alone |
+|  | slow |  | 0.01792 LSB | 0.1321 | met | extracted array alone |
+|  | fast |  | 0.02261 LSB | 0.1274 | met | extracted array alone |
 
 ### signoff/comparator.toml
 
 | Row | Corner | Limit | Value | Margin | Status | From |
 |---|---|---|---|---|---|---|
-| `comparator_offset` | tt, 3sigma of 30 samples | at least -12, at most 12 | -7.302 / 7.877 mV | 4.123 | met | transistors, extracted comparator |
-| `comparator_offset_nominal` | tt | at least -3, at most 3 | 0.5375 mV | 2.462 | met | transistors, extracted comparator |
-|  | slow |  | -0.0875 mV | 2.913 | met | transistors, extracted comparator |
-|  | fast |  | -0.0875 mV | 2.913 | met | transistors, extracted comparator |
-| `comparator_decision_nominal` | tt | at most 20 | 1.2 ns | 18.8 | met | transistors, extracted comparator |
-|  | slow |  | 5.36 ns | 14.64 | met | transistors, extracted comparator |
-|  | fast |  | 2.23 ns | 17.77 | met | transistors, extracted comparator |
-| `comparator_noise_drawn` | tt | at most 500 | 171.7 uV | 328.3 | met | transistors, extracted comparator |
-|  | slow |  | 159 uV | 341 | met | transistors, extracted comparator |
-|  | fast |  | 200.8 uV | 299.2 | met | transistors, extracted comparator |
+| `comparator_offset` | tt, 3sigma of 30 samples | at least -12, at most 12 | -7.891 / 6.966 mV | 4.109 | met | transistors, extracted comparator and bias cell |
+| `comparator_offset_nominal` | tt | at least -3, at most 3 | 0.5375 mV | 2.462 | met | transistors, extracted comparator and bias cell |
+|  | slow |  | -0.0875 mV | 2.913 | met | transistors, extracted comparator and bias cell |
+|  | fast |  | -0.0875 mV | 2.913 | met | transistors, extracted comparator and bias cell |
+| `comparator_decision_nominal` | tt | at most 20 | 1.2 ns | 18.8 | met | transistors, extracted comparator and bias cell |
+|  | slow |  | 5.36 ns | 14.64 | met | transistors, extracted comparator and bias cell |
+|  | fast |  | 2.12 ns | 17.88 | met | transistors, extracted comparator and bias cell |
+| `comparator_noise_drawn` | tt | at most 500 | 171.6 uV | 328.4 | met | transistors, extracted comparator and bias cell |
+|  | slow |  | 159.3 uV | 340.7 | met | transistors, extracted comparator and bias cell |
+|  | fast |  | 200.6 uV | 299.4 | met | transistors, extracted comparator and bias cell |
+
+### signoff/bias.toml
+
+| Row | Corner | Limit | Value | Margin | Status | From |
+|---|---|---|---|---|---|---|
+| `bias_startup` | tt | at most 5 | 0.7794 us | 4.221 | met | transistors, extracted bias cell |
+|  | slow |  | 1.71 us | 3.29 | met | transistors, extracted bias cell |
+|  | fast |  | 0.3092 us | 4.691 | met | transistors, extracted bias cell |
+
+### signoff/dac_driver.toml
+
+| Row | Corner | Limit | Value | Margin | Status | From |
+|---|---|---|---|---|---|---|
+| `dac_settled` | tt | at most 0.1 | 9.05e-05 LSB | 0.09991 | met | transistors, extracted CDAC, comparator, drivers and bias cell |
+|  | slow |  | 0.002118 LSB | 0.09788 | met | transistors, extracted CDAC, comparator, drivers and bias cell |
+|  | fast |  | 4.551e-05 LSB | 0.09995 | met | transistors, extracted CDAC, comparator, drivers and bias cell |
 
 What each row measures:
 
@@ -205,24 +223,26 @@ What each row measures:
 - `comparator_offset_nominal`: Offset of the nominal extracted comparator, the systematic part that the layout adds: at most 3 mV, so that 9 mV of the offset row is left for 3 sigma of mismatch (architecture, Blocks: comparator).
 - `comparator_decision_nominal`: Strobe to output of the nominal extracted comparator at the decision nearest the threshold, under 0.625 mV of input (architecture, Blocks: comparator).
 - `comparator_noise_drawn`: Input-referred noise of the extracted comparator, rms, a .noise estimate with the latch in its integration phase.
+- `bias_startup`: Self-biased bias cell start-up on its extraction, from PD release and from a supply ramp, until the tail current is within 5% of the running current of the corner.
+- `dac_settled`: The largest DAC step (step 1, 204 LSB) on the extracted drivers and array, its distance from the final level 146 ns after the logic edge, when the comparator strobes (architecture, Drawn blocks).
 
 ### Spectrum
 
 ![Model output spectrum](spectrum.png)
 
-The spectrum is that of draw 16 of the sndr bench at fast, the corner where the sndr row is lowest, in the sign-off run of signoff/menkap.toml of 2026-12-25 13:27 UTC: the draw that sets the row, the second lowest of 20 (59.28 dB; the lowest is 59.20 dB and the median 60.02 dB). The input is 1025.4 Hz at -0.5 dBFS, 4096 samples at 200 kS/s, sampled coherently and shown with no window. It is a model figure, on the extracted array's network with the next stage's loads, with each capacitor drawn at the kit's larger mismatch figure, the DAC settling, offset and comparator noise of the corner's block runs (the noise a .noise estimate), and kT/C noise on the sampled nodes. Every capacitor of every draw is an independent normal draw, made in numpy from a generator seeded for that draw alone.
+The spectrum is that of draw 16 of the sndr bench at fast, the corner where the sndr row is lowest, in the sign-off run of signoff/menkap.toml of 2026-12-25 14:20 UTC: the draw that sets the row, the second lowest of 20 (59.28 dB; the lowest is 59.20 dB and the median 60.02 dB). The input is 1025.4 Hz at -0.5 dBFS, 4096 samples at 200 kS/s, sampled coherently and shown with no window. It is a model figure, on the extracted array's network with the next stage's loads, with each capacitor drawn at the kit's larger mismatch figure, the DAC settling, offset and comparator noise of the corner's block runs (the noise a .noise estimate), and kT/C noise on the sampled nodes. Every capacitor of every draw is an independent normal draw, made in numpy from a generator seeded for that draw alone.
 
 ### Linearity
 
 ![Model DNL and INL](linearity.png)
 
-DNL and INL come from the code density of the linearity bench at slow in the sign-off run of signoff/menkap.toml of 2026-12-25 13:27 UTC: a uniform ramp of 33408 points from -1.02 to +1.02 times vref through the model, once for each of the sndr bench's 20 capacitor draws. The plot is draw 15, the second worst, which sets the dnl row. The DNL of a code is its count over the mean count of the inner codes, less one. The INL is end point: the distance of each code transition from the straight line through the first and last transitions, in LSB of that line, which is the running sum of the DNL. Draw 15 has 0.625 LSB of DNL and 0.400 LSB of INL at most. Over the draws at that corner the largest DNL runs from 0.250 to 0.625 LSB, median 0.406 LSB, and 13 of 20 are within 0.5 LSB.
+DNL and INL come from the code density of the linearity bench at slow in the sign-off run of signoff/menkap.toml of 2026-12-25 14:20 UTC: a uniform ramp of 33408 points from -1.02 to +1.02 times vref through the model, once for each of the sndr bench's 20 capacitor draws. The plot is draw 15, the second worst, which sets the dnl row. The DNL of a code is its count over the mean count of the inner codes, less one. The INL is end point: the distance of each code transition from the straight line through the first and last transitions, in LSB of that line, which is the running sum of the DNL. Draw 15 has 0.625 LSB of DNL and 0.383 LSB of INL at most. Over the draws at that corner the largest DNL runs from 0.250 to 0.625 LSB, median 0.406 LSB, and 13 of 20 are within 0.5 LSB.
 
 ### Comparator offset
 
 ![Comparator offset histogram](comparator_offset.png)
 
-The histogram holds the 30 mismatch samples of the comp_offset bench at tt in the sign-off run of signoff/menkap.toml of 2026-12-25 13:27 UTC (transistors, extracted comparator). The sigma is the sample standard deviation, and the dashed lines are the mean plus and minus 3 sigma (-7.78 and +7.94 mV), which the comparator_offset row holds.
+The histogram holds the 30 mismatch samples of the comp_offset bench at tt in the sign-off run of signoff/menkap.toml of 2026-12-25 14:20 UTC (transistors, extracted comparator and bias cell). The sigma is the sample standard deviation, and the dashed lines are the mean plus and minus 3 sigma (-9.29 and +8.28 mV), which the comparator_offset row holds.
 
 ### Drawn array
 
@@ -232,7 +252,13 @@ The histogram holds the 30 mismatch samples of the comp_offset bench at tt in th
 
 ![The drawn comparator](comparator_layout.png)
 
-The pictures are rendered from the drawn layouts by `make doc/cdac_layout.png doc/comparator_layout.png`, not by this generator.
+### Drawn bias cell and drivers
+
+![The drawn bias cell](bias_layout.png)
+
+![The drawn drivers](dac_driver_layout.png)
+
+The pictures are rendered from the drawn layouts by `make doc/NAME_layout.png`, not by this generator.
 
 ## Sign-off checks
 
@@ -240,32 +266,37 @@ The pictures are rendered from the drawn layouts by `make doc/cdac_layout.png do
 |---|---|---|---|
 | menkap | lock | pass | 0 of 6 locked files are missing or changed; 0 locked limits files of this name are not included |
 | menkap | spec | pass | 22 rows judged, as tabled under Results |
-| menkap | faults | pass | caught by spec:logic_bench: 185 failures (at most 0) at tt; caught by spec:bias_startup: 20 us (at most 5) at tt; 3 values from 20 to 20, 3 outside; caught by spec:switch_stress: -1.068 V (at least 0) at slow; 3 values from -1.068 to -0.9444, 3 outside; caught by spec:sndr: 38.23 dB (at least 57) at slow; 3 values from 38.23 to 38.24, 3 outside |
+| menkap | faults | pass | caught by spec:logic_bench: 185 failures (at most 0) at tt; caught by spec:bias_startup: 20 us (at most 5) at tt; 3 values from 20 to 20, 3 outside; caught by spec:switch_stress: -1.068 V (at least 0) at slow; 3 values from -1.068 to -0.945, 3 outside; caught by spec:sndr: 38.23 dB (at least 57) at tt; 3 values from 38.23 to 38.23, 3 outside |
 | cdac | lock | pass | 0 of 6 locked files are missing or changed; 0 locked limits files of this name are not included |
-| cdac | drc | pass | no violation; no violation |
-| cdac | lvs | pass | 180 devices and 31 ports match; 39 devices and 8 ports match |
-| cdac | pex | pass | 1036 fF and 0 resistors of wiring in build/signoff/cdac/netlists/cdac.spice; 128.6 fF and 0 resistors of wiring in build/signoff/cdac/netlists/comparator.spice |
-| cdac | spec | open | 3 rows judged, as tabled under Results |
-| cdac | faults | pass | caught by spec:cdac_weights/schematic: 0.199933 LSB (at most 0.15) at fast; 3 values from 0.19046 to 0.19993, 3 outside |
+| cdac | drc | pass | no violation; no violation; no violation |
+| cdac | lvs | pass | 35 devices and 5 ports match; 180 devices and 31 ports match; 39 devices and 8 ports match |
+| cdac | pex | pass | 324.6 fF and 0 resistors of wiring in build/signoff/cdac/netlists/bias.spice; 1036 fF and 0 resistors of wiring in build/signoff/cdac/netlists/cdac.spice; 128.6 fF and 0 resistors of wiring in build/signoff/cdac/netlists/comparator.spice |
+| cdac | spec | pass | 2 rows judged, as tabled under Results |
+| cdac | faults | pass | caught by spec:cdac_weights: 0.199953 LSB (at most 0.15) at fast; 3 values from 0.19044 to 0.19995, 3 outside |
 | comparator | lock | pass | 0 of 6 locked files are missing or changed; 0 locked limits files of this name are not included |
-| comparator | drc | pass | no violation |
-| comparator | lvs | pass | 39 devices and 8 ports match |
-| comparator | pex | pass | 128.6 fF and 0 resistors of wiring in build/signoff/comparator/netlists/comparator.spice |
-| comparator | spec | open | 9 rows judged, as tabled under Results |
+| comparator | drc | pass | no violation; no violation |
+| comparator | lvs | pass | 35 devices and 5 ports match; 39 devices and 8 ports match |
+| comparator | pex | pass | 324.6 fF and 0 resistors of wiring in build/signoff/comparator/netlists/bias.spice; 128.6 fF and 0 resistors of wiring in build/signoff/comparator/netlists/comparator.spice |
+| comparator | spec | pass | 5 rows judged, as tabled under Results |
+| bias | lock | pass | 0 of 6 locked files are missing or changed; 0 locked limits files of this name are not included |
+| bias | drc | pass | no violation |
+| bias | lvs | pass | 35 devices and 5 ports match |
+| bias | pex | pass | 324.6 fF and 0 resistors of wiring in build/signoff/bias/netlists/bias.spice |
+| bias | spec | pass | 2 rows judged, as tabled under Results |
+| bias | faults | pass | caught by spec:bias_startup: 20 us (at most 5) at tt; 3 values from 20 to 20, 3 outside |
+| dac_driver | lock | pass | 0 of 6 locked files are missing or changed; 0 locked limits files of this name are not included |
+| dac_driver | drc | pass | no violation; no violation; no violation; no violation |
+| dac_driver | lvs | pass | 35 devices and 5 ports match; 180 devices and 31 ports match; 39 devices and 8 ports match; 138 devices and 50 ports match |
+| dac_driver | pex | pass | 324.6 fF and 0 resistors of wiring in build/signoff/dac_driver/netlists/bias.spice; 1036 fF and 0 resistors of wiring in build/signoff/dac_driver/netlists/cdac.spice; 128.6 fF and 0 resistors of wiring in build/signoff/dac_driver/netlists/comparator.spice; 562.7 fF and 0 resistors of wiring in build/signoff/dac_driver/netlists/dac_driver.spice |
+| dac_driver | spec | open | 3 rows judged, as tabled under Results |
 
 ## Open items
 
 These items stand open in the project's pending list, and no release is cut while one does:
 
-- `cdac:spec:cdac_weights`: not met as drawn: the comparator and the bias cell that the bench holds (the comparator's input on the top plates, vcm and its current from the bias cell) have no layout yet, so signoff holds the row on their schematics. On the extracted array with its reset switches: 0.020, 0.018 and 0.023 LSB at tt, slow and fast against 0.15, R = 12.012, 12.011 and 12.014; 0.0045, 0.0041 and 0.0053 LSB with Magic's over-capm terms taken off, and at most 0.024 LSB with the extracted wiring 10 % above or below nominal (signoff run signoff/cdac.toml in the CI run at commit 1bcfee1)
 - `crossings_open`: one crossing misses a row: at sf_high (sf, 1.98 V, 25 C) a bridge node goes to -1.95 mV in the end-of-scale conversions, so dac_nodes_above_ground misses there while every end code is exact; -14.1 mV with the former switch (make crossings, 2026-12-25, commit bb606e3, on the former array and before the resets moved into it; design notes, Crossings). Every other block, row and crossing held
 - `switch_junctions`: the plan asks that no junction of the sampling switch be forward biased beyond the input's own excursion (0.07 to 0.08 V): sample_b goes 0.12 to 0.13 V below ground for about 120 ps at the hold edge, en stands 0.14 to 0.18 V above the boost well for up to 5 ns as the base falls, and the 1-unit bottom plates dip to -0.13 to -0.19 V when the drivers release them (junction_forward_v 0.165, 0.154 and 0.193 V and lowest_inner_v -0.125, -0.122 and -0.120 V against input_lowest_v -0.075, -0.069 and -0.080 V at tt, slow and fast in the sample_switch bench of signoff run signoff/menkap.toml in the CI run at commit 1bcfee1, and -0.10 to -0.14 V at the nine crossings of make crossings, commit bb606e3, on the former array; design notes, Sampling switch)
 - `dac_settle_tau`: the DAC settling time constant fitted by benches/dac_settle.sp for the model jumps with the overshoot of a kicked plate, 0.91 to 12.47 ns over the crossings against 4.93 to 5.83 ns at the corners, while the residual at the strobe stays under 1e-4 of the step (make crossings, commit bb606e3; design notes, Crossings)
-- `comparator:spec:comparator_offset`: not met as drawn: the bias cell that sets the comparator's tail current and vcm has no layout yet, so signoff holds the row on its schematic. On the extracted comparator the 3 sigma bounds of 30 samples are -7.30 and +7.88 mV against 12 (-9.68 and +8.38 mV on the schematic comparator) (signoff run signoff/comparator.toml, 2026-12-25, COMMIT)
-- `comparator:spec:comparator_offset_nominal`: not met as drawn, for the same reason: the nominal extracted comparator's offset is +0.54, -0.09 and -0.09 mV at tt, slow and fast against 3 mV (same run)
-- `comparator:spec:comparator_decision_nominal`: not met as drawn, for the same reason: the nominal extracted comparator decides in 1.20, 5.36 and 2.23 ns at tt, slow and fast against 20 ns (same run)
-- `comparator:spec:comparator_noise_drawn`: not met as drawn, for the same reason: the .noise estimate of the extracted comparator is 172, 159 and 201 uV rms at tt, slow and fast against 500 uV (same run)
-- `bias_drawn`: not built: the bias cell has no layout, and signoff/bias.limits.toml (bias_startup on the extracted cell) has no configuration yet
-- `dac_driver_drawn`: not built: the DAC drivers have no layout, and signoff/dac_driver.limits.toml has no configuration yet
+- `dac_driver:spec:dac_settled`: not met as drawn: the sampling switch, whose input switches load the bottom plates in the bench, has no layout yet, so signoff holds the row on its schematic. On the extracted drivers, array, comparator and bias cell the largest step lies 0 (printed as 0), 0.0021 and 0.00009 LSB from its final level at the strobe at fast, slow and tt against 0.1 LSB (signoff run signoff/dac_driver.toml, 2026-12-25, COMMIT)
 - `sample_switch_drawn`: not built: the sampling switch has no layout, and signoff/sample_switch.limits.toml has no configuration yet; its bench reads devices and nets from the schematic netlist
-- `dnl_second_worst`: the dnl stretch row (at most 0.5 LSB) is unmet: the second worst of the sndr bench's twenty independent draws is 0.594, 0.594 and 0.563 LSB at tt, slow and fast (worst 0.656, 0.656 and 0.688, median 0.39 to 0.41, and 14, 15 and 16 of 20 within 0.5 LSB; signoff run signoff/menkap.toml in the CI run at commit 1bcfee1). It is set by the MSB-side units (0.056 LSB each at 0.47 %, up to 39 of them at a major transition, about 0.35 LSB rms); halving it takes four times the unit area (design notes, Model)
+- `dnl_second_worst`: the dnl stretch row (at most 0.5 LSB) is unmet: the second worst of the sndr bench's twenty independent draws is 0.563, 0.625 and 0.563 LSB at tt, slow and fast (worst 0.594, 0.625 and 0.656, median 0.41, and 14, 13 and 13 of 20 within 0.5 LSB; signoff run signoff/menkap.toml in the CI run at commit ce3564b). It is set by the MSB-side units (0.056 LSB each at 0.47 %, up to 39 of them at a major transition, about 0.35 LSB rms); halving it takes four times the unit area (design notes, Model)
