@@ -32,7 +32,8 @@ build/xschem/sample_switch.spice: xschem/bootstrap.sch xschem/bootstrap.sym
 # LAYOUT
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/cdac.gds build/layout/comparator.gds build/layout/dac_driver.gds build/layout/bias.gds
+layout: build/layout/cdac.gds build/layout/comparator.gds build/layout/dac_driver.gds build/layout/bias.gds \
+	build/layout/sample_switch.gds
 
 build/layout/cdac.gds: xschem/cdac_layout.tcl menkap/weights.json
 	@mkdir -p build/layout
@@ -50,12 +51,21 @@ build/layout/dac_driver.gds: xschem/dac_driver_layout.tcl build/xschem/dac_drive
 	$(MAGIC) xschem/dac_driver_layout.tcl > build/dac_driver_layout.log 2>&1 || (tail -20 build/dac_driver_layout.log; exit 1)
 	@grep '^dac_driver:' build/dac_driver_layout.log
 
+# the switches take their widths from the netlist and their pin places from the drawn drivers
+build/layout/sample_switch.gds: xschem/sample_switch_layout.tcl build/xschem/sample_switch.spice build/layout/dac_driver.gds
+	@mkdir -p build/layout
+	$(MAGIC) xschem/sample_switch_layout.tcl > build/sample_switch_layout.log 2>&1 || (tail -20 build/sample_switch_layout.log; exit 1)
+	@grep '^sample_switch:' build/sample_switch_layout.log
+
 build/layout/bias.gds: xschem/bias_layout.tcl
 	@mkdir -p build/layout
 	$(MAGIC) xschem/bias_layout.tcl > build/bias_layout.log 2>&1 || (tail -20 build/bias_layout.log; exit 1)
 	@grep '^bias:' build/bias_layout.log
 
-# the committed pictures of the drawn cells
+# the committed pictures of the drawn cells and of the core they make
+doc/core_layout.png: layout scripts/plot_layout.py
+	$(PYTHON) scripts/plot_layout.py --core build/layout $@
+
 doc/%_layout.png: build/layout/%.gds scripts/plot_layout.py
 	$(PYTHON) scripts/plot_layout.py $< $@
 

@@ -200,7 +200,8 @@ def walk(subcircuits, name, path, mapping, found, stack):
 
 
 def switch_gates(cell):
-    """{side: vector of the gate net} of the devices whose drain is a bp_<side>[i] port."""
+    """{side: vector of the gate net} of the devices with a bp_<side>[i] port on their channel. An extraction
+    may name either end of a symmetric device its drain."""
     sides = {}
     for port, net in cell.ports.items():
         match = re.fullmatch(r"bp_(\w+)\[\d+\]", port)
@@ -212,9 +213,9 @@ def switch_gates(cell):
     for side, ports in sorted(sides.items()):
         found = set()
         for port, net in ports:
-            driven = {device.gate for device in cell.devices if device.drain == net}
+            driven = {device.gate for device in cell.devices if net in (device.drain, device.source)}
             if not driven:
-                raise RunError(f"no device of the cell has its drain on {port}")
+                raise RunError(f"no device of the cell has its channel on {port}")
             found |= driven
         if len(found) != 1:
             raise RunError(f"the switches of side {side} have {len(found)} gate nets: {', '.join(sorted(found))}")

@@ -22,8 +22,8 @@ sys.path.insert(0, str(ROOT))
 
 from menkap import codes, model, power, spectrum  # noqa: E402
 
-CONFIGS = ["menkap", "cdac", "comparator", "bias", "dac_driver"]
-DRAWN = {"cdac": "CDAC", "comparator": "comparator", "dac_driver": "drivers", "bias": "bias cell"}  # cells that a run may simulate extracted
+CONFIGS = ["menkap", "cdac", "comparator", "bias", "dac_driver", "sample_switch"]
+DRAWN = {"cdac": "CDAC", "comparator": "comparator", "dac_driver": "drivers", "bias": "bias cell", "sample_switch": "switch"}  # cells that a run may simulate extracted
 BITS = 10
 RAMP_POINTS = len(model.ramp(1.2))
 RAMP_SPAN = 1 + 20 / (1 << BITS)  # of vref, each way, as the linearity bench runs it
@@ -872,8 +872,8 @@ def document(root, runs, configs, values, shown):
         f"{', '.join(map(str, array['lsb_units']))}, a dummy of {array['dummy']} and a bridge of {array['bridge']} "
         f"({array['units_per_half']} units), for a weight ratio of {array['ratio']:g} across the bridge. A comparator of "
         "a preamplifier and a StrongARM latch takes twelve redundant decisions, and the logic sums their weights into "
-        "the code. The CDAC array (with its reset switches), the comparator, the drivers and the bias cell are drawn "
-        "and extracted, and the sampling switch is a schematic.",
+        "the code. Every analog cell, the CDAC array with its reset switches, the comparator, the drivers, the bias cell "
+        "and the sampling switch, is drawn and extracted.",
         "",
         "Every figure in this note comes from these runs:",
         "",
@@ -956,7 +956,7 @@ def document(root, runs, configs, values, shown):
         "",
         "- model: the real-number model, fed with the extracted array's capacitor network at the corner.",
         "- transistors: ngspice on the kit's devices, with the drawn cells that the bench holds extracted (named in "
-        "the column) and the other analog cells as schematics.",
+        "the column).",
         "- extracted array alone: the drawn CDAC with its reset switches, loaded by the extracted comparator.",
         "- logic: the RTL in Icarus, or the routed gates after the OpenROAD flow.",
         "",
@@ -1019,11 +1019,17 @@ def document(root, runs, configs, values, shown):
         "",
         "![The drawn comparator](comparator_layout.png)",
         "",
-        "### Drawn bias cell and drivers",
+        "### Drawn core",
+        "",
+        "![The drawn cells placed as the floorplan places them](core_layout.png)",
+        "",
+        "### Drawn bias cell, drivers and switch",
         "",
         "![The drawn bias cell](bias_layout.png)",
         "",
         "![The drawn drivers](dac_driver_layout.png)",
+        "",
+        "![The drawn sampling switch](sample_switch_layout.png)",
         "",
         "The pictures are rendered from the drawn layouts by `make doc/NAME_layout.png`, not by this generator.",
         "",

@@ -11,14 +11,13 @@ JUNCTIONS = ("ad=\"'int((nf+1)/2) * W/nf * 0.29'\"\npd=\"'2*int((nf+1)/2) * (W/n
 PINS = {"nfet": {"d": (20, -30), "g": (-20, 0), "s": (20, 30), "b": (20, 0)},
         "pfet": {"d": (20, 30), "g": (-20, 0), "s": (20, -30), "b": (20, 0)}}
 SWITCH_PER_AREA = 0.015625  # input switch width per um^2 of MIM on its plate, um
-WIRE_PER_SIDE = 2.5  # gate route along the switch row, fF per um of unit side
 BOOTSTRAP_PINS = {"vin": (-110, -30), "sample": (-110, -10), "gate": (110, -30), "VDD": (110, 10), "VSS": (110, 30)}
 
 
 class Sheet:
     def __init__(self):
         self.lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
-        self.devices = self.capacitors = self.labels = 0
+        self.devices = self.labels = 0
 
     def text(self, words, x, y, size=0.2):
         self.lines.append(f"T {{{words}}} {x} {y} 0 0 {size} {size} {{}}")
@@ -43,13 +42,6 @@ class Sheet:
         for pin, (dx, dy) in BOOTSTRAP_PINS.items():
             self.label(x + dx, y + dy, nets[pin], left=dx < 0)
 
-    def wire(self, x, y, net, femtofarads):
-        self.capacitors += 1
-        self.lines.append(f"C {{devices/capa.sym}} {x} {y} 0 0 {{name=C{self.capacitors} m=1 value={femtofarads:g}f}}")
-        self.label(x, y - 30, net)
-        self.label(x, y + 30, "VSS")
-        self.text("wire estimate", x + 20, y - 10)
-
 
 def ports():
     pins = [("ipin", name) for name in ("vinp", "vinn", "sample")]
@@ -67,15 +59,12 @@ def schematic(array):
     area = side_um ** 2
     counts = [*array["msb_units"], *array["lsb_units"], array["dummy"]]
     widths = [max(0.42, round(SWITCH_PER_AREA * area * units, 2)) for units in counts]
-    gate_width = sum(widths)
 
     for column, side in enumerate("pn"):
         x0 = column * 1400
         source, gate = f"vin{side}", f"gate_{side}"
         sheet.text(f"BOOTSTRAP, {side.upper()} SIDE", x0, -300, 0.4)
         sheet.bootstrap(x0 + 150, -150, f"xboot_{side}", source, gate)
-        sheet.wire(x0 + 400, -150, gate, WIRE_PER_SIDE * side_um)
-        sheet.text(f"the gate route along the row of {gate_width:g} um of switches", x0 + 420, -110)
 
         sheet.text(f"INPUT SWITCHES, {side.upper()} SIDE", x0, 800, 0.4)
         for index, (units, width) in enumerate(zip(counts, widths)):

@@ -16,7 +16,6 @@ which keeps the base from dipping below the input at the start
 of tracking; longer, its channel charge pulls sample_b below ground
 at the hold edge} -740 -20 0 0 0.2 0.2 {}
 T {ten 6 um units, several times the switch-gate load, lift the gates to about 0.88 VDD above the input} 0 -60 0 0 0.2 0.2 {}
-T {wire estimate} -185 -120 0 0 0.2 0.2 {}
 T {thick, so its gate can rest at ground under the boosted source. At the hold edge
 it turns off as soon as boost falls to within a thick-oxide threshold of VDD, and
 the gate discharge then draws little of the boot charge through the input} 190 -450 0 1 0.2 0.2 {}
@@ -71,10 +70,7 @@ N 1440 -190 1440 -240 {}
 N 1440 -130 1440 -80 {}
 N 1620 -190 1620 -240 {}
 N 1620 -130 1620 -80 {}
-N -200 -240 0 -240 {}
 N 0 -80 180 -80 {}
-N -200 -190 -200 -240 {}
-N -200 -130 -200 240 {}
 N -700 -380 220 -380 {}
 N 260 -350 260 -240 {}
 N 260 -380 400 -380 {}
@@ -205,7 +201,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 -160 0 0 {name=C9 model=cap_mim_m3_1 W=6 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1620 -160 0 0 {name=C10 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {devices/lab_wire.sym} 1350 -240 0 0 {name=l2 lab=boost}
 C {devices/lab_wire.sym} 1350 -80 0 0 {name=l3 lab=base}
-C {devices/capa.sym} -200 -160 0 0 {name=C11 m=1 value=7.5f}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 240 -380 2 1 {name=M4
 W=4.7
 L=0.5
