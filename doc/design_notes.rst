@@ -323,6 +323,37 @@ discharge, all thin oxide).
   (sign-off run at commit 7ac8352, and the crossings). The bench prints ``junction_forward_v``,
   ``lowest_inner_v`` and ``input_lowest_v``, and the case is listed in ``signoff/pending``.
 
+Switch layout
+-------------
+
+The sampling switch is drawn by ``xschem/sample_switch_layout.tcl`` as one strip, 413.6 x 13.0 um
+(5,387 um^2), the width and axis of the array and drivers above it. Each input switch sits under the
+bottom-plate pin it serves, the five largest of each half beside the axis and the seven smaller at the
+outer end, split into fingers of at most 2 um; the script reads the pins' x from the drawn drivers.
+The bootstrap core is drawn once as a subcell and placed twice, mirrored about the axis, 14 um out from
+it: the thick-oxide inverters in a VDD well, the pass device and the charging device in a well of
+their own on boost, the thin input device clear of that well, and the ten boot capacitor units in a
+row. Each half's gate line runs in metal3 along its switches.
+
+- The schematics held two ideal wire estimates, 7.5 fF on boost in the bootstrap core and the gate
+  route along the switch row, which the extraction now covers and which LVS refuses. Both left the
+  schematics (the generator no longer places the second).
+- The switch bench found the switches by a bp port on their drain. The extraction names either end of
+  a symmetric device its drain, and 13 of the 24 switches came out with the plate as source; the
+  bench now takes a device with the port on either end of its channel.
+- The planted thin-oxide fault edited only the schematic, which no bench simulates once the cell is
+  drawn. It now draws the pass device as a thin-oxide PMOS in the layout script as well, and in a
+  patched copy the switch bench read a stress margin of -0.056 V at slow (``signoff sim
+  signoff/sample_switch.toml sample_switch --corner slow``, 2026-12-25).
+- The drivers' bottom-edge pins (VREF, drive and dac inputs) would land on the switch's bp pins if
+  the two cells abutted, so the floorplan leaves 2 um between them for the top level's routing.
+- On the extracted switch the settling is 0.0015, 0.0024 and 0.0032 LSB at tt, slow and fast, the
+  stress margin 0.220, 0.171 and 0.279 V (0.175, 0.136 and 0.226 V on the schematic), and the kick
+  0.097, 0.082 and 0.136 pC (``signoff run signoff/sample_switch.toml`` in the CI run at commit
+  9a79991). The largest forward junction grew from 0.165 to 0.201 V at tt (switch_junctions).
+- With every analog cell drawn, ``signoff run --release`` of each of the six configurations ended
+  SIGNOFF PASS (by hand, working tree at commit 9a79991, 2026-12-25).
+
 CDAC layout
 -----------
 

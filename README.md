@@ -41,8 +41,8 @@ schematics with estimated wire loads. What is not met or not built stands in `si
                                            +---------+         +---------+
 ```
 
-The five analog cells are xschem schematics in `xschem/`; `spice/menkap.spice` is the hand-written
-top cell above them; `rtl/sar_logic.sv` is the logic. The CDAC, dac_driver and sample_switch
+The five analog cells are xschem schematics in `xschem/`, each drawn in Magic by the layout script
+beside it (Layout); `spice/menkap.spice` is the hand-written top cell above them; `rtl/sar_logic.sv` is the logic. The CDAC, dac_driver and sample_switch
 schematics are typed out by the scripts beside them in `scripts/`, from the weights that
 `menkap/weights.py` finds and writes to `menkap/weights.json` and `rtl/menkap_weights.svh`. The
 switch's bootstrap core, `xschem/bootstrap.sch`, is drawn by hand; the generated switch schematic
@@ -145,10 +145,32 @@ row, the largest DAC step settled within 0.1 LSB at the strobe.
 | Largest DAC step from its final level at the strobe (drivers' own row) | 0.1 LSB | 0.00009 | 0.0021 | 0.00005 |
 | Largest weight error, array with drawn loads | 0.15 LSB | 0.020 | 0.018 | 0.023 |
 
-These are from `signoff run` of signoff/comparator.toml, bias.toml, dac_driver.toml and cdac.toml in the CI run at commit 74bb079. DRC is clean in KLayout's deck and Magic's full rules
-and LVS matches for every drawn cell. dac_settled stands in `signoff/pending` until the sampling
-switch, whose input switches load the plates in its bench, is drawn; the other rows are met on drawn
-cells alone.
+These are from `signoff run` of signoff/comparator.toml, bias.toml, dac_driver.toml and cdac.toml in
+the CI run at commit 74bb079, before the switch was drawn. DRC is clean in KLayout's deck and Magic's
+full rules and LVS matches for every drawn cell.
+
+`xschem/sample_switch_layout.tcl` draws the sampling switch, the last analog block, as one strip of
+413.6 um x 13.0 um, 5,387 um^2, under the drivers: the two bootstrap circuits mirrored about the
+axis, each input switch under the bottom-plate pin it serves, the thick-oxide devices in their own
+wells and the ten boot capacitor units of each side in a row. `signoff/sample_switch.toml` signs it
+off alone with its own rows (settling, stress and kick) on its extraction, loaded by the drawn array
+and drivers, and its planted thin-oxide fault. Every analog cell is now drawn. Placed as the floorplan
+places them (`make doc/core_layout.png`), the cells make a core of 413.6 um x 133.5 um: the array, the
+comparator on the axis over its top-plate pins with the bias cell beside it, the drivers under the
+array and the switch strip 2 um under the drivers.
+
+![The drawn sampling switch](doc/sample_switch_layout.png)
+
+![The core: the drawn cells placed as the floorplan places them](doc/core_layout.png)
+
+| Cell | Size (um) | Area (um^2) |
+|---|---|---|
+| cdac (array and resets) | 413.6 x 63.4 | 26,222 |
+| comparator | 22.4 x 35.4 | 793 |
+| bias | 120.5 x 34.2 | 4,121 |
+| dac_driver | 413.6 x 14.7 | 6,080 |
+| sample_switch | 413.6 x 13.0 | 5,387 |
+| core, as placed (bounding box) | 413.6 x 133.5 | 55,216 |
 
 ## Model
 
@@ -181,38 +203,37 @@ sources it ran from, and the datasheet refuses a run whose sources differ from t
 
 ## Results
 
-All figures are from `signoff run signoff/menkap.toml` on 2026-12-25 at commit 74bb079, with the
-array (and its reset switches), the comparator, the drivers and the bias cell drawn and extracted, as
-`.ci/run` ran it in a clean clone with an empty HOME (its table is `build/signoff/menkap/spec/table.md`
-after a run), except where a row names another run. The datasheet, `doc/datasheet.md`, is generated
-from the same run by `make datasheet`, with its plots: the model's spectrum, DNL and INL, one
-conversion and the wake on transistors, the comparator's offset histogram and the drawn cells. The
-sampling switch is the one analog cell still a schematic, and the runs between cells keep estimates
-sized for the placement of the drawn cells (`spice/menkap.spice`). "Extracted" in the table means
-transistors with the four drawn cells extracted around the switch's schematic; "model" means the
-real-number model in `model/`, fed from the extracted array and the block runs at the same corner
-(see Model). The last column gives the figure with the bias cell and drivers still schematics (CI
-run at ce3564b) at the corner where the row has least margin.
+All figures are from `signoff run signoff/menkap.toml` on 2026-12-25 at commit 9a79991, with every
+analog cell drawn and extracted (the array with its reset switches, the comparator, the drivers, the
+bias cell and the sampling switch), as `.ci/run` ran it in a clean clone with an empty HOME (its
+table is `build/signoff/menkap/spec/table.md` after a run), except where a row names another run. The
+datasheet, `doc/datasheet.md`, is generated from the same run by `make datasheet`, with its plots:
+the model's spectrum, DNL and INL, one conversion and the wake on transistors, the comparator's offset
+histogram and the drawn cells. The runs between cells keep estimates sized for the placement of the
+drawn cells (`spice/menkap.spice`). "Extracted" in the table means transistors with every analog cell
+extracted; "model" means the real-number model in `model/`, fed from the extracted array and the
+block runs at the same corner (see Model). The last column gives the figure with the switch still a
+schematic (CI run at 74bb079) at the corner where the row has least margin.
 
-| Row | Limit | tt | slow | fast | From | Bias and drivers schematic |
+| Row | Limit | tt | slow | fast | From | Switch schematic |
 |---|---|---|---|---|---|---|
 | Eight ramp codes, worst error after the mean offset | 2 LSB | 0.75 | 0.625 | 0 | extracted | 0.75 |
 | Codes at 98% of full scale, 0.6 and 0.7 V common mode | 2 LSB | 0 | 0 | 0 | extracted | 0 |
-| Lowest top-plate or bridge-node voltage, same runs | at least 0 V | 0.075 | 0.104 | 0.047 | extracted | 0.042 |
+| Lowest top-plate or bridge-node voltage, same runs | at least 0 V | 0.075 | 0.104 | 0.047 | extracted | 0.047 |
 | Comparator noise, input-referred (.noise estimate) | 500 uV | 172 | 159 | 201 | extracted | 201 |
-| Comparator offset, 3 sigma bounds of 30 samples | 12 mV | -9.3 / +8.3 | | | extracted | -7.8 / +7.9 |
-| Comparator decision, strobe to output, 30 samples | 20 ns | | 5.5 | | extracted | 7.5 |
+| Comparator offset, 3 sigma bounds of 30 samples | 12 mV | -9.3 / +8.3 | | | extracted | -9.3 / +8.3 |
+| Comparator decision, strobe to output, 30 samples | 20 ns | | 5.5 | | extracted | 5.5 |
 | Wake, PD release to the first in-spec code | 10 us | 7.81 | 7.81 | 7.81 | extracted | 7.81 |
-| Bias start-up (running current) | 5 us | 0.78 | 1.71 | 0.31 | extracted | 1.44 |
-| Power-down current, analog + logic leakage | 5 uA | | | 2.34 | extracted + Liberty | 2.33 |
-| Active power, analog + logic | 100 uW | 51.4 | | | extracted + OpenSTA | 51.6 |
+| Bias start-up (running current) | 5 us | 0.78 | 1.71 | 0.31 | extracted | 1.71 |
+| Power-down current, analog + logic leakage | 5 uA | | | 2.34 | extracted + Liberty | 2.34 |
+| Active power, analog + logic | 100 uW | 51.4 | | | extracted + OpenSTA | 51.4 |
 | SNDR at 1 kHz, second lowest of 20 draws | 57 dB | 59.38 | 59.42 | 59.28 | model | 59.28 |
 | Model against transistor codes | 1 LSB | 0 | 0.5 | 0.625 | model and extracted | 0.625 |
 | DNL (stretch), second worst of the same 20 draws | 0.5 LSB | 0.594 | 0.625 | 0.563 | model (unmet) | 0.625 |
 | Ramp codes with settling halved (stretch) | 2 LSB | 0.75 | | | extracted | 0.75 |
-| Switch settling at the sampling instant | 0.1 LSB | 0.0014 | 0.0020 | 0.0032 | extracted | 0.0041 |
-| Switch stress margin, every device against its own rating | 0 V | 0.175 | 0.136 | 0.225 | extracted | 0.136 |
-| Charge a hold edge returns to an input pin | 0.5 pC | 0.072 | 0.061 | 0.118 | extracted | 0.118 |
+| Switch settling at the sampling instant | 0.1 LSB | 0.0014 | 0.0024 | 0.0031 | extracted | 0.0032 |
+| Switch stress margin, every device against its own rating | 0 V | 0.220 | 0.172 | 0.280 | extracted | 0.136 |
+| Charge a hold edge returns to an input pin | 0.5 pC | 0.097 | 0.082 | 0.136 | extracted | 0.118 |
 | Switch gates at the end of every hold | within 0.1 V of ground | 0.000 | 0.000 | 0.000 | extracted | 0.000 |
 | Logic bench: failures, unknown outputs after reset | 0 | 0, 0 | | | Icarus | 0, 0 |
 | Logic flow: violations, slack slow / fast (5% derate) | 0 | 0; 0.60 ns / 0.17 ns | | | OpenROAD, extracted | same |
@@ -226,12 +247,12 @@ moves every threshold by half an LSB, and the row removes only the mean. Active 
 to 51.6 uW when the comparator was drawn, with its extracted wiring, which the preamplifier outputs
 (26 fF each) and the latch nodes charge at every decision.
 
-The verdict of that run is SIGNOFF PASS. In the same CI run `signoff run` ends SIGNOFF PASS for
-signoff/cdac.toml, comparator.toml and bias.toml, whose rows now hold on drawn cells alone, and
-SIGNOFF OPEN for signoff/dac_driver.toml, whose row signoff holds on the sampling switch's schematic;
-it and the project's own open items (the junctions of the switch at its edges, one crossing, the
-model's settling fit, the DNL stretch row and the switch not drawn yet) are listed with their
-reasons in `signoff/pending`. The model draws each capacitor with 0.47 %
+The verdict of that run is SIGNOFF PASS, and in the same CI run `signoff run` ends SIGNOFF PASS for
+every other configuration too: signoff/cdac.toml, comparator.toml, bias.toml, dac_driver.toml and
+sample_switch.toml, each on drawn cells alone. `signoff run --release` of each configuration, on the
+same sources, also ends SIGNOFF PASS (run by hand in the working tree at commit 9a79991, 2026-12-25). The project's own open items (the junctions of the
+switch at its edges, one crossing, the model's settling fit and the DNL stretch row) are listed with
+their reasons in `signoff/pending`. The model draws each capacitor with 0.47 %
 per unit, the larger of the kit's two figures at 6 um; the other, 0.076 %, is printed beside it.
 The sndr and linearity benches run the same twenty independent capacitor draws, and each row takes
 the second worst. The lowest SNDR of the twenty is 59.31, 59.38 and 59.20 dB at tt, slow and fast,
@@ -280,15 +301,15 @@ pass device drawn in thin oxide (switch_stress, -1.068 V at slow).
   5.9 to 6.5). On the schematic the latch's share was 217 to 236 uV: the extracted preamplifier
   outputs carry 26 fF, five times the schematic's estimate, which narrows the band that reaches the
   latch (design notes, Comparator; CI run at ce3564b).
-- **The sampling switch** keeps every device within its own rating: the least margin is an input
-  switch's gate-drain at the hold edge, 1.625 V against 1.8 V at tt, and the thick-oxide devices of
-  the bootstrap core see at most 3.01 V against 5 V (fast). Each hold edge returns 0.061 to 0.119 pC
-  to a pin, where the former core returned 0.63 pC at tt and pulled the pin 0.37 V down (design
-  notes, Sampling switch). The lowest inner node is sample_b at -0.10 to -0.12 V for about 120 ps at
-  the hold edge, against the input's own -0.07 to -0.08 V; it and en, which stands up to 0.18 V
-  above the boost well for a few ns, stay open in `signoff/pending` (switch_junctions). At the nine crossings of the specification's ranges (`make crossings`, design
-  notes, Crossings) every block worked and every row held except the lowest DAC node at sf_high,
-  -1.95 mV.
+- **The sampling switch**, extracted, keeps every device within its own rating: the least margin is
+  an input switch's gate-drain at the hold edge, 1.581 V against 1.8 V at tt. Each hold edge returns
+  0.082 to 0.136 pC to a pin, where the first bootstrap core returned 0.63 pC at tt and pulled the
+  pin 0.37 V down (design notes, Sampling switch). The largest forward junction is a thick PMOS's
+  body-drain in the boost well, 0.18 to 0.23 V, and the lowest inner node sample_b at -0.10 V, against
+  the input's own -0.07 to -0.08 V; they stay open in `signoff/pending` (switch_junctions). At the
+  nine crossings of the specification's ranges (`make crossings`, design notes, Crossings, with the
+  former array and all cells but the array as schematics) every block worked and every row held
+  except the lowest DAC node at sf_high, -1.95 mV; the crossings were not run again on the drawn cells.
 
 ## Tools
 

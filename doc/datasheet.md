@@ -4,15 +4,16 @@
 
 Menkap is a 10-bit, 200 kS/s differential SAR ADC hard macro on SKY130 at 1.8 V, made for a wearable biopotential chip that shares it across 16 multiplexed electrodes. It samples on the bottom plates of a split capacitor DAC whose every capacitor, the bridge included, is a whole number of 6 um x 6 um cap_mim_m3_1 units. Redundant integer weights free the ratio across the bridge, so the DAC needs no calibration, no trim and no extra reference. The macro powers down between bursts and wakes to a defined first valid code.
 
-Each half of the array holds MSB units 17, 10, 6, 4, 2, LSB units 20, 11, 6, 3, 2, 1, a dummy of 1 and a bridge of 4 (87 units), for a weight ratio of 12 across the bridge. A comparator of a preamplifier and a StrongARM latch takes twelve redundant decisions, and the logic sums their weights into the code. The CDAC array (with its reset switches), the comparator, the drivers and the bias cell are drawn and extracted, and the sampling switch is a schematic.
+Each half of the array holds MSB units 17, 10, 6, 4, 2, LSB units 20, 11, 6, 3, 2, 1, a dummy of 1 and a bridge of 4 (87 units), for a weight ratio of 12 across the bridge. A comparator of a preamplifier and a StrongARM latch takes twelve redundant decisions, and the logic sums their weights into the code. Every analog cell, the CDAC array with its reset switches, the comparator, the drivers, the bias cell and the sampling switch, is drawn and extracted.
 
 Every figure in this note comes from these runs:
 
-- `signoff run signoff/menkap.toml`, report of 2026-12-25 14:20 UTC, verdict PASS. The project files among its inputs (13) are those of commit 74bb079, and the built files (10) match those in build/.
-- `signoff run signoff/cdac.toml`, report of 2026-12-25 14:03 UTC, verdict PASS. The project files among its inputs (1) are those of commit 74bb079, and the built files (6) match those in build/.
-- `signoff run signoff/comparator.toml`, report of 2026-12-25 14:04 UTC, verdict PASS. The project files among its inputs (2) are those of commit 74bb079, and the built files (4) match those in build/.
-- `signoff run signoff/bias.toml`, report of 2026-12-25 14:02 UTC, verdict PASS. The project files among its inputs (2) are those of commit 74bb079, and the built files (2) match those in build/.
-- `signoff run signoff/dac_driver.toml`, report of 2026-12-25 14:05 UTC, verdict OPEN. The project files among its inputs (1) are those of commit 74bb079, and the built files (9) match those in build/.
+- `signoff run signoff/menkap.toml`, report of 2026-12-25 15:08 UTC, verdict PASS. The project files among its inputs (13) are those of commit 9a79991, and the built files (11) match those in build/.
+- `signoff run signoff/cdac.toml`, report of 2026-12-25 14:30 UTC, verdict PASS. The project files among its inputs (1) are those of commit 9a79991, and the built files (6) match those in build/.
+- `signoff run signoff/comparator.toml`, report of 2026-12-25 14:32 UTC, verdict PASS. The project files among its inputs (2) are those of commit 9a79991, and the built files (4) match those in build/.
+- `signoff run signoff/bias.toml`, report of 2026-12-25 14:30 UTC, verdict PASS. The project files among its inputs (2) are those of commit 9a79991, and the built files (2) match those in build/.
+- `signoff run signoff/dac_driver.toml`, report of 2026-12-25 14:33 UTC, verdict PASS. The project files among its inputs (1) are those of commit 9a79991, and the built files (10) match those in build/.
+- `signoff run signoff/sample_switch.toml`, report of 2026-12-25 15:10 UTC, verdict PASS. The project files among its inputs (1) are those of commit 9a79991, and the built files (10) match those in build/.
 
 A run records the hashes of its benches, netlists, layout and compiled logic, and each of its command benches prints the hashes of the sources it ran from: the model, the Python benches, the logic, the flow's settings and the configurations. The generator checks all of them against the working tree and refuses a run made from other sources.
 
@@ -73,7 +74,7 @@ A conversion takes 16 clock cycles. Edges are named by cycle k (0 to 15) and r (
 
 ![One conversion on transistors](conversion.png)
 
-The plot is drawn from the waveforms of the convert bench at tt in the sign-off run of signoff/menkap.toml of 2026-12-25 14:20 UTC (transistors, extracted CDAC, comparator, drivers and bias cell, with the logic as RTL through d_cosim). It shows conversion 2 of the ramp. The latch outputs la and lb are the StrongARM nodes inside the comparator. That bench does not save sample and drive.
+The plot is drawn from the waveforms of the convert bench at tt in the sign-off run of signoff/menkap.toml of 2026-12-25 15:08 UTC (transistors, extracted CDAC, comparator, drivers, bias cell and switch, with the logic as RTL through d_cosim). It shows conversion 2 of the ramp. The latch outputs la and lb are the StrongARM nodes inside the comparator. That bench does not save sample and drive.
 
 ## Power-down and wake
 
@@ -83,7 +84,7 @@ The first code is valid and in specification 7.812 us after release at tt (wake_
 
 ![Wake on transistors](wake.png)
 
-The plot is drawn from the wake bench at tt in the sign-off run of signoff/menkap.toml of 2026-12-25 14:20 UTC (transistors, extracted CDAC, comparator, drivers and bias cell), from the release at 940.5 ns, the worse of the bench's 2 releases. The input steps to a new level for every conversion, and each code is printed at its valid edge. The dashed line is the valid edge of the first code within 2 LSB of its ideal code, after which every code stays so.
+The plot is drawn from the wake bench at tt in the sign-off run of signoff/menkap.toml of 2026-12-25 15:08 UTC (transistors, extracted CDAC, comparator, drivers, bias cell and switch), from the release at 940.5 ns, the worse of the bench's 2 releases. The input steps to a new level for every conversion, and each code is printed at its valid edge. The dashed line is the valid edge of the first code within 2 LSB of its ideal code, after which every code stays so.
 
 ## Results
 
@@ -92,7 +93,7 @@ The tables give every row of both configurations at each corner where the row is
 The From column names what made each figure:
 
 - model: the real-number model, fed with the extracted array's capacitor network at the corner.
-- transistors: ngspice on the kit's devices, with the drawn cells that the bench holds extracted (named in the column) and the other analog cells as schematics.
+- transistors: ngspice on the kit's devices, with the drawn cells that the bench holds extracted (named in the column).
 - extracted array alone: the drawn CDAC with its reset switches, loaded by the extracted comparator.
 - logic: the RTL in Icarus, or the routed gates after the OpenROAD flow.
 
@@ -102,55 +103,55 @@ The run's own table calls every row "on the schematic". The netlist that each ru
 
 | Row | Corner | Limit | Value | Margin | Status | From |
 |---|---|---|---|---|---|---|
-| `ramp_codes_typical` | tt | at most 2 | 0.75 LSB | 1.25 | met | transistors, extracted CDAC, comparator, drivers and bias cell |
-| `ramp_codes` | tt | at most 2 | 0.75 LSB | 1.25 | met | transistors, extracted CDAC, comparator, drivers and bias cell |
-|  | slow |  | 0.625 LSB | 1.375 | met | transistors, extracted CDAC, comparator, drivers and bias cell |
-|  | fast |  | 0 LSB | 2 | met | transistors, extracted CDAC, comparator, drivers and bias cell |
+| `ramp_codes_typical` | tt | at most 2 | 0.75 LSB | 1.25 | met | transistors, extracted CDAC, comparator, drivers, bias cell and switch |
+| `ramp_codes` | tt | at most 2 | 0.75 LSB | 1.25 | met | transistors, extracted CDAC, comparator, drivers, bias cell and switch |
+|  | slow |  | 0.625 LSB | 1.375 | met | transistors, extracted CDAC, comparator, drivers, bias cell and switch |
+|  | fast |  | 0 LSB | 2 | met | transistors, extracted CDAC, comparator, drivers, bias cell and switch |
 | `comparator_noise` | tt | at most 500 | 171.6 uV | 328.4 | met | transistors, extracted comparator and bias cell |
 |  | slow |  | 159.3 uV | 340.7 | met | transistors, extracted comparator and bias cell |
 |  | fast |  | 200.6 uV | 299.4 | met | transistors, extracted comparator and bias cell |
 | `comparator_offset` | tt, 3sigma of 30 samples | at least -12, at most 12 | -9.29 / 8.281 mV | 2.71 | met | transistors, extracted comparator and bias cell |
-| `wake_time` | tt | at most 10 | 7.812 us | 2.188 | met | transistors, extracted CDAC, comparator, drivers and bias cell |
-|  | slow |  | 7.812 us | 2.188 | met | transistors, extracted CDAC, comparator, drivers and bias cell |
-|  | fast |  | 7.812 us | 2.188 | met | transistors, extracted CDAC, comparator, drivers and bias cell |
+| `wake_time` | tt | at most 10 | 7.812 us | 2.188 | met | transistors, extracted CDAC, comparator, drivers, bias cell and switch |
+|  | slow |  | 7.812 us | 2.188 | met | transistors, extracted CDAC, comparator, drivers, bias cell and switch |
+|  | fast |  | 7.812 us | 2.188 | met | transistors, extracted CDAC, comparator, drivers, bias cell and switch |
 | `bias_startup` | tt | at most 5 | 0.7792 us | 4.221 | met | transistors, extracted bias cell |
 |  | slow |  | 1.71 us | 3.29 | met | transistors, extracted bias cell |
 |  | fast |  | 0.3085 us | 4.692 | met | transistors, extracted bias cell |
-| `power_down_current` | fast | at most 5 | 2.339 uA | 2.661 | met | transistors, extracted CDAC, comparator, drivers and bias cell, logic leakage from Liberty |
-| `active_power` | tt | at most 100 | 51.35 uW | 48.65 | met | transistors, extracted CDAC, comparator, drivers and bias cell, logic power from OpenSTA (gate level) |
-| `sndr` | tt | at least 57 | 59.38 dB | 2.38 | met | model, extracted CDAC, comparator, drivers and bias cell |
-|  | slow |  | 59.42 dB | 2.42 | met | model, extracted CDAC, comparator, drivers and bias cell |
-|  | fast |  | 59.28 dB | 2.28 | met | model, extracted CDAC, comparator, drivers and bias cell |
-| `model_agreement` | tt | at most 1 | 0 LSB | 1 | met | model and transistors, extracted CDAC, comparator, drivers and bias cell |
-|  | slow |  | 0.5 LSB | 0.5 | met | model and transistors, extracted CDAC, comparator, drivers and bias cell |
-|  | fast |  | 0.625 LSB | 0.375 | met | model and transistors, extracted CDAC, comparator, drivers and bias cell |
+| `power_down_current` | fast | at most 5 | 2.339 uA | 2.661 | met | transistors, extracted CDAC, comparator, drivers, bias cell and switch, logic leakage from Liberty |
+| `active_power` | tt | at most 100 | 51.43 uW | 48.57 | met | transistors, extracted CDAC, comparator, drivers, bias cell and switch, logic power from OpenSTA (gate level) |
+| `sndr` | tt | at least 57 | 59.38 dB | 2.38 | met | model, extracted CDAC, comparator, drivers, bias cell and switch |
+|  | slow |  | 59.42 dB | 2.42 | met | model, extracted CDAC, comparator, drivers, bias cell and switch |
+|  | fast |  | 59.28 dB | 2.28 | met | model, extracted CDAC, comparator, drivers, bias cell and switch |
+| `model_agreement` | tt | at most 1 | 0 LSB | 1 | met | model and transistors, extracted CDAC, comparator, drivers, bias cell and switch |
+|  | slow |  | 0.5 LSB | 0.5 | met | model and transistors, extracted CDAC, comparator, drivers, bias cell and switch |
+|  | fast |  | 0.625 LSB | 0.375 | met | model and transistors, extracted CDAC, comparator, drivers, bias cell and switch |
 | `logic_bench` | tt | at most 0 | 0 failures | 0 | met | logic, RTL in Icarus |
 | `logic_reset` | tt | at most 0 | 0 outputs | 0 | met | logic, RTL in Icarus |
 | `logic_routing` | tt | at most 0 | 0 violations | 0 | met | logic, routed (OpenROAD) |
 | `logic_slack_slow` | tt | at least 0 | 0.5964 ns | 0.5964 | met | logic, routed (OpenROAD) |
 | `logic_slack_fast` | tt | at least 0 | 0.1726 ns | 0.1726 | met | logic, routed (OpenROAD) |
-| `dnl` | tt | at most 0.5 | 0.5937 LSB | -0.0937 | **unmet** (stretch) | model, extracted CDAC, comparator, drivers and bias cell |
-|  | slow |  | 0.625 LSB | -0.125 | **unmet** (stretch) | model, extracted CDAC, comparator, drivers and bias cell |
-|  | fast |  | 0.5627 LSB | -0.0627 | **unmet** (stretch) | model, extracted CDAC, comparator, drivers and bias cell |
-| `settling_halved` | tt | at most 2 | 0.75 LSB | 1.25 | met (stretch) | transistors, extracted CDAC, comparator, drivers and bias cell |
-| `switch_settling` | tt | at most 0.1 | 0.001408 LSB | 0.09859 | met | transistors, extracted CDAC, comparator, drivers and bias cell |
-|  | slow |  | 0.002005 LSB | 0.09799 | met | transistors, extracted CDAC, comparator, drivers and bias cell |
-|  | fast |  | 0.0032 LSB | 0.0968 | met | transistors, extracted CDAC, comparator, drivers and bias cell |
-| `switch_stress` | tt | at least 0 | 0.175 V | 0.175 | met | transistors, extracted CDAC, comparator, drivers and bias cell |
-|  | slow |  | 0.1359 V | 0.1359 | met | transistors, extracted CDAC, comparator, drivers and bias cell |
-|  | fast |  | 0.2253 V | 0.2253 | met | transistors, extracted CDAC, comparator, drivers and bias cell |
-| `switch_kick` | tt | at most 0.5 | 0.07234 pC | 0.4277 | met | transistors, extracted CDAC, comparator, drivers and bias cell |
-|  | slow |  | 0.06076 pC | 0.4392 | met | transistors, extracted CDAC, comparator, drivers and bias cell |
-|  | fast |  | 0.1176 pC | 0.3824 | met | transistors, extracted CDAC, comparator, drivers and bias cell |
-| `switch_gates_off` | tt | at least -0.1, at most 0.1 | -7.365e-08 V | 0.1 | met | transistors, extracted CDAC, comparator, drivers and bias cell |
-|  | slow |  | -8.5e-08 V | 0.1 | met | transistors, extracted CDAC, comparator, drivers and bias cell |
-|  | fast |  | 3.26e-06 V | 0.1 | met | transistors, extracted CDAC, comparator, drivers and bias cell |
-| `end_codes` | tt | at most 2 | 0 LSB | 2 | met | transistors, extracted CDAC, comparator, drivers and bias cell |
-|  | slow |  | 0 LSB | 2 | met | transistors, extracted CDAC, comparator, drivers and bias cell |
-|  | fast |  | 0 LSB | 2 | met | transistors, extracted CDAC, comparator, drivers and bias cell |
-| `dac_nodes_above_ground` | tt | at least 0 | 0.07468 V | 0.07468 | met | transistors, extracted CDAC, comparator, drivers and bias cell |
-|  | slow |  | 0.1038 V | 0.1038 | met | transistors, extracted CDAC, comparator, drivers and bias cell |
-|  | fast |  | 0.0469 V | 0.0469 | met | transistors, extracted CDAC, comparator, drivers and bias cell |
+| `dnl` | tt | at most 0.5 | 0.5937 LSB | -0.0937 | **unmet** (stretch) | model, extracted CDAC, comparator, drivers, bias cell and switch |
+|  | slow |  | 0.625 LSB | -0.125 | **unmet** (stretch) | model, extracted CDAC, comparator, drivers, bias cell and switch |
+|  | fast |  | 0.5627 LSB | -0.0627 | **unmet** (stretch) | model, extracted CDAC, comparator, drivers, bias cell and switch |
+| `settling_halved` | tt | at most 2 | 0.75 LSB | 1.25 | met (stretch) | transistors, extracted CDAC, comparator, drivers, bias cell and switch |
+| `switch_settling` | tt | at most 0.1 | 0.001408 LSB | 0.09859 | met | transistors, extracted CDAC, comparator, drivers, bias cell and switch |
+|  | slow |  | 0.002432 LSB | 0.09757 | met | transistors, extracted CDAC, comparator, drivers, bias cell and switch |
+|  | fast |  | 0.003115 LSB | 0.09688 | met | transistors, extracted CDAC, comparator, drivers, bias cell and switch |
+| `switch_stress` | tt | at least 0 | 0.2195 V | 0.2195 | met | transistors, extracted CDAC, comparator, drivers, bias cell and switch |
+|  | slow |  | 0.1716 V | 0.1716 | met | transistors, extracted CDAC, comparator, drivers, bias cell and switch |
+|  | fast |  | 0.2795 V | 0.2795 | met | transistors, extracted CDAC, comparator, drivers, bias cell and switch |
+| `switch_kick` | tt | at most 0.5 | 0.0967 pC | 0.4033 | met | transistors, extracted CDAC, comparator, drivers, bias cell and switch |
+|  | slow |  | 0.08224 pC | 0.4178 | met | transistors, extracted CDAC, comparator, drivers, bias cell and switch |
+|  | fast |  | 0.1361 pC | 0.3639 | met | transistors, extracted CDAC, comparator, drivers, bias cell and switch |
+| `switch_gates_off` | tt | at least -0.1, at most 0.1 | -4.095e-08 V | 0.1 | met | transistors, extracted CDAC, comparator, drivers, bias cell and switch |
+|  | slow |  | -5.134e-08 V | 0.1 | met | transistors, extracted CDAC, comparator, drivers, bias cell and switch |
+|  | fast |  | 5.777e-06 V | 0.09999 | met | transistors, extracted CDAC, comparator, drivers, bias cell and switch |
+| `end_codes` | tt | at most 2 | 0 LSB | 2 | met | transistors, extracted CDAC, comparator, drivers, bias cell and switch |
+|  | slow |  | 0 LSB | 2 | met | transistors, extracted CDAC, comparator, drivers, bias cell and switch |
+|  | fast |  | 0 LSB | 2 | met | transistors, extracted CDAC, comparator, drivers, bias cell and switch |
+| `dac_nodes_above_ground` | tt | at least 0 | 0.07476 V | 0.07476 | met | transistors, extracted CDAC, comparator, drivers, bias cell and switch |
+|  | slow |  | 0.1039 V | 0.1039 | met | transistors, extracted CDAC, comparator, drivers, bias cell and switch |
+|  | fast |  | 0.04698 V | 0.04698 | met | transistors, extracted CDAC, comparator, drivers, bias cell and switch |
 | `comparator_decision` | slow, worst of 30 samples | at most 20 | 5.501 ns | 14.5 | met | transistors, extracted comparator and bias cell |
 
 ### signoff/cdac.toml
@@ -188,9 +189,23 @@ The run's own table calls every row "on the schematic". The netlist that each ru
 
 | Row | Corner | Limit | Value | Margin | Status | From |
 |---|---|---|---|---|---|---|
-| `dac_settled` | tt | at most 0.1 | 9.05e-05 LSB | 0.09991 | met | transistors, extracted CDAC, comparator, drivers and bias cell |
-|  | slow |  | 0.002118 LSB | 0.09788 | met | transistors, extracted CDAC, comparator, drivers and bias cell |
-|  | fast |  | 4.551e-05 LSB | 0.09995 | met | transistors, extracted CDAC, comparator, drivers and bias cell |
+| `dac_settled` | tt | at most 0.1 | 0.0001357 LSB | 0.09986 | met | transistors, extracted CDAC, comparator, drivers, bias cell and switch |
+|  | slow |  | 0.002253 LSB | 0.09775 | met | transistors, extracted CDAC, comparator, drivers, bias cell and switch |
+|  | fast |  | 4.551e-05 LSB | 0.09995 | met | transistors, extracted CDAC, comparator, drivers, bias cell and switch |
+
+### signoff/sample_switch.toml
+
+| Row | Corner | Limit | Value | Margin | Status | From |
+|---|---|---|---|---|---|---|
+| `switch_settling` | tt | at most 0.1 | 0.001451 LSB | 0.09855 | met | transistors, extracted CDAC, comparator, drivers, bias cell and switch |
+|  | slow |  | 0.002389 LSB | 0.09761 | met | transistors, extracted CDAC, comparator, drivers, bias cell and switch |
+|  | fast |  | 0.0032 LSB | 0.0968 | met | transistors, extracted CDAC, comparator, drivers, bias cell and switch |
+| `switch_stress` | tt | at least 0 | 0.2195 V | 0.2195 | met | transistors, extracted CDAC, comparator, drivers, bias cell and switch |
+|  | slow |  | 0.1709 V | 0.1709 | met | transistors, extracted CDAC, comparator, drivers, bias cell and switch |
+|  | fast |  | 0.279 V | 0.279 | met | transistors, extracted CDAC, comparator, drivers, bias cell and switch |
+| `switch_kick` | tt | at most 0.5 | 0.09665 pC | 0.4033 | met | transistors, extracted CDAC, comparator, drivers, bias cell and switch |
+|  | slow |  | 0.08231 pC | 0.4177 | met | transistors, extracted CDAC, comparator, drivers, bias cell and switch |
+|  | fast |  | 0.1359 pC | 0.3641 | met | transistors, extracted CDAC, comparator, drivers, bias cell and switch |
 
 What each row measures:
 
@@ -225,24 +240,27 @@ What each row measures:
 - `comparator_noise_drawn`: Input-referred noise of the extracted comparator, rms, a .noise estimate with the latch in its integration phase.
 - `bias_startup`: Self-biased bias cell start-up on its extraction, from PD release and from a supply ramp, until the tail current is within 5% of the running current of the corner.
 - `dac_settled`: The largest DAC step (step 1, 204 LSB) on the extracted drivers and array, its distance from the final level 146 ns after the logic edge, when the comparator strobes (architecture, Drawn blocks).
+- `switch_settling`: Held differential sample against the source at the end of tracking through 1 kohm, on the extracted switch loaded by the extracted array and drivers (architecture, Blocks: sample_switch).
+- `switch_stress`: Smallest margin of any device of the extracted switch below its own rating (the corner VDD for thin oxide, 5 V for thick oxide), gate-source and gate-drain at every instant and drain-source while conducting, input 10% beyond full scale (architecture, Blocks: sample_switch).
+- `switch_kick`: Charge that each hold edge of the extracted switch returns to an input pin, both inputs at both extremes (architecture, Blocks: sample_switch).
 
 ### Spectrum
 
 ![Model output spectrum](spectrum.png)
 
-The spectrum is that of draw 16 of the sndr bench at fast, the corner where the sndr row is lowest, in the sign-off run of signoff/menkap.toml of 2026-12-25 14:20 UTC: the draw that sets the row, the second lowest of 20 (59.28 dB; the lowest is 59.20 dB and the median 60.02 dB). The input is 1025.4 Hz at -0.5 dBFS, 4096 samples at 200 kS/s, sampled coherently and shown with no window. It is a model figure, on the extracted array's network with the next stage's loads, with each capacitor drawn at the kit's larger mismatch figure, the DAC settling, offset and comparator noise of the corner's block runs (the noise a .noise estimate), and kT/C noise on the sampled nodes. Every capacitor of every draw is an independent normal draw, made in numpy from a generator seeded for that draw alone.
+The spectrum is that of draw 16 of the sndr bench at fast, the corner where the sndr row is lowest, in the sign-off run of signoff/menkap.toml of 2026-12-25 15:08 UTC: the draw that sets the row, the second lowest of 20 (59.28 dB; the lowest is 59.20 dB and the median 60.02 dB). The input is 1025.4 Hz at -0.5 dBFS, 4096 samples at 200 kS/s, sampled coherently and shown with no window. It is a model figure, on the extracted array's network with the next stage's loads, with each capacitor drawn at the kit's larger mismatch figure, the DAC settling, offset and comparator noise of the corner's block runs (the noise a .noise estimate), and kT/C noise on the sampled nodes. Every capacitor of every draw is an independent normal draw, made in numpy from a generator seeded for that draw alone.
 
 ### Linearity
 
 ![Model DNL and INL](linearity.png)
 
-DNL and INL come from the code density of the linearity bench at slow in the sign-off run of signoff/menkap.toml of 2026-12-25 14:20 UTC: a uniform ramp of 33408 points from -1.02 to +1.02 times vref through the model, once for each of the sndr bench's 20 capacitor draws. The plot is draw 15, the second worst, which sets the dnl row. The DNL of a code is its count over the mean count of the inner codes, less one. The INL is end point: the distance of each code transition from the straight line through the first and last transitions, in LSB of that line, which is the running sum of the DNL. Draw 15 has 0.625 LSB of DNL and 0.383 LSB of INL at most. Over the draws at that corner the largest DNL runs from 0.250 to 0.625 LSB, median 0.406 LSB, and 13 of 20 are within 0.5 LSB.
+DNL and INL come from the code density of the linearity bench at slow in the sign-off run of signoff/menkap.toml of 2026-12-25 15:08 UTC: a uniform ramp of 33408 points from -1.02 to +1.02 times vref through the model, once for each of the sndr bench's 20 capacitor draws. The plot is draw 15, the second worst, which sets the dnl row. The DNL of a code is its count over the mean count of the inner codes, less one. The INL is end point: the distance of each code transition from the straight line through the first and last transitions, in LSB of that line, which is the running sum of the DNL. Draw 15 has 0.625 LSB of DNL and 0.383 LSB of INL at most. Over the draws at that corner the largest DNL runs from 0.250 to 0.625 LSB, median 0.406 LSB, and 13 of 20 are within 0.5 LSB.
 
 ### Comparator offset
 
 ![Comparator offset histogram](comparator_offset.png)
 
-The histogram holds the 30 mismatch samples of the comp_offset bench at tt in the sign-off run of signoff/menkap.toml of 2026-12-25 14:20 UTC (transistors, extracted comparator and bias cell). The sigma is the sample standard deviation, and the dashed lines are the mean plus and minus 3 sigma (-9.29 and +8.28 mV), which the comparator_offset row holds.
+The histogram holds the 30 mismatch samples of the comp_offset bench at tt in the sign-off run of signoff/menkap.toml of 2026-12-25 15:08 UTC (transistors, extracted comparator and bias cell). The sigma is the sample standard deviation, and the dashed lines are the mean plus and minus 3 sigma (-9.29 and +8.28 mV), which the comparator_offset row holds.
 
 ### Drawn array
 
@@ -252,11 +270,17 @@ The histogram holds the 30 mismatch samples of the comp_offset bench at tt in th
 
 ![The drawn comparator](comparator_layout.png)
 
-### Drawn bias cell and drivers
+### Drawn core
+
+![The drawn cells placed as the floorplan places them](core_layout.png)
+
+### Drawn bias cell, drivers and switch
 
 ![The drawn bias cell](bias_layout.png)
 
 ![The drawn drivers](dac_driver_layout.png)
+
+![The drawn sampling switch](sample_switch_layout.png)
 
 The pictures are rendered from the drawn layouts by `make doc/NAME_layout.png`, not by this generator.
 
@@ -266,7 +290,7 @@ The pictures are rendered from the drawn layouts by `make doc/NAME_layout.png`, 
 |---|---|---|---|
 | menkap | lock | pass | 0 of 6 locked files are missing or changed; 0 locked limits files of this name are not included |
 | menkap | spec | pass | 22 rows judged, as tabled under Results |
-| menkap | faults | pass | caught by spec:logic_bench: 185 failures (at most 0) at tt; caught by spec:bias_startup: 20 us (at most 5) at tt; 3 values from 20 to 20, 3 outside; caught by spec:switch_stress: -1.068 V (at least 0) at slow; 3 values from -1.068 to -0.945, 3 outside; caught by spec:sndr: 38.23 dB (at least 57) at tt; 3 values from 38.23 to 38.23, 3 outside |
+| menkap | faults | pass | caught by spec:logic_bench: 185 failures (at most 0) at tt; caught by spec:bias_startup: 20 us (at most 5) at tt; 3 values from 20 to 20, 3 outside; caught by spec:switch_stress: -0.05736 V (at least 0) at slow; 3 values from -0.05736 to 0.384, 1 outside; caught by spec:sndr: 38.23 dB (at least 57) at tt; 3 values from 38.23 to 38.23, 3 outside |
 | cdac | lock | pass | 0 of 6 locked files are missing or changed; 0 locked limits files of this name are not included |
 | cdac | drc | pass | no violation; no violation; no violation |
 | cdac | lvs | pass | 35 devices and 5 ports match; 180 devices and 31 ports match; 39 devices and 8 ports match |
@@ -285,10 +309,16 @@ The pictures are rendered from the drawn layouts by `make doc/NAME_layout.png`, 
 | bias | spec | pass | 2 rows judged, as tabled under Results |
 | bias | faults | pass | caught by spec:bias_startup: 20 us (at most 5) at tt; 3 values from 20 to 20, 3 outside |
 | dac_driver | lock | pass | 0 of 6 locked files are missing or changed; 0 locked limits files of this name are not included |
-| dac_driver | drc | pass | no violation; no violation; no violation; no violation |
-| dac_driver | lvs | pass | 35 devices and 5 ports match; 180 devices and 31 ports match; 39 devices and 8 ports match; 138 devices and 50 ports match |
-| dac_driver | pex | pass | 324.6 fF and 0 resistors of wiring in build/signoff/dac_driver/netlists/bias.spice; 1036 fF and 0 resistors of wiring in build/signoff/dac_driver/netlists/cdac.spice; 128.6 fF and 0 resistors of wiring in build/signoff/dac_driver/netlists/comparator.spice; 562.7 fF and 0 resistors of wiring in build/signoff/dac_driver/netlists/dac_driver.spice |
-| dac_driver | spec | open | 3 rows judged, as tabled under Results |
+| dac_driver | drc | pass | no violation; no violation; no violation; no violation; no violation |
+| dac_driver | lvs | pass | 35 devices and 5 ports match; 180 devices and 31 ports match; 39 devices and 8 ports match; 138 devices and 50 ports match; 62 devices and 29 ports match |
+| dac_driver | pex | pass | 324.6 fF and 0 resistors of wiring in build/signoff/dac_driver/netlists/bias.spice; 1036 fF and 0 resistors of wiring in build/signoff/dac_driver/netlists/cdac.spice; 128.6 fF and 0 resistors of wiring in build/signoff/dac_driver/netlists/comparator.spice; 562.7 fF and 0 resistors of wiring in build/signoff/dac_driver/netlists/dac_driver.spice; 322 fF and 0 resistors of wiring in build/signoff/dac_driver/netlists/sample_switch.spice |
+| dac_driver | spec | pass | 2 rows judged, as tabled under Results |
+| sample_switch | lock | pass | 0 of 6 locked files are missing or changed; 0 locked limits files of this name are not included |
+| sample_switch | drc | pass | no violation; no violation; no violation; no violation; no violation |
+| sample_switch | lvs | pass | 35 devices and 5 ports match; 180 devices and 31 ports match; 39 devices and 8 ports match; 138 devices and 50 ports match; 62 devices and 29 ports match |
+| sample_switch | pex | pass | 324.6 fF and 0 resistors of wiring in build/signoff/sample_switch/netlists/bias.spice; 1036 fF and 0 resistors of wiring in build/signoff/sample_switch/netlists/cdac.spice; 128.6 fF and 0 resistors of wiring in build/signoff/sample_switch/netlists/comparator.spice; 562.7 fF and 0 resistors of wiring in build/signoff/sample_switch/netlists/dac_driver.spice; 322 fF and 0 resistors of wiring in build/signoff/sample_switch/netlists/sample_switch.spice |
+| sample_switch | spec | pass | 4 rows judged, as tabled under Results |
+| sample_switch | faults | pass | caught by spec:switch_stress: -0.05614 V (at least 0) at slow; 3 values from -0.05614 to 0.3844, 1 outside |
 
 ## Open items
 
@@ -297,6 +327,4 @@ These items stand open in the project's pending list, and no release is cut whil
 - `crossings_open`: one crossing misses a row: at sf_high (sf, 1.98 V, 25 C) a bridge node goes to -1.95 mV in the end-of-scale conversions, so dac_nodes_above_ground misses there while every end code is exact; -14.1 mV with the former switch (make crossings, 2026-12-25, commit bb606e3, on the former array and before the resets moved into it; design notes, Crossings). Every other block, row and crossing held
 - `switch_junctions`: the plan asks that no junction of the sampling switch be forward biased beyond the input's own excursion (0.07 to 0.08 V): sample_b goes 0.12 to 0.13 V below ground for about 120 ps at the hold edge, en stands 0.14 to 0.18 V above the boost well for up to 5 ns as the base falls, and the 1-unit bottom plates dip to -0.13 to -0.19 V when the drivers release them (junction_forward_v 0.165, 0.154 and 0.193 V and lowest_inner_v -0.125, -0.122 and -0.120 V against input_lowest_v -0.075, -0.069 and -0.080 V at tt, slow and fast in the sample_switch bench of signoff run signoff/menkap.toml in the CI run at commit 1bcfee1, and -0.10 to -0.14 V at the nine crossings of make crossings, commit bb606e3, on the former array; design notes, Sampling switch)
 - `dac_settle_tau`: the DAC settling time constant fitted by benches/dac_settle.sp for the model jumps with the overshoot of a kicked plate, 0.91 to 12.47 ns over the crossings against 4.93 to 5.83 ns at the corners, while the residual at the strobe stays under 1e-4 of the step (make crossings, commit bb606e3; design notes, Crossings)
-- `dac_driver:spec:dac_settled`: not met as drawn: the sampling switch, whose input switches load the bottom plates in the bench, has no layout yet, so signoff holds the row on its schematic. On the extracted drivers, array, comparator and bias cell the largest step lies 0 (printed as 0), 0.0021 and 0.00009 LSB from its final level at the strobe at fast, slow and tt against 0.1 LSB (signoff run signoff/dac_driver.toml, 2026-12-25, COMMIT)
-- `sample_switch_drawn`: not built: the sampling switch has no layout, and signoff/sample_switch.limits.toml has no configuration yet; its bench reads devices and nets from the schematic netlist
-- `dnl_second_worst`: the dnl stretch row (at most 0.5 LSB) is unmet: the second worst of the sndr bench's twenty independent draws is 0.563, 0.625 and 0.563 LSB at tt, slow and fast (worst 0.594, 0.625 and 0.656, median 0.41, and 14, 13 and 13 of 20 within 0.5 LSB; signoff run signoff/menkap.toml in the CI run at commit ce3564b). It is set by the MSB-side units (0.056 LSB each at 0.47 %, up to 39 of them at a major transition, about 0.35 LSB rms); halving it takes four times the unit area (design notes, Model)
+- `dnl_second_worst`: the dnl stretch row (at most 0.5 LSB) is unmet: the second worst of the sndr bench's twenty independent draws is 0.594, 0.625 and 0.563 LSB at tt, slow and fast (worst 0.688, 0.625 and 0.656, median 0.39 to 0.41, and 14, 13 and 13 of 20 within 0.5 LSB; signoff run signoff/menkap.toml in the CI run at commit 74bb079). It is set by the MSB-side units (0.056 LSB each at 0.47 %, up to 39 of them at a major transition, about 0.35 LSB rms); halving it takes four times the unit area (design notes, Model)
