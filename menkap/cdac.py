@@ -5,7 +5,8 @@ import re
 import sys
 from pathlib import Path
 
-from .power import NUMBER, RunError, printed_figures, run_bench, run_ngspice
+from .model import value
+from .power import RunError, printed_figures, run_bench, run_ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches/cdac.sp"
@@ -15,14 +16,6 @@ WIRING_MARK = "* TOP CELL WIRING"
 NODES = ("top_p", "top_n", "bridge_p", "bridge_n")
 FIGURES = ["weight_error_lsb", "ratio_p", "ratio_n", "top_cap_ff_p", "top_cap_ff_n", "bridge_cap_ff_p", "bridge_cap_ff_n"]
 MIM = "sky130_fd_pr__cap_mim_m3_1"
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-
-
-def farads(word):
-    found = re.fullmatch(rf"({NUMBER})([fpnum]?)\w*", word.lower())
-    if not found:
-        raise RunError(f"can't read the capacitance {word}")
-    return float(found[1]) * SCALE.get(found[2], 1.0)
 
 
 # EXTRACTED CELL
@@ -53,7 +46,7 @@ def capacitors(lines):
             pair = frozenset(words[1:3])
             if pair in found:
                 raise RunError(f"two capacitors join {' and '.join(sorted(pair))}")
-            found[pair] = (index, farads(words[3]))
+            found[pair] = (index, value(words[3]))
     return found
 
 
