@@ -35,32 +35,18 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 layout: build/layout/cdac.gds build/layout/comparator.gds build/layout/dac_driver.gds build/layout/bias.gds \
 	build/layout/sample_switch.gds
 
-build/layout/cdac.gds: xschem/cdac_layout.tcl menkap/weights.json
+# each drawn cell is one Magic script beside its schematic; its log keeps the size it prints
+build/layout/%.gds: xschem/%_layout.tcl
 	@mkdir -p build/layout
-	$(MAGIC) xschem/cdac_layout.tcl > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
-	@grep '^cdac:' build/layout.log
+	$(MAGIC) $< > build/$*_layout.log 2>&1 || (tail -20 build/$*_layout.log; exit 1)
+	@grep '^$*:' build/$*_layout.log
 
-build/layout/comparator.gds: xschem/comparator_layout.tcl
-	@mkdir -p build/layout
-	$(MAGIC) xschem/comparator_layout.tcl > build/comparator_layout.log 2>&1 || (tail -20 build/comparator_layout.log; exit 1)
-	@grep '^comparator:' build/comparator_layout.log
-
+# the array takes its units from the weights
+build/layout/cdac.gds: menkap/weights.json
 # the drivers take their sizes from the netlist and their pin places from the drawn array
-build/layout/dac_driver.gds: xschem/dac_driver_layout.tcl build/xschem/dac_driver.spice build/layout/cdac.gds
-	@mkdir -p build/layout
-	$(MAGIC) xschem/dac_driver_layout.tcl > build/dac_driver_layout.log 2>&1 || (tail -20 build/dac_driver_layout.log; exit 1)
-	@grep '^dac_driver:' build/dac_driver_layout.log
-
+build/layout/dac_driver.gds: build/xschem/dac_driver.spice build/layout/cdac.gds
 # the switches take their widths from the netlist and their pin places from the drawn drivers
-build/layout/sample_switch.gds: xschem/sample_switch_layout.tcl build/xschem/sample_switch.spice build/layout/dac_driver.gds
-	@mkdir -p build/layout
-	$(MAGIC) xschem/sample_switch_layout.tcl > build/sample_switch_layout.log 2>&1 || (tail -20 build/sample_switch_layout.log; exit 1)
-	@grep '^sample_switch:' build/sample_switch_layout.log
-
-build/layout/bias.gds: xschem/bias_layout.tcl
-	@mkdir -p build/layout
-	$(MAGIC) xschem/bias_layout.tcl > build/bias_layout.log 2>&1 || (tail -20 build/bias_layout.log; exit 1)
-	@grep '^bias:' build/bias_layout.log
+build/layout/sample_switch.gds: build/xschem/sample_switch.spice build/layout/dac_driver.gds
 
 # the committed pictures of the drawn cells and of the core they make
 doc/core_layout.png: layout scripts/plot_layout.py
