@@ -8,9 +8,16 @@ needs no calibration, no trim and no extra reference. The macro powers down betw
 to a defined first valid code.
 
 Every block is on transistors and the whole converter runs at the three corners, with the unit
-capacitor sized for the kit's larger MIM mismatch figure. The CDAC unit array is drawn in Magic and
-extracted, and every transistor bench and the model simulate its extraction; the other cells are
-schematics with estimated wire loads. What is not met or not built stands in `signoff/pending`.
+capacitor sized for the kit's larger MIM mismatch figure. Every analog cell (the CDAC array with its
+reset switches, the comparator, the bias cell, the DAC drivers and the sampling switch) is drawn in
+Magic and extracted, and every transistor bench and the model simulate the extractions. The top cell
+above them is hand-written SPICE whose wire estimates come from the drawn pin positions, and its few
+kit standard cells (the buffers between the logic and the analog cells and the comparator's output
+inverters) are simulated from the kit's SPICE netlists with no layout of their own. Signoff's table
+of signoff/menkap.toml, a configuration of kind models, labels its rows "met on the schematic", and
+its notes name those standard cells as simulated with no layout extracted; each drawn cell's own
+configuration judges that cell's row on its extraction. What is not met or not built
+stands in `signoff/pending`.
 
 ## Block diagram
 
@@ -96,32 +103,36 @@ capacitance corner:
 | Top-plate capacitance, with its loads | | 3.44 pF | 3.93 pF | 2.99 pF |
 | Bridge-node capacitance, with its loads | | 3.65 pF | 4.19 pF | 3.15 pF |
 
-These are from `signoff run signoff/cdac.toml` on 2026-12-25 at commit ce3564b, in its CI run, with
-the extracted comparator (the schematic comparator gave the same figures to 0.0001 LSB). The
-row stands in `signoff/pending` because the bias cell that sets vcm and the comparator's current has
-no layout yet, so signoff holds it on its schematic. The planted layout fault draws every bridge
-unit's capm 15 nm inside its square, which passes DRC and LVS; it is caught at 0.195, 0.190 and
-0.200 LSB, and still at 0.180, 0.177 and 0.182 LSB with the over-capm terms taken off.
+These are from `signoff run signoff/cdac.toml` in the CI run at commit 7af5cc1 (2026-12-25), with
+every cell it lists drawn: the array, the comparator whose input loads the top plates, and the bias
+cell that sets vcm and the comparator's current. They equal, to the digits shown, those of the CI run
+at commit ce3564b with the bias cell still a schematic (the schematic comparator had given the same
+figures to 0.0001 LSB), when the row stood in `signoff/pending`; it has left the list. The planted
+layout fault draws every bridge unit's capm 15 nm inside its square, which passes DRC and LVS; in the
+same run it is caught at 0.195, 0.190 and 0.200 LSB, and still at 0.180, 0.177 and 0.182 LSB with the
+over-capm terms taken off.
 
 `xschem/comparator_layout.tcl` draws the comparator, 22.4 um x 35.4 um, 793 um^2 (comparator.area_um2),
 with its axis on the macro's: the input pair in two rows of fingers in common centroid (ABBA over
 BAAB) with dummies and a guard ring, the PMOS loads likewise in their n-well, the tail and bias
 devices on the axis, and the StrongARM and SR latches mirrored about it. Its inputs enter at the
 bottom edge 6.8 um either side of the axis, straight over the array's top-plate pins.
-`signoff/comparator.toml` signs it off alone, with the bias cell's schematic setting its current and
-vcm; DRC is clean in both decks and LVS matches.
+`signoff/comparator.toml` signs it off alone, with the drawn bias cell setting its current and vcm;
+DRC is clean in both decks and LVS matches.
 
 ![The drawn comparator](doc/comparator_layout.png)
 
 | Figure (extracted comparator) | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Offset, 3 sigma bounds of 30 samples | 12 mV | -7.30 / +7.88 | | |
+| Offset, 3 sigma bounds of 30 samples | 12 mV | -7.89 / +6.97 | | |
 | Offset of the nominal comparator | 3 mV | +0.54 | -0.09 | -0.09 |
-| Decision of the nominal comparator, under 0.625 mV | 20 ns | 1.20 | 5.36 | 2.23 |
+| Decision of the nominal comparator, under 0.625 mV | 20 ns | 1.20 | 5.36 | 2.12 |
 | Input-referred noise (.noise estimate) | 500 uV | 172 | 159 | 201 |
 
-These are from `signoff run signoff/comparator.toml` on 2026-12-25 at commit ce3564b, in its CI run,
-with the bias cell's schematic. With the drawn bias cell the offset row reads -7.89 / +6.97 mV (below).
+These are from `signoff run signoff/comparator.toml` in the CI run at commit 7af5cc1 (2026-12-25),
+with the drawn bias cell setting the comparator's current and vcm. In the CI run at commit ce3564b,
+with the bias cell's schematic, the offset row read -7.30 / +7.88 mV and the decision at fast 2.23 ns;
+the other figures were the same.
 
 `xschem/bias_layout.tcl` draws the bias cell, 120.5 um x 34.2 um, 4,121 um^2: the six 100 um
 segments of the high-resistance poly resistor side by side along the bottom, the PMOS mirror
@@ -142,12 +153,13 @@ row, the largest DAC step settled within 0.1 LSB at the strobe.
 | Comparator offset, 3 sigma bounds of 30 samples, drawn bias cell | 12 mV | -7.89 / +6.97 | | |
 | Bias start-up, worst of PD release and 10 us and 1 ms supply ramps | 5 us | 0.78 | 1.71 | 0.31 |
 | Bias running current into a 2 um diode / vcm | | 1.98 uA / 0.758 V | 1.64 uA / 0.775 V | 2.44 uA / 0.730 V |
-| Largest DAC step from its final level at the strobe (drivers' own row) | 0.1 LSB | 0.00009 | 0.0021 | 0.00005 |
+| Largest DAC step from its final level at the strobe (drivers' own row) | 0.1 LSB | 0.00014 | 0.0023 | 0.00005 |
 | Largest weight error, array with drawn loads | 0.15 LSB | 0.020 | 0.018 | 0.023 |
 
 These are from `signoff run` of signoff/comparator.toml, bias.toml, dac_driver.toml and cdac.toml in
-the CI run at commit 74bb079, before the switch was drawn. DRC is clean in KLayout's deck and Magic's
-full rules and LVS matches for every drawn cell.
+the CI run at commit 7af5cc1, with every analog cell drawn. In the CI run at commit 74bb079, before the
+switch was drawn, the drivers' row read 0.00009, 0.0021 and 0.00005 LSB and the others the same. DRC
+is clean in KLayout's deck and Magic's full rules and LVS matches for every drawn cell.
 
 `xschem/sample_switch_layout.tcl` draws the sampling switch, the last analog block, as one strip of
 413.6 um x 13.0 um, 5,387 um^2, under the drivers: the two bootstrap circuits mirrored about the
@@ -203,7 +215,7 @@ sources it ran from, and the datasheet refuses a run whose sources differ from t
 
 ## Results
 
-All figures are from `signoff run signoff/menkap.toml` on 2026-12-25 at commit 9a79991, with every
+All figures are from `signoff run signoff/menkap.toml` on 2026-12-25 at commit 7af5cc1, with every
 analog cell drawn and extracted (the array with its reset switches, the comparator, the drivers, the
 bias cell and the sampling switch), as `.ci/run` ran it in a clean clone with an empty HOME (its
 table is `build/signoff/menkap/spec/table.md` after a run), except where a row names another run. The
@@ -211,7 +223,8 @@ datasheet, `doc/datasheet.md`, is generated from the same run by `make datasheet
 the model's spectrum, DNL and INL, one conversion and the wake on transistors, the comparator's offset
 histogram and the drawn cells. The runs between cells keep estimates sized for the placement of the
 drawn cells (`spice/menkap.spice`). "Extracted" in the table means transistors with every analog cell
-extracted; "model" means the real-number model in `model/`, fed from the extracted array and the
+extracted (signoff's own table labels these rows "on the schematic"; see the opening of this
+README); "model" means the real-number model in `model/`, fed from the extracted array and the
 block runs at the same corner (see Model). The last column gives the figure with the switch still a
 schematic (CI run at 74bb079) at the corner where the row has least margin.
 
