@@ -219,7 +219,9 @@ All figures are from `signoff run signoff/menkap.toml` on 2026-12-25 at commit 7
 analog cell drawn and extracted (the array with its reset switches, the comparator, the drivers, the
 bias cell and the sampling switch), as `.ci/run` ran it in a clean clone with an empty HOME (its
 table is `build/signoff/menkap/spec/table.md` after a run), except where a row names another run. The
-datasheet, `doc/datasheet.md`, is generated from the same run by `make datasheet`, with its plots:
+CI run at commit 8d3360d, which changed only the Makefile's layout rules and the docs, gave the same
+figures to every digit shown, and the datasheet, `doc/datasheet.md`, is generated from that run by
+`make datasheet`, with its plots:
 the model's spectrum, DNL and INL, one conversion and the wake on transistors, the comparator's offset
 histogram and the drawn cells. The runs between cells keep estimates sized for the placement of the
 drawn cells (`spice/menkap.spice`). "Extracted" in the table means transistors with every analog cell
@@ -263,7 +265,8 @@ to 51.6 uW when the comparator was drawn, with its extracted wiring, which the p
 The verdict of that run is SIGNOFF PASS, and in the same CI run `signoff run` ends SIGNOFF PASS for
 every other configuration too: signoff/cdac.toml, comparator.toml, bias.toml, dac_driver.toml and
 sample_switch.toml, each on drawn cells alone. `signoff run --release` of each configuration, on the
-same sources, also ends SIGNOFF PASS (run by hand in the working tree at commit 9a79991, 2026-12-25). The project's own open items (the junctions of the
+same sources, also ends SIGNOFF PASS (run by hand in the clean clone of commit 8d3360d after its CI run,
+2026-12-25). The project's own open items (the junctions of the
 switch at its edges, one crossing, the model's settling fit and the DNL stretch row) are listed with
 their reasons in `signoff/pending`. The model draws each capacitor with 0.47 %
 per unit, the larger of the kit's two figures at 6 um; the other, 0.076 %, is printed beside it.
