@@ -62,7 +62,8 @@ PINS = {
     "vref": ("input", "DAC reference. It supplies the bottom-plate drivers and sets full scale."),
     "clk": ("input", "Conversion clock. It may keep running in power-down."),
     "pd": ("input", "Power-down, active high. It resets the logic at once and is released through a two-stage "
-                    "synchroniser."),
+                    "synchroniser. Hold pd high while VDD comes up: the logic has no other reset, and the first code "
+                    "after a power-up with pd low is not defined."),
     "code[9:0]": ("output", "Result in offset binary (512 at zero differential input). It changes at the rising edge "
                             "that starts cycle 15."),
     "valid": ("output", "High for cycle 15 of each conversion, while code holds the new result."),
