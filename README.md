@@ -219,9 +219,9 @@ All figures are from `signoff run signoff/menkap.toml` on 2026-12-25 at commit 7
 analog cell drawn and extracted (the array with its reset switches, the comparator, the drivers, the
 bias cell and the sampling switch), as `.ci/run` ran it in a clean clone with an empty HOME (its
 table is `build/signoff/menkap/spec/table.md` after a run), except where a row names another run. The
-CI run at commit 8d3360d, which changed only the Makefile's layout rules and the docs, gave the same
-figures to every digit shown, and the datasheet, `doc/datasheet.md`, is generated from that run by
-`make datasheet`, with its plots:
+CI runs at commits 8d3360d and aff4caf, which changed only the Makefile's layout rules, the
+datasheet's pin table and the docs, gave the same figures to every digit shown. The datasheet, `doc/datasheet.md`, is generated from the
+run at aff4caf by `make datasheet`, with its plots:
 the model's spectrum, DNL and INL, one conversion and the wake on transistors, the comparator's offset
 histogram and the drawn cells. The runs between cells keep estimates sized for the placement of the
 drawn cells (`spice/menkap.spice`). "Extracted" in the table means transistors with every analog cell
@@ -257,7 +257,7 @@ The offset row is run at tt and the decision row at slow, where the rows are set
 offset row here (30 samples on the extracted comparator and bias cell in the macro's bench) reads
 -9.29 / +8.28 mV, and -7.89 / +6.97 mV in the comparator's own configuration: the two draw other
 mismatch samples. With the drawn comparator two of the eight ramp codes at tt come out one above the
-ideal (420 and 701 for 419 and 700): its nominal offset, about +1 mV in the model's block run at tt,
+ideal (What the runs showed): its nominal offset, about +1 mV in the model's block run at tt,
 moves every threshold by half an LSB, and the row removes only the mean. Active power rose from 47.0
 to 51.6 uW when the comparator was drawn, with its extracted wiring, which the preamplifier outputs
 (26 fF each) and the latch nodes charge at every decision.
@@ -286,12 +286,12 @@ pass device drawn in thin oxide (switch_stress, -1.068 V at slow).
 
 ### What the runs showed
 
-- **The eight ramp codes** were 232, 326, 419, 513, 607, 700, 794 and 888 at tt and fast, every one
-  the ideal code; at slow the last was 887, one LSB low, so 0.875 LSB after the mean. The first
-  conversion, which the bench discards, gave 139 (138 at slow) for an ideal 138. On the schematic
-  array before the layout, the last code was 887 at every corner. A run at a tenfold finer maximum
-  step at tt on the extracted array gave 887 for the last code and the same others, 0.875 LSB
-  after the mean (design notes, Benches).
+- **The eight ramp codes** (convert bench, CI run at aff4caf; the ideal codes are 232, 326, 419,
+  513, 607, 700, 794 and 888) were every one the ideal code at fast. At tt they were 232, 326, 420,
+  513, 607, 701, 794 and 888, two one above the ideal, 0.75 LSB after the mean; at slow 232, 325,
+  419, 513, 606, 700, 794 and 887, three one below, 0.625 LSB after the mean. The first conversion,
+  which the bench discards, gave 139 at tt and 138 at slow and fast for an ideal 138. The check of
+  this bench's time step at a tenfold finer maximum step is recorded in the design notes, Benches.
 - **Near full scale** (inputs of plus and minus 1.176 V at 0.6 and 0.7 V common mode) every code
   was exact (1013 and 10), and the top plates and bridge nodes stayed above ground, lowest at
   fast. Before the drivers were matched they went 0.4 V below ground (design notes, DAC drivers).

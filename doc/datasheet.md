@@ -8,12 +8,12 @@ Each half of the array holds MSB units 17, 10, 6, 4, 2, LSB units 20, 11, 6, 3, 
 
 Every figure in this note comes from these runs:
 
-- `signoff run signoff/menkap.toml`, report of 2026-12-25 18:11 UTC, verdict PASS. The project files among its inputs (13) are those of commit 8d3360d, and the built files (11) match those in build/.
-- `signoff run signoff/cdac.toml`, report of 2026-12-25 17:55 UTC, verdict PASS. The project files among its inputs (1) are those of commit 8d3360d, and the built files (6) match those in build/.
-- `signoff run signoff/comparator.toml`, report of 2026-12-25 17:56 UTC, verdict PASS. The project files among its inputs (2) are those of commit 8d3360d, and the built files (4) match those in build/.
-- `signoff run signoff/bias.toml`, report of 2026-12-25 17:55 UTC, verdict PASS. The project files among its inputs (2) are those of commit 8d3360d, and the built files (2) match those in build/.
-- `signoff run signoff/dac_driver.toml`, report of 2026-12-25 17:57 UTC, verdict PASS. The project files among its inputs (1) are those of commit 8d3360d, and the built files (10) match those in build/.
-- `signoff run signoff/sample_switch.toml`, report of 2026-12-25 18:12 UTC, verdict PASS. The project files among its inputs (1) are those of commit 8d3360d, and the built files (10) match those in build/.
+- `signoff run signoff/menkap.toml`, report of 2026-12-26 04:46 UTC, verdict PASS. The project files among its inputs (13) are those of commit aff4caf, and the built files (11) match those in build/.
+- `signoff run signoff/cdac.toml`, report of 2026-12-26 04:26 UTC, verdict PASS. The project files among its inputs (1) are those of commit aff4caf, and the built files (6) match those in build/.
+- `signoff run signoff/comparator.toml`, report of 2026-12-26 04:27 UTC, verdict PASS. The project files among its inputs (2) are those of commit aff4caf, and the built files (4) match those in build/.
+- `signoff run signoff/bias.toml`, report of 2026-12-26 04:26 UTC, verdict PASS. The project files among its inputs (2) are those of commit aff4caf, and the built files (2) match those in build/.
+- `signoff run signoff/dac_driver.toml`, report of 2026-12-26 04:29 UTC, verdict PASS. The project files among its inputs (1) are those of commit aff4caf, and the built files (10) match those in build/.
+- `signoff run signoff/sample_switch.toml`, report of 2026-12-26 04:47 UTC, verdict PASS. The project files among its inputs (1) are those of commit aff4caf, and the built files (10) match those in build/.
 
 A run records the hashes of its benches, netlists, layout and compiled logic, and each of its command benches prints the hashes of the sources it ran from: the model, the Python benches, the logic, the flow's settings and the configurations. The generator checks all of them against the working tree and refuses a run made from other sources.
 
@@ -25,7 +25,7 @@ A run records the hashes of its benches, netlists, layout and compiled logic, an
 | `vinn` | input | Analog input, negative side. |
 | `vref` | input | DAC reference. It supplies the bottom-plate drivers and sets full scale. |
 | `clk` | input | Conversion clock. It may keep running in power-down. |
-| `pd` | input | Power-down, active high. It resets the logic at once and is released through a two-stage synchroniser. |
+| `pd` | input | Power-down, active high. It resets the logic at once and is released through a two-stage synchroniser. Hold pd high while VDD comes up: the logic has no other reset, and the first code after a power-up with pd low is not defined. |
 | `code[9:0]` | output | Result in offset binary (512 at zero differential input). It changes at the rising edge that starts cycle 15. |
 | `valid` | output | High for cycle 15 of each conversion, while code holds the new result. |
 | `VDD` | supply | Supply of the analog cells and the logic. |
@@ -74,7 +74,7 @@ A conversion takes 16 clock cycles. Edges are named by cycle k (0 to 15) and r (
 
 ![One conversion on transistors](conversion.png)
 
-The plot is drawn from the waveforms of the convert bench at tt in the sign-off run of signoff/menkap.toml of 2026-12-25 18:11 UTC (transistors, extracted CDAC, comparator, drivers, bias cell and switch, with the logic as RTL through d_cosim). It shows conversion 2 of the ramp. The latch outputs la and lb are the StrongARM nodes inside the comparator. That bench does not save sample and drive.
+The plot is drawn from the waveforms of the convert bench at tt in the sign-off run of signoff/menkap.toml of 2026-12-26 04:46 UTC (transistors, extracted CDAC, comparator, drivers, bias cell and switch, with the logic as RTL through d_cosim). It shows conversion 2 of the ramp. The latch outputs la and lb are the StrongARM nodes inside the comparator. That bench does not save sample and drive.
 
 ## Power-down and wake
 
@@ -84,7 +84,7 @@ The first code is valid and in specification 7.812 us after release at tt (wake_
 
 ![Wake on transistors](wake.png)
 
-The plot is drawn from the wake bench at tt in the sign-off run of signoff/menkap.toml of 2026-12-25 18:11 UTC (transistors, extracted CDAC, comparator, drivers, bias cell and switch), from the release at 940.5 ns, the worse of the bench's 2 releases. The input steps to a new level for every conversion, and each code is printed at its valid edge. The dashed line is the valid edge of the first code within 2 LSB of its ideal code, after which every code stays so.
+The plot is drawn from the wake bench at tt in the sign-off run of signoff/menkap.toml of 2026-12-26 04:46 UTC (transistors, extracted CDAC, comparator, drivers, bias cell and switch), from the release at 940.5 ns, the worse of the bench's 2 releases. The input steps to a new level for every conversion, and each code is printed at its valid edge. The dashed line is the valid edge of the first code within 2 LSB of its ideal code, after which every code stays so.
 
 ## Results
 
@@ -248,19 +248,19 @@ What each row measures:
 
 ![Model output spectrum](spectrum.png)
 
-The spectrum is that of draw 16 of the sndr bench at fast, the corner where the sndr row is lowest, in the sign-off run of signoff/menkap.toml of 2026-12-25 18:11 UTC: the draw that sets the row, the second lowest of 20 (59.28 dB; the lowest is 59.20 dB and the median 60.02 dB). The input is 1025.4 Hz at -0.5 dBFS, 4096 samples at 200 kS/s, sampled coherently and shown with no window. It is a model figure, on the extracted array's network with the next stage's loads, with each capacitor drawn at the kit's larger mismatch figure, the DAC settling, offset and comparator noise of the corner's block runs (the noise a .noise estimate), and kT/C noise on the sampled nodes. Every capacitor of every draw is an independent normal draw, made in numpy from a generator seeded for that draw alone.
+The spectrum is that of draw 16 of the sndr bench at fast, the corner where the sndr row is lowest, in the sign-off run of signoff/menkap.toml of 2026-12-26 04:46 UTC: the draw that sets the row, the second lowest of 20 (59.28 dB; the lowest is 59.20 dB and the median 60.02 dB). The input is 1025.4 Hz at -0.5 dBFS, 4096 samples at 200 kS/s, sampled coherently and shown with no window. It is a model figure, on the extracted array's network with the next stage's loads, with each capacitor drawn at the kit's larger mismatch figure, the DAC settling, offset and comparator noise of the corner's block runs (the noise a .noise estimate), and kT/C noise on the sampled nodes. Every capacitor of every draw is an independent normal draw, made in numpy from a generator seeded for that draw alone.
 
 ### Linearity
 
 ![Model DNL and INL](linearity.png)
 
-DNL and INL come from the code density of the linearity bench at slow in the sign-off run of signoff/menkap.toml of 2026-12-25 18:11 UTC: a uniform ramp of 33408 points from -1.02 to +1.02 times vref through the model, once for each of the sndr bench's 20 capacitor draws. The plot is draw 15, the second worst, which sets the dnl row. The DNL of a code is its count over the mean count of the inner codes, less one. The INL is end point: the distance of each code transition from the straight line through the first and last transitions, in LSB of that line, which is the running sum of the DNL. Draw 15 has 0.625 LSB of DNL and 0.383 LSB of INL at most. Over the draws at that corner the largest DNL runs from 0.250 to 0.625 LSB, median 0.406 LSB, and 13 of 20 are within 0.5 LSB.
+DNL and INL come from the code density of the linearity bench at slow in the sign-off run of signoff/menkap.toml of 2026-12-26 04:46 UTC: a uniform ramp of 33408 points from -1.02 to +1.02 times vref through the model, once for each of the sndr bench's 20 capacitor draws. The plot is draw 15, the second worst, which sets the dnl row. The DNL of a code is its count over the mean count of the inner codes, less one. The INL is end point: the distance of each code transition from the straight line through the first and last transitions, in LSB of that line, which is the running sum of the DNL. Draw 15 has 0.625 LSB of DNL and 0.383 LSB of INL at most. Over the draws at that corner the largest DNL runs from 0.250 to 0.625 LSB, median 0.406 LSB, and 13 of 20 are within 0.5 LSB.
 
 ### Comparator offset
 
 ![Comparator offset histogram](comparator_offset.png)
 
-The histogram holds the 30 mismatch samples of the comp_offset bench at tt in the sign-off run of signoff/menkap.toml of 2026-12-25 18:11 UTC (transistors, extracted comparator and bias cell). The sigma is the sample standard deviation, and the dashed lines are the mean plus and minus 3 sigma (-9.29 and +8.28 mV), which the comparator_offset row holds.
+The histogram holds the 30 mismatch samples of the comp_offset bench at tt in the sign-off run of signoff/menkap.toml of 2026-12-26 04:46 UTC (transistors, extracted comparator and bias cell). The sigma is the sample standard deviation, and the dashed lines are the mean plus and minus 3 sigma (-9.29 and +8.28 mV), which the comparator_offset row holds.
 
 ### Drawn array
 
