@@ -220,8 +220,8 @@ analog cell drawn and extracted (the array with its reset switches, the comparat
 bias cell and the sampling switch), as `.ci/run` ran it in a clean clone with an empty HOME (its
 table is `build/signoff/menkap/spec/table.md` after a run), except where a row names another run. The
 CI runs at commits 8d3360d and aff4caf, which changed only the Makefile's layout rules, the
-datasheet's pin table and the docs, gave the same figures to every digit shown. The datasheet, `doc/datasheet.md`, is generated from the
-run at aff4caf by `make datasheet`, with its plots:
+datasheet's pin table and the docs, gave the same figures to every digit shown. The datasheet,
+`doc/datasheet.md`, is generated from the run at aff4caf by `make datasheet`, with its plots:
 the model's spectrum, DNL and INL, one conversion and the wake on transistors, the comparator's offset
 histogram and the drawn cells. The runs between cells keep estimates sized for the placement of the
 drawn cells (`spice/menkap.spice`). "Extracted" in the table means transistors with every analog cell
@@ -257,7 +257,7 @@ The offset row is run at tt and the decision row at slow, where the rows are set
 offset row here (30 samples on the extracted comparator and bias cell in the macro's bench) reads
 -9.29 / +8.28 mV, and -7.89 / +6.97 mV in the comparator's own configuration: the two draw other
 mismatch samples. With the drawn comparator two of the eight ramp codes at tt come out one above the
-ideal (What the runs showed): its nominal offset, about +1 mV in the model's block run at tt,
+ideal (see What the runs showed): its nominal offset, about +1 mV in the model's block run at tt,
 moves every threshold by half an LSB, and the row removes only the mean. Active power rose from 47.0
 to 51.6 uW when the comparator was drawn, with its extracted wiring, which the preamplifier outputs
 (26 fF each) and the latch nodes charge at every decision.
